@@ -1,4 +1,4 @@
-lcg_linearity: seven LCG reads across the 1.3 V input span
+lcg_linearity: LCG reads across the 1.3 V input span and on past it to the column's bottom
 
 .include $ROOT/spice/gr_column.spice
 .include $ROOT/benches/lane.spice
@@ -23,7 +23,9 @@ vrs rs_drive 0 {vdd}
 vclamp clamp_drive 0 1.3
 vdd vdd 0 {vdd}
 
-* lane k starts k/6 of the full drop below reset, then the floating diffusion is reset
+* lanes 0 to 6 start k/6 of the full drop below reset, the lanes after them go past
+* the span until the column reaches its bottom (the last with the floating diffusion near vss),
+* then the floating diffusion is reset
 vfd_0 fd_0 0 {vdd}
 vfd_1 fd_1 0 pwl(0 {vdd-drop*1/6} {t_lc+50n} {vdd-drop*1/6} {t_lc+100n} {vdd})
 vfd_2 fd_2 0 pwl(0 {vdd-drop*2/6} {t_lc+50n} {vdd-drop*2/6} {t_lc+100n} {vdd})
@@ -31,6 +33,13 @@ vfd_3 fd_3 0 pwl(0 {vdd-drop*3/6} {t_lc+50n} {vdd-drop*3/6} {t_lc+100n} {vdd})
 vfd_4 fd_4 0 pwl(0 {vdd-drop*4/6} {t_lc+50n} {vdd-drop*4/6} {t_lc+100n} {vdd})
 vfd_5 fd_5 0 pwl(0 {vdd-drop*5/6} {t_lc+50n} {vdd-drop*5/6} {t_lc+100n} {vdd})
 vfd_6 fd_6 0 pwl(0 {vdd-drop*6/6} {t_lc+50n} {vdd-drop*6/6} {t_lc+100n} {vdd})
+vfd_7 fd_7 0 pwl(0 {vdd-drop*6.5/6} {t_lc+50n} {vdd-drop*6.5/6} {t_lc+100n} {vdd})
+vfd_8 fd_8 0 pwl(0 {vdd-drop*7/6} {t_lc+50n} {vdd-drop*7/6} {t_lc+100n} {vdd})
+vfd_9 fd_9 0 pwl(0 {vdd-drop*7.5/6} {t_lc+50n} {vdd-drop*7.5/6} {t_lc+100n} {vdd})
+vfd_10 fd_10 0 pwl(0 {vdd-drop*8/6} {t_lc+50n} {vdd-drop*8/6} {t_lc+100n} {vdd})
+vfd_11 fd_11 0 pwl(0 {vdd-drop*9/6} {t_lc+50n} {vdd-drop*9/6} {t_lc+100n} {vdd})
+vfd_12 fd_12 0 pwl(0 {vdd-drop*10/6} {t_lc+50n} {vdd-drop*10/6} {t_lc+100n} {vdd})
+vfd_13 fd_13 0 pwl(0 0.1 {t_lc+50n} 0.1 {t_lc+100n} {vdd})
 vpix_0 vpix_0 0 {vdd}
 x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_0 0 col_0 out_0 vclamp_0 lane
 vpix_1 vpix_1 0 {vdd}
@@ -45,6 +54,20 @@ vpix_5 vpix_5 0 {vdd}
 x5 fd_5 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_5 0 col_5 out_5 vclamp_5 lane
 vpix_6 vpix_6 0 {vdd}
 x6 fd_6 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_6 0 col_6 out_6 vclamp_6 lane
+vpix_7 vpix_7 0 {vdd}
+x7 fd_7 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_7 0 col_7 out_7 vclamp_7 lane
+vpix_8 vpix_8 0 {vdd}
+x8 fd_8 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_8 0 col_8 out_8 vclamp_8 lane
+vpix_9 vpix_9 0 {vdd}
+x9 fd_9 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_9 0 col_9 out_9 vclamp_9 lane
+vpix_10 vpix_10 0 {vdd}
+x10 fd_10 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_10 0 col_10 out_10 vclamp_10 lane
+vpix_11 vpix_11 0 {vdd}
+x11 fd_11 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_11 0 col_11 out_11 vclamp_11 lane
+vpix_12 vpix_12 0 {vdd}
+x12 fd_12 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_12 0 col_12 out_12 vclamp_12 lane
+vpix_13 vpix_13 0 {vdd}
+x13 fd_13 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_13 0 col_13 out_13 vclamp_13 lane
 
 .control
 set num_threads=1
@@ -69,8 +92,9 @@ if colv[k] < goal
   tran 2n 5.6u 0 10n
   set wr_singlescale
   set wr_vecnames
-  wrdata lcg_linearity.dat v(col_0) v(out_0) i(vpix_0) v(col_1) v(out_1) i(vpix_1) v(col_2) v(out_2) i(vpix_2) v(col_3) v(out_3) i(vpix_3) v(col_4) v(out_4) i(vpix_4) v(col_5) v(out_5) i(vpix_5) v(col_6) v(out_6) i(vpix_6)
-  echo "lanes = 7" > lcg_linearity.meta
+  wrdata lcg_linearity.dat v(col_0) v(out_0) i(vpix_0) v(col_1) v(out_1) i(vpix_1) v(col_2) v(out_2) i(vpix_2) v(col_3) v(out_3) i(vpix_3) v(col_4) v(out_4) i(vpix_4) v(col_5) v(out_5) i(vpix_5) v(col_6) v(out_6) i(vpix_6) v(col_7) v(out_7) i(vpix_7) v(col_8) v(out_8) i(vpix_8) v(col_9) v(out_9) i(vpix_9) v(col_10) v(out_10) i(vpix_10) v(col_11) v(out_11) i(vpix_11) v(col_12) v(out_12) i(vpix_12) v(col_13) v(out_13) i(vpix_13)
+  echo "lanes = 14" > lcg_linearity.meta
+  echo "span_lanes = 7" >> lcg_linearity.meta
   echo "t_lc = $&t_lc" >> lcg_linearity.meta
   echo "t_ls = $&t_ls" >> lcg_linearity.meta
 else

@@ -1,4 +1,4 @@
-overload: dark LCG line, HCG read at five times full scale, then a full-scale LCG read
+overload: dark or bright LCG line, HCG read at five times full scale, then a full-scale LCG read
 
 .include $ROOT/spice/gr_column.spice
 .include $ROOT/benches/lane.spice
@@ -9,8 +9,9 @@ overload: dark LCG line, HCG read at five times full scale, then a full-scale LC
 .param t_h0={t_ls1+1u} t_rst={t_h0+2u} t_hs={t_rst+2u} t_he={t_hs+1u}
 .param t_lc2={t_he+3u} t_ls2={t_lc2+2.5u}
 
-* floating-diffusion drops (V): HCG overload of about 0.7 V at col in lane a, dark in lane b,
-* and about 1.3 V at col for the last LCG read in both
+* floating-diffusion drops (V): HCG overload of about 0.7 V at col in lanes a and c, dark in lane b,
+* and about 1.3 V at col for the last LCG read in all three; lane c also reads a full-scale LCG
+* line first, so its plate starts the HCG reset high and would swing below vss if pulled down early
 .param dh_a=0.9 dh_b=0 dl=1.6
 
 .csparam supply={vdd}
@@ -26,21 +27,24 @@ vrs rs_drive 0 {vdd}
 vclamp clamp_drive 0 1.3
 
 vfd_a fd_a 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-dh_a} {t_he+50n} {vdd-dh_a} {t_he+100n} {vdd-dl} {t_lc2+50n} {vdd-dl} {t_lc2+100n} {vdd})
+vfd_c fd_c 0 pwl(0 {vdd-dl} {t_lc1+50n} {vdd-dl} {t_lc1+100n} {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-dh_a} {t_he+50n} {vdd-dh_a} {t_he+100n} {vdd-dl} {t_lc2+50n} {vdd-dl} {t_lc2+100n} {vdd})
 vfd_b fd_b 0 pwl(0 {vdd} {t_he+50n} {vdd} {t_he+100n} {vdd-dl} {t_lc2+50n} {vdd-dl} {t_lc2+100n} {vdd})
 
 vdd vdd 0 {vdd}
 vpix vpix 0 {vdd}
 xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_a out_a vclamp_a lane
+xc fd_c rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_c out_c vclamp_c lane
 xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_b out_b vclamp_b lane
 
 .control
 set num_threads=1
 tran 2n 20.6u 0 10n
 let plate_a = v(xa.xcol.xnet.cser_b)
+let plate_c = v(xc.xcol.xnet.cser_b)
 let t_end = t_ls2 + 50n
 set wr_singlescale
 set wr_vecnames
-wrdata overload.dat v(col_a) v(out_a) v(col_b) v(out_b) plate_a
+wrdata overload.dat v(col_a) v(out_a) v(col_b) v(out_b) v(col_c) v(out_c) plate_a plate_c
 echo "vdd = $&supply" > overload.meta
 echo "t_rst = $&t_rst" >> overload.meta
 echo "t_hs = $&t_hs" >> overload.meta

@@ -70,36 +70,55 @@ def column_bench(folder):
     ]
 
 
+STOPS = {
+    "inl": "first span whose INL exceeds 0.5% of it",
+    "rail": "first span that has reached a rail, the column at its bottom or the output at its top",
+    "end": "end of the sweep, no level failed",
+}
+
+
 def _linearity(folder, bench, read):
+    """Levels of a linearity sweep: those of the required span first, then those past it."""
     meta, time, waves = _files(folder, bench)
-    lanes = int(need(meta, "lanes")[0])
-    if lanes < 3:
-        raise MeasureError("fewer than three signal levels")
+    lanes, span_lanes = (int(value) for value in need(meta, "lanes", "span_lanes"))
+    if span_lanes < 3 or lanes < span_lanes:
+        raise MeasureError(f"{span_lanes} levels in the span of {lanes}")
     points = np.array([read(meta, time, waves, str(lane)) for lane in range(lanes)])
-    return points[:, 0], points[:, 1], meta, time, waves
+    return points[:, 0], points[:, 1], span_lanes, meta, time, waves
 
 
-def hcg_linearity_bench(folder):
-    inputs, outputs, _, _, _ = _linearity(folder, "hcg_linearity", _hcg_read)
+def span_ends(inputs, span_lanes):
+    """Lanes at the bottom of the column span (largest LCG step) and at its top, in the span alone."""
+    steps = np.asarray(inputs[:span_lanes])
+    return int(np.argmax(steps)), int(np.argmin(steps))
+
+
+def _range_figures(inputs, outputs, span_lanes, mode):
+    found, stop, reason = figures.linear_range(inputs, outputs)
     return [
-        ("range_v", float(inputs.max() - inputs.min()), "column span of the HCG sweep"),
-        ("inl_pct", figures.inl_pct(inputs, outputs), "best straight line, percent of the output span"),
+        ("range_v", found, f"largest {mode} column span with INL within 0.5% of it"),
+        ("range_stop_v", stop, STOPS[reason]),
+        ("span_v", float(np.ptp(inputs[:span_lanes])), "column span of the levels that the INL row is taken over"),
+        ("inl_pct", figures.inl_pct(inputs[:span_lanes], outputs[:span_lanes]),
+         "over that span, best straight line, percent of the output span"),
     ]
 
 
+def hcg_linearity_bench(folder):
+    inputs, outputs, span_lanes, _, _, _ = _linearity(folder, "hcg_linearity", _hcg_read)
+    return _range_figures(inputs, outputs, span_lanes, "HCG")
+
+
 def lcg_linearity_bench(folder):
-    inputs, outputs, meta, time, waves = _linearity(folder, "lcg_linearity", _lcg_read)
+    inputs, outputs, span_lanes, meta, time, waves = _linearity(folder, "lcg_linearity", _lcg_read)
     (t_lc,) = need(meta, "t_lc")
-    bottom = int(np.argmax(inputs))
-    top = int(np.argmin(inputs))
+    bottom, top = span_ends(inputs, span_lanes)
     sink_bottom = -value_at(time, column(waves, f"i(vpix_{bottom})"), t_lc)
     sink_top = -value_at(time, column(waves, f"i(vpix_{top})"), t_lc)
     if sink_top <= 0:
         raise MeasureError("no sink current at the top of the span")
     col_bottom = value_at(time, column(waves, f"v(col_{bottom})"), t_lc)
-    return [
-        ("range_v", float(inputs.max() - inputs.min()), "column span of the LCG sweep"),
-        ("inl_pct", figures.inl_pct(inputs, outputs), "best straight line, percent of the output span"),
+    return _range_figures(inputs, outputs, span_lanes, "LCG") + [
         ("col_bottom_v", col_bottom, "column at the bottom of the span"),
         ("sink_bottom_ua", sink_bottom * 1e6, "sink current with the column at the bottom of the span"),
         ("sink_change_pct", (sink_bottom / sink_top - 1.0) * 100.0, "against the top of the span"),
@@ -185,27 +204,30 @@ def _overload_read(meta, time, waves, lane):
 
 
 def overload_bench(folder):
+    """Lanes a (dark LCG line first) and c (bright LCG line first) against the clean lane b."""
     meta, time, waves = _files(folder, "overload")
     vdd, t_plate_start, t_plate_stop = need(meta, "vdd", "t_plate_start", "t_plate_stop")
-    plate = column(waves, "plate_a")
     window = (time >= t_plate_start) & (time <= t_plate_stop)
     if np.count_nonzero(window) < 2:
         raise MeasureError("no points in the plate window")
-    plate_max = float(np.max(plate[window]))
-    overloaded = _overload_read(meta, time, waves, "a")
+    plates = [column(waves, f"plate_{lane}")[window] for lane in ("a", "c")]
+    plate_max = float(max(np.max(plate) for plate in plates))
+    plate_min = float(min(np.min(plate) for plate in plates))
     clean = _overload_read(meta, time, waves, "b")
     if clean <= 0.1:
         raise MeasureError("the clean LCG read gives no output step")
+    error = max(abs(_overload_read(meta, time, waves, lane) / clean - 1.0) for lane in ("a", "c"))
     t_rst, t_hs = need(meta, "t_rst", "t_hs")
     col_a = column(waves, "v(col_a)")
     return [
         ("overload_in_v", value_at(time, col_a, t_rst) - value_at(time, col_a, t_hs),
          "column step of the overloaded HCG read"),
         ("overload_out_v", value_at(time, column(waves, "v(out_a)"), t_hs), "out at its HCG sample"),
-        ("plate_max_v", plate_max, "highest voltage on the column-side plate of Cser"),
+        ("plate_max_v", plate_max, "highest voltage on the column-side plate of Cser, both lanes"),
+        ("plate_min_v", plate_min, "lowest voltage on that plate, both lanes"),
         ("plate_margin_v", vdd - plate_max, "vdd less the plate's highest voltage"),
-        ("lcg_error_pct", abs(overloaded / clean - 1.0) * 100.0,
-         "LCG read after the HCG overload against the same read after a dark HCG line"),
+        ("lcg_error_pct", error * 100.0,
+         "worst LCG read after the HCG overload against the same read after a dark HCG line"),
     ]
 
 

@@ -38,6 +38,39 @@ def inl_pct(inputs, outputs):
     return float(np.max(np.abs(residual)) / span * 100.0)
 
 
+def linear_range(inputs, outputs, limit_pct=0.5, rail_fraction=0.5):
+    """Largest span from the first level over which the INL stays within limit_pct of that span.
+
+    Levels come in sweep order, each past the one before. The span grows one level at a time
+    and stops at the first level whose INL over the levels so far exceeds the limit, or that
+    has reached a rail: its input no longer moves on (the column at its bottom), or its own
+    step gain falls under rail_fraction of the mean gain below it (the output at a rail).
+    Returns (range, stop, reason): stop is the span of the level that failed, or of the last
+    level where none did, and reason is "inl", "rail" or "end".
+    """
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(outputs, dtype=float)
+    if x.size < 3 or x.size != y.size:
+        raise MeasureError("a range needs three or more matching levels")
+    if np.any(np.diff(x[:3]) < 1e-6):
+        raise MeasureError("the first three levels do not rise")
+    passed = 0.0
+    for k in range(2, x.size):
+        span = x[k] - x[0]
+        mean_gain = (y[k - 1] - y[0]) / (x[k - 1] - x[0])
+        if mean_gain <= 0:
+            raise MeasureError("the output does not follow the input")
+        if x[k] - x[k - 1] < 1e-3 * (x[k - 1] - x[0]):
+            return passed, span, "rail"
+        step_gain = (y[k] - y[k - 1]) / (x[k] - x[k - 1])
+        if step_gain < rail_fraction * mean_gain:
+            return passed, span, "rail"
+        if inl_pct(x[: k + 1], y[: k + 1]) > limit_pct:
+            return passed, span, "inl"
+        passed = span
+    return passed, passed, "end"
+
+
 def settle_time(time, signal, step_time, final_start, final_stop, band=1e-3):
     """Settling time after a step to within band of the step size.
 

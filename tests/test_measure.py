@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import benches, figures  # noqa: E402
-from measure.data import MeasureError, check_operating_point, read_meta, read_table  # noqa: E402
+from measure.data import MeasureError, check_operating_point, read_meta, read_table, trapezoid  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -248,24 +248,41 @@ def _write_table(path, scale_name, scale, columns, complex_values=False):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
-@pytest.mark.parametrize("overloaded_step", [0.7878, 0.7722])
-def test_overload_bench_known_answer(tmp_path, overloaded_step):
+@pytest.mark.parametrize("errors", [(0.7878, 0.78), (0.78, 0.7722)])
+def test_overload_bench_known_answer(tmp_path, errors):
+    # lanes a and c each read the full-scale LCG step; the worst of the two is 1% off lane b
     time = np.linspace(0, 20e-6, 2001)
     t_rst, t_hs, t_lc2, t_ls2 = 6e-6, 8e-6, 12e-6, 14.5e-6
-    plate = np.where((time > 7e-6) & (time < 9e-6), 2.0, 0.5)
-    out_a = np.where(time > t_lc2 + 0.1e-6, 1.3 + overloaded_step, 1.3)
+    plate_a = np.where((time > 7e-6) & (time < 9e-6), 2.0, 0.5)
+    plate_c = np.where((time > 3e-6) & (time < 4e-6), -0.2, 0.4)
+    out_a = np.where(time > t_lc2 + 0.1e-6, 1.3 + errors[0], 1.3)
+    out_c = np.where(time > t_lc2 + 0.1e-6, 1.3 + errors[1], 1.3)
     out_b = np.where(time > t_lc2 + 0.1e-6, 1.3 + 0.78, 1.3)
     col = np.where((time > t_rst + 0.1e-6) & (time < t_hs + 1e-6), 1.4, 2.1)
     _write_table(tmp_path / "overload.dat", "time", time,
-                 {"v(col_a)": col, "v(out_a)": out_a, "v(col_b)": col, "v(out_b)": out_b, "plate_a": plate})
+                 {"v(col_a)": col, "v(out_a)": out_a, "v(col_b)": col, "v(out_b)": out_b,
+                  "v(col_c)": col, "v(out_c)": out_c, "plate_a": plate_a, "plate_c": plate_c})
     (tmp_path / "overload.meta").write_text(
         f"vdd = 3.3\nt_rst = {t_rst}\nt_hs = {t_hs}\nt_lc2 = {t_lc2}\nt_ls2 = {t_ls2}\n"
         f"t_plate_start = 0\nt_plate_stop = {t_ls2}\n")
     result = {name: value for name, value, _ in benches.overload_bench(str(tmp_path))}
     assert result["plate_max_v"] == pytest.approx(2.0)
+    assert result["plate_min_v"] == pytest.approx(-0.2)
     assert result["plate_margin_v"] == pytest.approx(1.3)
     assert result["lcg_error_pct"] == pytest.approx(1.0, rel=1e-6)
     assert result["overload_in_v"] == pytest.approx(0.7)
+
+
+def test_overload_bench_without_the_bright_lane_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 201)
+    flat = np.full(time.size, 1.3)
+    _write_table(tmp_path / "overload.dat", "time", time,
+                 {"v(col_a)": flat, "v(out_a)": flat, "v(col_b)": flat, "v(out_b)": flat, "plate_a": flat})
+    (tmp_path / "overload.meta").write_text(
+        "vdd = 3.3\nt_rst = 6e-6\nt_hs = 8e-6\nt_lc2 = 12e-6\nt_ls2 = 14.5e-6\n"
+        "t_plate_start = 0\nt_plate_stop = 14.5e-6\n")
+    with pytest.raises(MeasureError):
+        benches.overload_bench(str(tmp_path))
 
 
 def test_stability_bench_matches_the_true_loop(tmp_path):
@@ -287,3 +304,207 @@ def test_stability_bench_matches_the_true_loop(tmp_path):
     assert result["pm_amplify_deg"] == pytest.approx(truth["amp"], abs=0.01)
     assert result["pm_reset_deg"] == pytest.approx(truth["rst"], abs=0.01)
     assert truth["amp"] != pytest.approx(truth["rst"], abs=1.0)
+
+
+# linear range
+
+def test_linear_range_stops_at_the_first_bent_level():
+    # gain 6 up to 0.15 V, then a level 2% short: INL over the levels exceeds 0.5% of the span
+    inputs = [0.0, 0.05, 0.10, 0.15, 0.20]
+    outputs = [1.3 + 6 * x for x in inputs[:4]] + [1.3 + 6 * 0.20 * 0.98]
+    found, stop, reason = figures.linear_range(inputs, outputs)
+    assert (found, stop, reason) == (pytest.approx(0.15), pytest.approx(0.20), "inl")
+
+
+def test_linear_range_stops_at_a_rail():
+    # the output clips at 2.2 V; the step into the clip has gain 0 against 6
+    inputs = [0.0, 0.05, 0.10, 0.15, 0.20]
+    outputs = [min(1.3 + 6 * x, 2.2) for x in inputs]
+    found, stop, reason = figures.linear_range(inputs, outputs)
+    assert (found, stop, reason) == (pytest.approx(0.15), pytest.approx(0.20), "rail")
+
+
+def test_linear_range_stops_where_the_input_no_longer_moves():
+    inputs = [0.0, 0.5, 1.0, 1.5, 1.86, 1.86]
+    outputs = [1.3 + 0.6 * x for x in inputs]
+    found, stop, reason = figures.linear_range(inputs, outputs)
+    assert (found, stop, reason) == (pytest.approx(1.86), pytest.approx(1.86), "rail")
+
+
+def test_linear_range_to_the_end_and_a_small_bow():
+    # a bow of 0.2% of the span passes, and the range is the whole sweep
+    inputs = np.linspace(0, 0.3, 7)
+    outputs = 1.3 + 6 * inputs + 0.002 * 1.8 * np.sin(np.pi * inputs / 0.3)
+    found, stop, reason = figures.linear_range(inputs, outputs)
+    assert (found, stop, reason) == (pytest.approx(0.3), pytest.approx(0.3), "end")
+
+
+def test_linear_range_fails_on_garbled_levels():
+    with pytest.raises(MeasureError):
+        figures.linear_range([0.0, 0.1], [1.3, 1.9])
+    with pytest.raises(MeasureError):
+        figures.linear_range([0.0, 0.1, 0.1, 0.2], [1.3, 1.9, 1.9, 2.5])
+    with pytest.raises(MeasureError):
+        figures.linear_range([0.0, 0.1, 0.2, 0.3], [1.3, 1.2, 1.1, 1.0])
+
+
+# linearity benches on made-up runs
+
+def _linearity_run(folder, bench, steps, gain, clip, sinks=None, span_lanes=7):
+    """Lanes with column steps `steps` and out = vclamp + gain x step, clipped at `clip`."""
+    hcg = bench == "hcg_linearity"
+    t_first, t_second = (3e-6, 5e-6) if hcg else (3e-6, 5.5e-6)
+    time = np.linspace(0, 6e-6, 601)
+    columns = {}
+    for lane, step in enumerate(steps):
+        moved = time > t_first + 0.1e-6
+        if hcg:
+            col = np.where(moved, 2.0 - step, 2.0)
+        else:
+            col = np.where(moved, 2.0, 2.0 - step)
+        out = np.where(moved, min(1.3 + gain * step, clip), 1.3)
+        columns[f"v(col_{lane})"] = col
+        columns[f"v(out_{lane})"] = out
+        if sinks is not None:
+            columns[f"i(vpix_{lane})"] = np.full(time.size, -sinks[lane])
+    _write_table(folder / f"{bench}.dat", "time", time, columns)
+    names = ("t_rst", "t_hs") if hcg else ("t_lc", "t_ls")
+    (folder / f"{bench}.meta").write_text(
+        f"lanes = {len(steps)}\nspan_lanes = {span_lanes}\n{names[0]} = {t_first}\n{names[1]} = {t_second}\n")
+
+
+HCG_STEPS = [0.0, 0.024, 0.048, 0.072, 0.096, 0.12, 0.145, 0.157, 0.169, 0.181, 0.193, 0.218, 0.242, 0.483]
+
+
+def test_hcg_linearity_bench_known_answer(tmp_path):
+    # out clips at 2.3 V, so the last level below the clip is 0.157 V (out 2.242 V)
+    _linearity_run(tmp_path, "hcg_linearity", HCG_STEPS, 6.0, 2.3)
+    result = {name: value for name, value, _ in benches.hcg_linearity_bench(str(tmp_path))}
+    assert result["range_v"] == pytest.approx(0.157)
+    assert result["range_stop_v"] == pytest.approx(0.169)
+    assert result["span_v"] == pytest.approx(0.145)
+    assert result["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_hcg_linearity_bench_without_span_lanes_fails(tmp_path):
+    _linearity_run(tmp_path, "hcg_linearity", HCG_STEPS, 6.0, 2.3)
+    meta = (tmp_path / "hcg_linearity.meta").read_text().replace("span_lanes = 7\n", "")
+    (tmp_path / "hcg_linearity.meta").write_text(meta)
+    with pytest.raises(MeasureError):
+        benches.hcg_linearity_bench(str(tmp_path))
+
+
+def test_lcg_linearity_bench_takes_the_sink_at_the_span_bottom(tmp_path):
+    # the span's bottom lane draws 2.94 uA against 3.0 uA at the top; lanes past the span draw
+    # less, and must not be taken for the bottom of the span
+    steps = [0.0, 0.22, 0.44, 0.66, 0.88, 1.1, 1.32, 1.43, 1.54, 1.65, 1.76, 1.86, 1.86, 1.86]
+    sinks = [3.0e-6] * 6 + [2.94e-6] + [1.0e-6] * 7
+    _linearity_run(tmp_path, "lcg_linearity", steps, 0.6, 3.0, sinks)
+    result = {name: value for name, value, _ in benches.lcg_linearity_bench(str(tmp_path))}
+    assert result["sink_bottom_ua"] == pytest.approx(2.94)
+    assert result["sink_change_pct"] == pytest.approx(-2.0)
+    assert result["col_bottom_v"] == pytest.approx(2.0 - 1.32)
+    assert result["range_v"] == pytest.approx(1.86)
+    assert result["span_v"] == pytest.approx(1.32)
+
+
+@pytest.mark.parametrize("steps, ends", [
+    ([0.0, 0.66, 1.32, 1.9], (2, 0)),
+    ([1.32, 0.66, 0.0, 1.9], (0, 2)),
+])
+def test_span_ends_in_both_orders(steps, ends):
+    assert benches.span_ends(steps, 3) == ends
+
+
+# settling and offset benches on made-up runs
+
+@pytest.mark.parametrize("tau", [100e-9, 200e-9])
+def test_settle_bench_known_answer(tmp_path, tau):
+    t_step = 3.05e-6
+    time = np.linspace(0, 6.2e-6, 6201)
+    out = 1.3 + 0.85 * (1 - np.exp(-np.clip(time - t_step, 0, None) / tau))
+    col = np.where(time > t_step, 1.86, 2.0)
+    _write_table(tmp_path / "settle.dat", "time", time, {"v(col_0)": col, "v(out_0)": out})
+    (tmp_path / "settle.meta").write_text(
+        f"t_step = {t_step}\nt_final_start = {t_step + 2.5e-6}\nt_final_stop = {t_step + 3e-6}\n")
+    result = {name: value for name, value, _ in benches.settle_bench(str(tmp_path))}
+    assert result["settle_us"] == pytest.approx(tau * math.log(1000) * 1e6, rel=0.02)
+    assert result["step_v"] == pytest.approx(0.85, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [0.0021, -0.0034])
+def test_offset_bench_known_answer(tmp_path, offset):
+    time = np.linspace(0, 5.1e-6, 511)
+    _write_table(tmp_path / "offset.dat", "time", time,
+                 {"v(out_0)": np.full(time.size, 1.3 + offset), "v(vclamp_0)": np.full(time.size, 1.3)})
+    (tmp_path / "offset.meta").write_text("t_hs = 5e-6\n")
+    result = {name: value for name, value, _ in benches.offset_bench(str(tmp_path))}
+    assert result["hcg_offset_mv"] == pytest.approx(offset * 1e3)
+
+
+def test_offset_bench_without_its_sample_instant_fails(tmp_path):
+    time = np.linspace(0, 5.1e-6, 511)
+    _write_table(tmp_path / "offset.dat", "time", time,
+                 {"v(out_0)": np.full(time.size, 1.3), "v(vclamp_0)": np.full(time.size, 1.3)})
+    (tmp_path / "offset.meta").write_text("t_rst = 3e-6\n")
+    with pytest.raises(MeasureError):
+        benches.offset_bench(str(tmp_path))
+
+
+# noise bench on a made-up run
+
+def _noise_run(folder, gain=6.0, white=1e-7, pixel=2e-7):
+    """White densities from 10 Hz to 1 GHz; the reset and amplify spectra are at out."""
+    frequency = np.logspace(1, 9, 161)
+    for name, density in (("noise_reset", white), ("noise_amp", white), ("noise_pixel", pixel)):
+        _write_table(folder / f"{name}.dat", "frequency", frequency,
+                     {"onoise_spectrum": np.full(frequency.size, density)})
+    _write_table(folder / "noise_gain.dat", "frequency", np.array([1e4]),
+                 {"v(out_amp)": np.array([gain + 0j]), "v(col_amp)": np.array([1.0 + 0j])},
+                 complex_values=True)
+    (folder / "noise.meta").write_text("rf = 31000\ninterval = 2e-6\n")
+
+
+def _expected_noise(gain, white, pixel, temp):
+    frequency = np.logspace(1, 9, 161)
+    weight = figures.sampled_weight(frequency, 2e-6)
+    sampled = float(trapezoid(white ** 2 * weight, frequency))
+    ktc = 1.380649e-23 * (temp + 273.15) / 0.5e-12
+    readout = math.sqrt(2 * sampled + ktc) / gain
+    return readout, math.sqrt(2 * sampled * pixel ** 2 / white ** 2)
+
+
+@pytest.mark.parametrize("gain", [6.0, 4.0])
+def test_noise_bench_known_answer(tmp_path, monkeypatch, gain):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _noise_run(tmp_path, gain=gain)
+    result = {name: value for name, value, _ in benches.noise_bench(str(tmp_path))}
+    readout, pixel = _expected_noise(gain, 1e-7, 2e-7, 27)
+    assert result["hcg_noise_uv"] == pytest.approx(readout * 1e6, rel=1e-6)
+    assert result["pixel_noise_uv"] == pytest.approx(pixel * 1e6, rel=1e-6)
+    assert result["adc_ktc_uv"] == pytest.approx(91.0 / gain, rel=0.01)
+    # about 1 GHz of 100 nV/rtHz: 3.16 mV per sample at out, 745 uV at col for gain 6
+    if gain == 6.0:
+        assert result["hcg_noise_uv"] == pytest.approx(745.5, rel=0.01)
+
+
+def test_noise_bench_needs_a_temperature_and_a_plausible_gain(tmp_path, monkeypatch):
+    _noise_run(tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError):
+        benches.noise_bench(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    with pytest.raises(MeasureError):
+        benches.noise_bench(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _noise_run(tmp_path, gain=60.0)
+    with pytest.raises(MeasureError):
+        benches.noise_bench(str(tmp_path))
+
+
+def test_noise_bench_with_a_missing_spectrum_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _noise_run(tmp_path)
+    os.remove(tmp_path / "noise_amp.dat")
+    with pytest.raises(MeasureError):
+        benches.noise_bench(str(tmp_path))
