@@ -8,6 +8,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
+CROSSINGS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_bcs ff_wcs
+CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability
 PYTHON ?= python3
 
 .PHONY: all netlist typ test corners mc signoff clean
@@ -30,12 +32,20 @@ typ: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every bench at every corner of the specification, recorded in runs/corners/
+# every bench at every corner of the specification, recorded in runs/corners/, then each
+# block's shortest bench and the column, settle and stability benches at the crossings of the
+# ranges, recorded in runs/crossings/; failures are recorded too and fail the target at the end
 corners: netlist
-	@mkdir -p runs/corners
-	@set -e; for bench in $(BENCHES); do \
+	@mkdir -p runs/corners runs/crossings
+	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench > runs/corners/$$bench.txt 2>&1 || status=1; \
 	  cp build/signoff/column.sim.$$bench/spec/table.md runs/corners/$$bench.md; \
+	done; \
+	for bench in $(CROSSING_BENCHES); do \
+	  : > runs/crossings/$$bench.txt; \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim runs/crossings/crossings.toml $$bench --corner $$corner >> runs/crossings/$$bench.txt 2>&1 || status=1; \
+	  done; \
 	done; exit $${status:-0}
 
 # offset over 300 fixed-seed mismatch samples at typical, recorded in runs/mc/

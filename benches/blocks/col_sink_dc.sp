@@ -79,9 +79,9 @@ else
   echo "error: noise point is not at 100 kHz"
 end
 
-* column noise estimate: sink current into the follower's 15 kohm, weighted by
-* double sampling 2 us apart and a 1.2 MHz readout pole, trapezoid sum
-let vcol2 = (onoise_spectrum * 15k)^2 * 4 * sin(pi * f * 2u)^2 / (1 + (f / 1.2meg)^2)
+* column noise estimate: sink current into the follower's output resistance (31 kohm at tt,
+* the rf of the noise bench), weighted by double sampling 2 us apart and a 1.2 MHz readout pole
+let vcol2 = (onoise_spectrum * 31k)^2 * 4 * sin(pi * f * 2u)^2 / (1 + (f / 1.2meg)^2)
 let step = f[1] - f[0]
 let total = (mean(vcol2) * n - (vcol2[0] + vcol2[n - 1]) / 2) * step
 let col_noise_uv = sqrt(total) * 1e6

@@ -14,13 +14,17 @@ Two delays add up. The filter time constant was near 5 us, and the reference cur
 
 The filter is now one 0.5u/20u resistor with its gate on vdd (about 0.2 Mohm at tt) on 3.5 pF. The PMOS stacks are 0.3 um wide (0.3u/11.5u under 0.3u/12u), which keeps the W/L of MPA and cuts the gate area of each stack from 26 to 7 um^2. The col_sink startup testbench now shows the sink within 1% of its settled current after 8 us at tt and 11 us at ss_hot.
 
-The filter corner is 134 kHz at ss_hot and 230 kHz at tt. A longer resistor does little for noise: with 0.5u/40u the column noise falls from 28 to 26 uV at ss_hot, while the error at 20 us grows to 0.5%. We kept the short one.
+The filter corner is 134 kHz at ss_hot and 230 kHz at tt. A longer resistor does little for noise: with 0.5u/40u the column noise fell from 28 to 26 uV at ss_hot in the earlier estimate, while the error at 20 us grew to 0.5%. We kept the short one.
 
 The figures come from `signoff sim` of the col_sink_startup and col_sink_dc block benches on the schematic.
 
+## Correction of the column noise
+
+The column-noise estimate of the col_sink_dc bench first took the pixel follower's output resistance as 15 kohm. The pixel bench model's is 31 kohm at tt (rf of the noise bench, `signoff sim signoff/column.toml noise --corner tt`), so that estimate was about half the real one, and the 0.5u/40u comparison above is low by the same factor. The bench now uses 31 kohm, and the table gives the corrected figures (col_sink_dc, `signoff sim` at the four corners, schematic). The noise bench itself was never affected, because it takes the follower's resistance from its own AC run.
+
 | corner | error at 20 us | within 1% after | column noise |
 | --- | --- | --- | --- |
-| tt | 0.0001% | 7.9 us | 29.8 uV |
-| ss_hot | 0.004% | 11.2 us | 28.0 uV |
-| ss_cold | 0.0005% | 9.9 us | 28.0 uV |
-| ff_cold | 0.00004% | 6.0 us | 31.2 uV |
+| tt | 0.0001% | 7.9 us | 61.6 uV |
+| ss_hot | 0.004% | 11.2 us | 57.8 uV |
+| ss_cold | 0.0005% | 9.9 us | 57.8 uV |
+| ff_cold | 0.00004% | 6.0 us | 64.4 uV |
