@@ -66,22 +66,3 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=vcn}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vcp}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
-T {Estimated wire loads until the OTA is drawn and extracted} 1800 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 100 0 0 {name=CW_x model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 70 0 1 {name=lw1 lab=x}
-C {lab_pin.sym} 1800 130 0 1 {name=lw2 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1950 100 0 0 {name=CW_tail model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1950 70 0 1 {name=lw3 lab=tail}
-C {lab_pin.sym} 1950 130 0 1 {name=lw4 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 100 0 0 {name=CW_d1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 70 0 1 {name=lw5 lab=d1}
-C {lab_pin.sym} 2100 130 0 1 {name=lw6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2250 100 0 0 {name=CW_d2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2250 70 0 1 {name=lw7 lab=d2}
-C {lab_pin.sym} 2250 130 0 1 {name=lw8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 100 0 0 {name=CW_p1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 70 0 1 {name=lw9 lab=p1}
-C {lab_pin.sym} 2400 130 0 1 {name=lw10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 100 0 0 {name=CW_p2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2550 70 0 1 {name=lw11 lab=p2}
-C {lab_pin.sym} 2550 130 0 1 {name=lw12 lab=vss}
