@@ -49,3 +49,18 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# drawn OTA: layout, and the match against its schematic with extraction
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout pex
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	$(MAGIC) layout/ota.tcl > build/layout-ota.log 2>&1 || { tail -20 build/layout-ota.log; exit 1; }
+	grep '^ota: ' build/layout-ota.log
+	test -s $@
+
+pex: layout build/netlist/ota.spice
+	signoff extract signoff/ota.toml ota
