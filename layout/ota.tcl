@@ -50,24 +50,22 @@ proc device {type w l nf topc botc x y} {
     getcell $cell child 0 0 parent $x [expr {$y - 0.095 * ($botc - $topc)}]
 }
 
-proc pitch {l} {
-    expr {$l + 0.38}
-}
-
-# centre of diffusion strip k of a device of nf fingers centred on x
+# Centre of diffusion strip k of a device of nf fingers centred on x. The
+# generated fingers share their contact strips at a pitch of l + 0.38 um.
 proc strip {l nf k x} {
-    expr {$x + ($k - $nf / 2.0) * [pitch $l]}
+    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
 }
 
-# Widens a tap ring's diffusion to 0.4 um, because the 0.3 um that the PDK's
-# ring has gets a thick-oxide layer under the 0.86 um minimum (TGO.f).
-proc ring_diffusion {layer x0 y0 x1 y1} {
+# Tap ring on the centre lines of the box. Its diffusion is widened to 0.4 um,
+# because the PDK's 0.3 um gets a thick-oxide layer under the 0.86 um minimum (TGO.f).
+proc ring {draw diffusion x0 y0 x1 y1} {
     global ring_half
-    set h $ring_half
-    rect $layer [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y0 + $h}]
-    rect $layer [expr {$x0 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}]
-    rect $layer [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x0 + $h}] [expr {$y1 + $h}]
-    rect $layer [expr {$x1 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}]
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    $draw
+    foreach {left bottom right top} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect $diffusion [expr {$left - $ring_half}] [expr {$bottom - $ring_half}] \
+            [expr {$right + $ring_half}] [expr {$top + $ring_half}]
+    }
 }
 
 proc port_label {name layer x0 y0 x1 y1} {
@@ -82,13 +80,13 @@ if {$pair_nf % 2 != 0} {
 
 # columns: x and out run straight up from the NMOS cascodes to the PMOS ones
 set pair_count [expr {2 * $pair_nf + 2}]
-set pair_half [expr {$pair_count * [pitch $pair_l] / 2.0 + 0.15}]
+set pair_half [expr {[strip $pair_l $pair_count $pair_count 0] + 0.15}]
 set ring_x [expr {$pair_half + $tap_side_gap + $ring_half}]
 set edge [expr {$ring_x + $ring_half}]
-set load_x [pitch $load_l]
-set x_col [expr {-$load_x + [pitch $casp_l]}]
-set casp_x [expr {-$load_x + [pitch $casp_l] / 2.0}]
-set casn_half [expr {$casn_nf / 2.0 * [pitch $casn_l] + 0.15}]
+set load_x [strip $load_l 2 2 0]
+set casp_x [strip $casp_l 1 1 -$load_x]
+set x_col [strip $casp_l 1 1 $casp_x]
+set casn_half [expr {[strip $casn_l $casn_nf $casn_nf 0] + 0.15}]
 if {-$x_col - $casn_half < 0.25} {
     error "the NMOS cascodes overlap: shorten them or lengthen the mirror"
 }
@@ -129,7 +127,7 @@ set inp_gate [expr {$pair_top + 0.22}]
 set order D[string repeat ABBA [expr {$pair_nf / 2}]]D
 for {set k 0} {$k < $pair_count} {incr k} {
     set finger [string index $order $k]
-    set x [expr {($k + 0.5 - $pair_count / 2.0) * [pitch $pair_l]}]
+    set x [strip $pair_l $pair_count [expr {$k + 0.5}] 0]
     if {$finger eq "B"} {
         device sg13_hv_nmos $pair_w $pair_l 1 0 1 $x $pair_y
     } else {
@@ -144,7 +142,7 @@ set bus_y(tail) [expr {$pair_bottom + 0.2 * $pair_w}]
 set bus_y(d2) [expr {$pair_bottom + 0.5 * $pair_w}]
 set bus_y(d1) [expr {$pair_bottom + 0.8 * $pair_w}]
 for {set k 0} {$k <= $pair_count} {incr k} {
-    set x [expr {($k - $pair_count / 2.0) * [pitch $pair_l]}]
+    set x [strip $pair_l $pair_count $k 0]
     if {$k == 0 || $k == $pair_count} {
         set net d1
     } elseif {$k % 2 == 0} {
@@ -171,7 +169,7 @@ rect m1 [expr {$inn_x - 0.23}] [expr {$inn_gate - 0.32}] [expr {[lindex $fingers
 # Each dummy has its gate on its own outer strip as well, so that all three
 # terminals sit on d1 and LVS drops it. A dummy gate on vss stays a device.
 foreach side {-1 1} dummy [list [lindex $fingers(D) 0] [lindex $fingers(D) end]] {
-    set outer [expr {$side * $pair_count / 2.0 * [pitch $pair_l]}]
+    set outer [expr {$side * [strip $pair_l $pair_count $pair_count 0]}]
     rect m1 [expr {$outer - 0.15}] [expr {$pair_top - 0.5}] [expr {$outer + 0.15}] [expr {$inp_gate + 0.32}]
     rect m1 [expr {min($outer - 0.15, $dummy - 0.23)}] [expr {$inp_gate - 0.08}] \
         [expr {max($outer + 0.15, $dummy + 0.23)}] [expr {$inp_gate + 0.32}]
@@ -181,7 +179,7 @@ foreach side {-1 1} dummy [list [lindex $fingers(D) 0] [lindex $fingers(D) end]]
 set vcn_gate [expr {$inp_gate + 0.89}]
 set casn_bottom [expr {$vcn_gate + 0.22}]
 set casn_top [expr {$casn_bottom + $casn_w}]
-set casn_y [expr {($casn_bottom + $casn_w / 2.0)}]
+set casn_y [expr {$casn_bottom + $casn_w / 2.0}]
 set casn_bus [expr {$casn_bottom + 0.25 * $casn_w}]
 set drain_bus [expr {$casn_bottom + 0.75 * $casn_w}]
 foreach side {-1 1} source {d1 d2} {
@@ -209,7 +207,7 @@ foreach side {-1 1} source {d1 d2} {
     }
 
     # d1 and d2 rise on metal4 beside the middle of each cascode
-    set riser [expr {$centre - $side * [pitch $casn_l] / 2.0}]
+    set riser [strip $casn_l $casn_nf [expr {($casn_nf - $side) / 2.0}] $centre]
     via via3 m3 m4 $riser $bus_y($source)
     via via3 m3 m4 $riser $casn_bus
     rect m4 [expr {$riser - 0.15}] $bus_y($source) [expr {$riser + 0.15}] $casn_bus
@@ -219,9 +217,7 @@ rect m1 [expr {$vcn_x - 0.15}] [expr {$vcn_gate - 0.32}] [expr {-$vcn_x}] [expr 
 
 # substrate ring around the NMOS
 set ring_top [expr {$casn_top + $tap_gap + $ring_half}]
-box values -${ring_x}um 0um ${ring_x}um ${ring_top}um
-sg13g2::hvsubconn_guard_draw
-ring_diffusion hvpsd -$ring_x 0 $ring_x $ring_top
+ring sg13g2::hvsubconn_guard_draw hvpsd -$ring_x 0 $ring_x $ring_top
 
 # PMOS cascodes, with their outer strips under the mirror's drains
 set well_bottom [expr {$ring_top + $well_gap}]
@@ -232,7 +228,7 @@ set casp_y [expr {($casp_bottom + $casp_top) / 2.0}]
 device sg13_hv_pmos $casp_w $casp_l 1 0 1 $casp_x $casp_y
 device sg13_hv_pmos $casp_w $casp_l 1 0 1 [expr {-$casp_x}] $casp_y
 set vcp_x [expr {$x_col - 0.6}]
-rect m1 [expr {$vcp_x - 0.15}] [expr {$vcp_gate - 0.32}] [expr {-$casp_x + [pitch $casp_l] / 2.0}] [expr {$vcp_gate + 0.08}]
+rect m1 [expr {$vcp_x - 0.15}] [expr {$vcp_gate - 0.32}] $load_x [expr {$vcp_gate + 0.08}]
 
 # mirror: p1, vdd, p2 strips with the gates joined below
 set x_gate [expr {$casp_top + 0.62}]
@@ -244,9 +240,7 @@ rect m1 [expr {min($x_col, -$load_x) - 0.15}] [expr {$x_gate - 0.32}] [expr {$lo
 # NWell with its ntap ring, and the mirror's source up to it
 set well_top [expr {$load_top + $tap_gap + $ring_half}]
 set well_x [expr {$load_x + 0.15 + $tap_side_gap + $ring_half}]
-box values -${well_x}um ${well_bottom}um ${well_x}um ${well_top}um
-sg13g2::hvnwell_draw
-ring_diffusion hvnsd -$well_x $well_bottom $well_x $well_top
+ring sg13g2::hvnwell_draw hvnsd -$well_x $well_bottom $well_x $well_top
 set margin [expr {$ring_half + 0.65}]
 rect nwell [expr {-$well_x - $margin}] [expr {$well_bottom - $margin}] [expr {$well_x + $margin}] [expr {$well_top + $margin}]
 rect m1 -0.15 [expr {$load_top - 0.5}] 0.15 [expr {$well_top + 0.08}]
