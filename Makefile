@@ -58,6 +58,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 layout: build/layout/ota.gds
 
 build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build
+	rm -f $@
 	$(MAGIC) layout/ota.tcl > build/layout-ota.log 2>&1 || { tail -20 build/layout-ota.log; exit 1; }
 	grep '^ota: ' build/layout-ota.log
 	test -s $@
