@@ -60,7 +60,7 @@ layout: build/layout/ota.gds
 build/layout/ota.gds: layout/ota.tcl
 	@mkdir -p build
 	rm -f $@
-	$(MAGIC) layout/ota.tcl > build/layout-ota.log 2>&1 || { tail -20 build/layout-ota.log; exit 1; }
+	$(MAGIC) layout/ota.tcl < /dev/null > build/layout-ota.log 2>&1 || { tail -20 build/layout-ota.log; exit 1; }
 	grep '^ota: ' build/layout-ota.log
 	test -s $@
 
