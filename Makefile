@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/column.toml
 PYTHON ?= python3
 
-.PHONY: all netlist typ test corners mc signoff clean
+.PHONY: all netlist typ test corners mc signoff clean layout pex
 
 all: netlist
 
@@ -46,6 +46,17 @@ mc: netlist
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sc_net.gds
+
+build/layout/sc_net.gds: layout/sc_net.tcl
+	$(MAGIC) layout/sc_net.tcl
+
+# extracted netlist of the network, written to build/extracted/sc_net.spice
+pex: build/layout/sc_net.gds build/netlist/sc_net.spice
+	signoff extract signoff/sc_net.toml sc_net
 
 clean:
 	rm -rf build

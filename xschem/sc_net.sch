@@ -245,22 +245,6 @@ C {lab_pin.sym} 1700 930 0 1 {name=l158 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=CD7 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 870 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 1800 930 0 1 {name=l146 lab=vss}
-T {Estimated wire loads until the array is drawn and extracted} 1200 1410 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CW_inn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 1 {name=l159 lab=inn}
-C {lab_pin.sym} 1200 1530 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=CW_ota model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1470 0 1 {name=l161 lab=ota}
-C {lab_pin.sym} 1400 1530 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CW_cser_b model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 1470 0 1 {name=l163 lab=cser_b}
-C {lab_pin.sym} 1600 1530 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=CW_out model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 1470 0 1 {name=l165 lab=out}
-C {lab_pin.sym} 1800 1530 0 1 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=CW_col model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 1 {name=l167 lab=col}
-C {lab_pin.sym} 2000 1530 0 1 {name=l168 lab=vss}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=col}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ota}
