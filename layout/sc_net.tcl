@@ -69,10 +69,14 @@ set bus_x [dict create ota 10.0 cser_b 13.75 col 16.5]
 set bus_rows [dict create ota {4 19} cser_b {8} col {2 6 17 21}]
 
 # metal7 feeds of inn and out over the dummy columns, and their TopVia2 straps
-set inn_feed_x 2.0
-set out_feed_x 25.6
+set inn_feed_x 0.0
+set out_feed_x 27.6
 set inn_via_rows {2 20}
 set out_via_rows {8}
+
+# vss TopMetal2 between each feed and the plates it passes: x, first and last row gap tied down
+set inn_shield {5.0 3 19}
+set out_shield {24.6 0 6}
 
 # switch rows
 set y_ota -1.2
@@ -80,6 +84,7 @@ set y_stack -1.9
 set y_plate_b -2.2
 set y_ptap -3.05
 set y_n -4.0
+set x_inn_drop 2.5
 
 proc r {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
@@ -190,8 +195,9 @@ for {set row 0} {$row < $rows} {incr row} {
                 }
             }
             if {$top_net($here) eq $top_net($above)} {
-                r m6 [expr {$xc - 1.0}] [expr {$y0 + $unit_m5 - $m6_in}] \
-                    [expr {$xc + 1.0}] [expr {$y1 + $m6_in}]
+                set reach [expr {$here eq "d" ? $half - $m6_in : 1.0}]
+                r m6 [expr {$xc - $reach}] [expr {$y0 + $unit_m5 - $m6_in}] \
+                    [expr {$xc + $reach}] [expr {$y1 + $m6_in}]
             }
         }
     }
@@ -223,12 +229,16 @@ dict for {net x} $bus_x {
     place $via(v34) $x $bottom
 }
 
-# inn and out feeds on TopMetal2
+# inn and out feeds on TopMetal2, with TopVia2 in the strap between two rows
+proc gap_y {row} {
+    global ybase unit_m5
+    return [expr {($ybase($row) + $unit_m5 + $ybase([expr {$row + 1}])) / 2.0}]
+}
 proc feed {x_feed rows column} {
-    global ybase xbase half unit_m5 m6_in via y_stack
+    global xbase half via y_stack
     set top $y_stack
     foreach row $rows {
-        set yc [expr {$ybase($row) + $unit_m5 + ($ybase([expr {$row + 1}]) - $ybase($row) - $unit_m5) / 2.0}]
+        set yc [gap_y $row]
         set xc [expr {$xbase($column) + $half}]
         place $via(v67) $xc $yc
         r m7 $xc [expr {$yc - 1.0}] [expr {$x_feed + 1.0}] [expr {$yc + 1.0}]
@@ -239,6 +249,19 @@ proc feed {x_feed rows column} {
 }
 feed $inn_feed_x $inn_via_rows 1
 feed $out_feed_x $out_via_rows 2
+
+# Each shield stops 2 um short of the feed branches, and ties to the dummy TopMetal1 below.
+proc shield {x row0 row1 y0 y1} {
+    global via
+    r m7 [expr {$x - 1.0}] $y0 [expr {$x + 1.0}] $y1
+    for {set row $row0} {$row <= $row1} {incr row} {
+        place $via(v67) $x [gap_y $row]
+    }
+}
+lassign $inn_shield x row0 row1
+shield $x $row0 $row1 [expr {[gap_y [lindex $inn_via_rows 0]] + 3.0}] [expr {[gap_y [lindex $inn_via_rows end]] - 3.0}]
+lassign $out_shield x row0 row1
+shield $x $row0 $row1 0.0 [expr {[gap_y [lindex $out_via_rows 0]] - 3.0}]
 
 # device placement: nmos by the top of the active area, pmos likewise
 set y_gate_n [expr {$y_n - $wmax_n - 1.3}]
@@ -326,14 +349,20 @@ foreach name [array names dev] {
 }
 
 # transmission gates: N and P contacts joined across the gate channel
-foreach {nname pname} {MNR MPR MNL MPL MNO MPO} {
+foreach {nname pname} {MNL MPL MNO MPO} {
     link $nname $pname -1
     link $nname $pname 1
 }
+link MNR MPR 1
 
-# inn and out onto their feeds
+# inn and out onto their feeds; the MPR side of inn takes its own path so that it runs beside no ota metal
 rise MNR -1 $y_stack
 r m2 [expr {$inn_feed_x + 1.0}] [expr {$y_stack - 0.1}] [expr {[stripe_x MNR -1] + 0.1}] [expr {$y_stack + 0.1}]
+set x [stripe_x MPR -1]
+set y_turn [expr {$y_p + 0.5}]
+r m2 [expr {$x - 0.1}] [expr {$ytop(MPR) - 0.2}] [expr {$x + 0.1}] [expr {$y_turn + 0.1}]
+r m2 [expr {$x_inn_drop - 0.1}] [expr {$y_turn - 0.1}] [expr {$x + 0.1}] [expr {$y_turn + 0.1}]
+r m2 [expr {$x_inn_drop - 0.1}] [expr {$y_turn - 0.1}] [expr {$x_inn_drop + 0.1}] [expr {$y_stack + 0.1}]
 rise MNO 1 $y_stack
 r m2 [expr {[stripe_x MNO 1] - 0.1}] [expr {$y_stack - 0.1}] [expr {$out_feed_x + 1.0}] [expr {$y_stack + 0.1}]
 
