@@ -98,18 +98,6 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
-proc tap {contact diff x0 y0 x1 y1} {
-    r $contact $x0 $y0 $x1 $y1
-    r $diff [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
-    r m1 [expr {$x0 - 0.07}] [expr {$y0 - 0.05}] [expr {$x1 + 0.07}] [expr {$y1 + 0.05}]
-}
-
-proc port_label {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
 # cells from the kit generators
 set mim [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_w]
 foreach name [array names dev] {
@@ -123,7 +111,7 @@ foreach name [array names dev] {
     }
 }
 foreach {name bottom top} {
-    v12 metal1 metal2  v13 metal1 metal3  v23 metal2 metal3  v34 metal3 metal4
+    v13 metal1 metal3  v23 metal2 metal3  v34 metal3 metal4
     v45 metal4 metal5  v56 metal5 metal6  v67 metal6 metal7  v15 metal1 metal5
     v27 metal2 metal7
 } {
@@ -147,7 +135,6 @@ for {set column 0} {$column < $columns} {incr column} {
     set xbase($column) [expr {$column * $pitch}]
 }
 set array_w [expr {$xbase([expr {$columns - 1}]) + $unit_m5}]
-set array_h [expr {$ybase([expr {$rows - 1}]) + $unit_m5}]
 set m6_in [expr {($unit_m5 - 5.35) / 2.0}]
 set half [expr {$unit_m5 / 2.0}]
 
@@ -234,36 +221,31 @@ proc gap_y {row} {
     global ybase unit_m5
     return [expr {($ybase($row) + $unit_m5 + $ybase([expr {$row + 1}])) / 2.0}]
 }
-proc feed {x_feed rows column} {
-    global xbase half via y_stack
+foreach {x_feed via_rows column} [list $inn_feed_x $inn_via_rows 1 $out_feed_x $out_via_rows 2] {
     set top $y_stack
-    foreach row $rows {
+    foreach row $via_rows {
         set yc [gap_y $row]
         set xc [expr {$xbase($column) + $half}]
         place $via(v67) $xc $yc
         r m7 $xc [expr {$yc - 1.0}] [expr {$x_feed + 1.0}] [expr {$yc + 1.0}]
-        if {$yc > $top} {set top $yc}
+        set top [expr {max($top, $yc)}]
     }
     r m7 $x_feed [expr {$y_stack - 1.0}] [expr {$x_feed + 2.0}] [expr {$top + 1.0}]
     place $via(v27) [expr {$x_feed + 1.0}] $y_stack
 }
-feed $inn_feed_x $inn_via_rows 1
-feed $out_feed_x $out_via_rows 2
 
 # Each shield stops 2 um short of the feed branches, and ties to the dummy TopMetal1 below.
-proc shield {x row0 row1 y0 y1} {
-    global via
+foreach {spec y0 y1} [list \
+        $inn_shield [expr {[gap_y [lindex $inn_via_rows 0]] + 3.0}] [expr {[gap_y [lindex $inn_via_rows end]] - 3.0}] \
+        $out_shield 0.0 [expr {[gap_y [lindex $out_via_rows 0]] - 3.0}]] {
+    lassign $spec x row0 row1
     r m7 [expr {$x - 1.0}] $y0 [expr {$x + 1.0}] $y1
     for {set row $row0} {$row <= $row1} {incr row} {
         place $via(v67) $x [gap_y $row]
     }
 }
-lassign $inn_shield x row0 row1
-shield $x $row0 $row1 [expr {[gap_y [lindex $inn_via_rows 0]] + 3.0}] [expr {[gap_y [lindex $inn_via_rows end]] - 3.0}]
-lassign $out_shield x row0 row1
-shield $x $row0 $row1 0.0 [expr {[gap_y [lindex $out_via_rows 0]] - 3.0}]
 
-# device placement: nmos by the top of the active area, pmos likewise
+# device rows, each aligned on the top edge of its active areas
 set y_gate_n [expr {$y_n - $wmax_n - 1.3}]
 set y_gate_p [expr {$y_gate_n - 1.0}]
 set y_p [expr {$y_gate_p - 1.1}]
@@ -286,18 +268,22 @@ foreach name [array names dev] {
     }
 }
 
-# substrate tap along the nmos row and nwell tap below the pmos row
-tap hvpsc hvpsd 0.3 [expr {$y_ptap - 0.15}] [expr {$array_w - 0.3}] [expr {$y_ptap + 0.15}]
-r m1 0.2 [expr {$y_ptap - 0.25}] [expr {$array_w - 0.2}] [expr {$y_ptap + 0.25}]
+# substrate tap along the nmos row, nwell tap below the pmos row
+set nwell_x0 3.5
+set nwell_x1 27.2
+foreach {contact diff x0 x1 y} [list hvpsc hvpsd 0.3 [expr {$array_w - 0.3}] $y_ptap \
+        hvnsc hvnsd [expr {$nwell_x0 + 0.9}] [expr {$nwell_x1 - 0.9}] $y_ntap] {
+    r $contact $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    r $diff [expr {$x0 - 0.07}] [expr {$y - 0.22}] [expr {$x1 + 0.07}] [expr {$y + 0.22}]
+    r m1 [expr {$x0 - 0.1}] [expr {$y - 0.25}] [expr {$x1 + 0.1}] [expr {$y + 0.25}]
+}
+r nwell $nwell_x0 [expr {$y_ntap - 1.0}] $nwell_x1 [expr {$y_p + 0.75}]
+
+# substrate rail up to the dummy ring at both corners
 foreach x [list 0.6 [expr {$array_w - 0.6}]] {
     r m1 [expr {$x - 0.15}] $y_ptap [expr {$x + 0.15}] 0.5
     place $via(v15) $x 0.5
 }
-set nwell_x0 3.5
-set nwell_x1 27.2
-tap hvnsc hvnsd [expr {$nwell_x0 + 0.9}] [expr {$y_ntap - 0.15}] [expr {$nwell_x1 - 0.9}] [expr {$y_ntap + 0.15}]
-r m1 [expr {$nwell_x0 + 0.8}] [expr {$y_ntap - 0.25}] [expr {$nwell_x1 - 0.8}] [expr {$y_ntap + 0.25}]
-r nwell $nwell_x0 [expr {$y_ntap - 1.0}] $nwell_x1 [expr {$y_p + 0.75}]
 
 # stripe helpers: side -1 is the left contact, +1 the right
 proc stripe_x {name side} {
@@ -420,15 +406,20 @@ track $y_gate_p [dict get $xdev MNP1] [stripe_x MNI3 -1]
 track $y_gate_p [stripe_x MNI2 -1] 24.2
 
 # ports
-port_label col m3 [expr {[dict get $bus_x col] - 0.2}] $y_plate_b
-port_label inn m7 [expr {$inn_feed_x + 1.0}] [expr {$y_stack + 3.0}]
-port_label ota m3 [dict get $bus_x ota] $y_ota
-port_label out m7 [expr {$out_feed_x + 1.0}] [expr {$y_stack + 3.0}]
-port_label ph_rst m3 [dict get $xdev MNI1] $y_gate_n
-port_label ph_out m3 23.0 $y_gate_n
-port_label ph_ls m3 17.0 $y_gate_n
-port_label vdd m1 [expr {$array_w / 2.0}] $y_ntap
-port_label vss m1 [expr {$array_w / 2.0}] $y_ptap
+foreach {name layer x y} [list \
+        col m3 [expr {[dict get $bus_x col] - 0.2}] $y_plate_b \
+        inn m7 [expr {$inn_feed_x + 1.0}] [expr {$y_stack + 3.0}] \
+        ota m3 [dict get $bus_x ota] $y_ota \
+        out m7 [expr {$out_feed_x + 1.0}] [expr {$y_stack + 3.0}] \
+        ph_rst m3 [dict get $xdev MNI1] $y_gate_n \
+        ph_out m3 23.0 $y_gate_n \
+        ph_ls m3 17.0 $y_gate_n \
+        vdd m1 [expr {$array_w / 2.0}] $y_ntap \
+        vss m1 [expr {$array_w / 2.0}] $y_ptap] {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
 
 # size and GDS
 select top cell
