@@ -11,8 +11,10 @@ CONFIG := signoff/column.toml
 CROSSINGS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_bcs ff_wcs
 CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners mc signoff clean
+.PHONY: all netlist typ test corners mc signoff layout pex clean layout pex
 
 all: netlist
 
@@ -57,22 +59,24 @@ mc: netlist
 signoff: netlist
 	signoff run $(CONFIG)
 
+# drawn ota and sc_net, and the core of the two with its picture; Magic reads no input,
+# so that a script error cannot hang make
+layout: build/layout/core.gds doc/core.png
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.gds
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep -E '^(ota|sc_net|core): ' build/layout/magic.log
+	test -s build/layout/ota.gds && test -s build/layout/sc_net.gds && test -s $@
+
+doc/core.png: build/layout/core.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/picture.py
+
+# layout against schematic, and the extracted netlists in build/extracted/
+pex: layout netlist
+	signoff extract signoff/ota.toml ota
+	signoff extract signoff/sc_net.toml sc_net
+
 clean:
 	rm -rf build
-
-# drawn OTA: layout, and the match against its schematic with extraction
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-.PHONY: layout pex
-
-layout: build/layout/ota.gds
-
-build/layout/ota.gds: layout/ota.tcl
-	@mkdir -p build
-	rm -f $@
-	$(MAGIC) layout/ota.tcl < /dev/null > build/layout-ota.log 2>&1 || { tail -20 build/layout-ota.log; exit 1; }
-	grep '^ota: ' build/layout-ota.log
-	test -s $@
-
-pex: layout build/netlist/ota.spice
-	signoff extract signoff/ota.toml ota
