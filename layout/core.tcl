@@ -322,11 +322,14 @@ set wmax_p 6.0
 
 # unit capacitor
 set unit_w 5.75
+set trim_w 3.2
 set unit_m5 6.95
 set unit_gap 0.6
 set shield_gap 3.32
 
-# unit map, top row first: s Cs, f CF, c Cser, d dummy; a shield row follows rows 7 and 15
+# unit map, top row first: s Cs, f CF, c Cser, t trim, d dummy; a shield row follows rows 7
+# and 15. Cser is 15 units and a trim MIM of 3.2 by 3.2 um (about 0.3 unit) in the slot of its
+# top left unit, which centres the gain ratio on 10 with the extracted load on out.
 set unit_map {
     {d d d d}
     {d s s d}
@@ -336,7 +339,7 @@ set unit_map {
     {d s s d}
     {d s s d}
     {d s s d}
-    {d c c d}
+    {d t c d}
     {d c c d}
     {d c c d}
     {d c c d}
@@ -354,8 +357,8 @@ set unit_map {
     {d d d d}
 }
 set shield_after {7 15}
-array set bottom_net {s col f ota c cser_b d vss}
-array set top_net {s inn f inn c out d vss}
+array set bottom_net {s col f ota c cser_b t cser_b d vss}
+array set top_net {s inn f inn c out t out d vss}
 
 # vertical buses on metal4 under the array, and the vias to their plates
 set bus_x [dict create ota 10.0 cser_b 13.75 col 16.5]
@@ -393,6 +396,7 @@ proc place {cell x y} {
 
 # cells from the kit generators
 set mim [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_w]
+set trim_mim [magic::gencell_makecell sg13g2::cap_cmim w $trim_w l $trim_w]
 foreach name [array names dev] {
     lassign $dev($name) kind w l nf
     if {$kind eq "n"} {
@@ -438,7 +442,19 @@ proc unit {row column} {
 # units
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
-        place $mim [expr {$xbase($column) + $half}] [expr {$ybase($row) + $half}]
+        set xc [expr {$xbase($column) + $half}]
+        set yc [expr {$ybase($row) + $half}]
+        if {[unit $row $column] ne "t"} {
+            place $mim $xc $yc
+            continue
+        }
+
+        # The trim MIM fills its slot's bottom plate out to a unit's and takes a cross of
+        # TopMetal1, so that the straps of its neighbours land as on a full unit.
+        place $trim_mim $xc $yc
+        r m5 $xbase($column) $ybase($row) [expr {$xbase($column) + $unit_m5}] [expr {$ybase($row) + $unit_m5}]
+        r m6 [expr {$xbase($column) + $m6_in}] [expr {$yc - 1.0}] [expr {$xbase($column) + $unit_m5 - $m6_in}] [expr {$yc + 1.0}]
+        r m6 [expr {$xc - 1.0}] [expr {$ybase($row) + $m6_in}] [expr {$xc + 1.0}] [expr {$ybase($row) + $unit_m5 - $m6_in}]
     }
 }
 

@@ -174,7 +174,7 @@ C {lab_pin.sym} 1400 330 0 1 {name=l110 lab=ota}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=CF4 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l111 lab=inn}
 C {lab_pin.sym} 1500 330 0 1 {name=l112 lab=ota}
-T {Cser: 16 units, trimmed from 17 for LCG gain 0.605 with the 10-unit ADC capacitor and 20 fF on out} 1200 510 0 0 0.25 0.25 {}
+T {Cser: 15 units and CSERT, trimmed from 17 on the extracted network for a gain ratio of 10 (LCG gain near 0.598 with the 10-unit ADC capacitor)} 1200 510 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CSER1 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l113 lab=out}
 C {lab_pin.sym} 1200 630 0 1 {name=l114 lab=cser_b}
@@ -220,10 +220,11 @@ C {lab_pin.sym} 2500 630 0 1 {name=l140 lab=cser_b}
 C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=CSER15 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 1 {name=l141 lab=out}
 C {lab_pin.sym} 2600 630 0 1 {name=l142 lab=cser_b}
-C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CSER16 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 570 0 1 {name=l143 lab=out}
-C {lab_pin.sym} 2700 630 0 1 {name=l144 lab=cser_b}
-T {dummies: both plates on vss, CD7 is the unit trimmed off Cser} 1200 810 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CSERT model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 570 0 1 {name=l169 lab=out}
+C {lab_pin.sym} 2700 630 0 1 {name=l170 lab=cser_b}
+T {CSERT: trim of about 0.3 unit in the slot of the sixteenth unit, 3.2 um square} 2600 680 0 0 0.2 0.2 {}
+T {dummies: both plates on vss, CD7 and CD8 are the units trimmed off Cser} 1200 810 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CD1 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1200 930 0 1 {name=l148 lab=vss}
@@ -245,6 +246,9 @@ C {lab_pin.sym} 1700 930 0 1 {name=l158 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=CD7 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 870 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 1800 930 0 1 {name=l146 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 900 0 0 {name=CD8 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 870 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1900 930 0 1 {name=l144 lab=vss}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=col}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ota}
