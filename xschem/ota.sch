@@ -16,13 +16,13 @@ C {lab_pin.sym} 1180 600 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 1220 630 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 1220 600 0 1 {name=l8 lab=vss}
 T {M2: input, output side: same as M1} 1260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3 l=1.5u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=x}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
-T {M3: NMOS cascode: L 2u for gm ro near 250, W/L 10 leaves out room down to 1.25 V, vcn window 0.2 to 0.64 V over vclamp} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M4 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3: NMOS cascode: L 1.5u for gm ro near 185 with its source pole well above the reset loop crossing, W/L 10 leaves out room down to 1.25 V, vcn window 0.2 to 0.64 V over vclamp} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M4 l=1.5u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 1180 400 0 0 {name=l14 lab=vcn}
 C {lab_pin.sym} 1220 430 0 1 {name=l15 lab=d2}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 1180 200 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 1220 230 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 1220 200 0 1 {name=l24 lab=vdd}
 T {M6: PMOS cascode: same as M5} 1260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l26 lab=x}
 C {lab_pin.sym} 20 30 0 1 {name=l27 lab=p1}
 C {lab_pin.sym} 20 0 0 1 {name=l28 lab=vdd}
-T {M7: mirror load, diode side: W L 16 um^2 and gm_p/gm_n near 0.17 give 0.25 mV input offset, mirror pole 21 MHz at ss 70 C} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M8 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M7: mirror load, diode side: W L 4 um^2 puts the mirror pole at 57 MHz at ss 70 C, six times the reset loop crossing, and with gm_p/gm_n near 0.16 gives 0.4 mV input offset} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M8 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=p2}
