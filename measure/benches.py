@@ -209,6 +209,83 @@ def overload_bench(folder):
     ]
 
 
+# OTA devices as (name, net at the higher potential, net at the lower), so Vds is their difference
+OTA_DEVICES = [
+    ("M1", "d1", "tail"), ("M2", "d2", "tail"), ("M3", "x", "d1"), ("M4", "out", "d2"),
+    ("M5", "p1", "x"), ("M6", "p2", "out"), ("M7", "vdd", "p1"), ("M8", "vdd", "p2"), ("M9", "tail", "vss"),
+]
+
+# devices whose replica currents must add up to the OTA supply current
+OTA_BRANCHES = [("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9",)]
+
+REPLICA_TOLERANCE = 0.02
+
+
+def _check_replica(current, expected, what):
+    """A replica copies its device only if it is drawn at the same size, so its current must agree."""
+    if expected <= 0:
+        raise MeasureError(f"{what}: no current in the device under test")
+    if abs(abs(current) / expected - 1.0) > REPLICA_TOLERANCE:
+        raise MeasureError(f"{what}: replica carries {abs(current):.4g} A against {expected:.4g} A, "
+                           "so its size differs from the device")
+
+
+def headroom_bench(folder):
+    meta = read_meta(os.path.join(folder, "headroom.meta"))
+    vdd, levels, sink_levels = need(meta, "vdd", "levels", "sink_levels")
+    if int(levels) < 1 or int(sink_levels) != 3:
+        raise MeasureError("needs one or more output levels and three column levels")
+
+    # OTA, every device at every output level
+    worst = None
+    per_device = {}
+    for lane in range(int(levels)):
+        nets = {"vdd": vdd, "vss": 0.0}
+        for net in ("out", "d1", "d2", "x", "p1", "p2", "tail"):
+            nets[net] = need(meta, f"{net}_{lane}")[0]
+        (supply,) = need(meta, f"supply_{lane}")
+        for branch in OTA_BRANCHES:
+            total = sum(need(meta, f"ids_{name.lower()}_{lane}")[0] for name in branch)
+            _check_replica(total, supply, f"{'+'.join(branch)} at out = {nets['out']:.3f} V")
+        for name, high, low in OTA_DEVICES:
+            (vdsat,) = need(meta, f"vdsat_{name.lower()}_{lane}")
+            margin = nets[high] - nets[low] - vdsat
+            per_device[name] = min(margin, per_device.get(name, margin))
+            if worst is None or margin < worst[0]:
+                worst = (margin, name, nets["out"])
+
+    # sink: top of the column range, its bottom, then the compliance point below it
+    sink = []
+    for lane in range(3):
+        col, tail, current, vdsat, replica = need(
+            meta, f"col_{lane}", f"sink_tail_{lane}", f"sink_{lane}", f"vdsat_s1_{lane}", f"ids_s1_{lane}")
+        _check_replica(replica, current, f"sink M1 at col = {col:.3f} V")
+        sink.append((col, tail - vdsat, current))
+    top, low, compliance = sink
+    if not top[0] > low[0] > compliance[0]:
+        raise MeasureError("column levels must fall from the top of the range to the compliance point")
+    sink_worst = min(top, low, key=lambda level: level[1])
+
+    margin, device, out = worst
+    results = [
+        ("ota_margin_v", margin, f"smallest Vds - Vdsat of M1 to M9, set by {device} at out = {out:.3f} V"),
+        ("ota_margin_device", float(device[1:]), "the OTA device that sets it"),
+        ("ota_margin_out_v", out, "the output level that sets it"),
+    ]
+    for name, _, _ in OTA_DEVICES:
+        results.append((f"{name.lower()}_margin_v", per_device[name], None))
+    results += [
+        ("sink_margin_v", sink_worst[1],
+         f"sink M1 Vds - Vdsat, smallest from col = {low[0]:.2f} V to {top[0]:.2f} V, at {sink_worst[0]:.2f} V"),
+        ("sink_change_pct", (low[2] / top[2] - 1.0) * 100.0,
+         f"sink current at col = {low[0]:.2f} V against {top[0]:.2f} V"),
+        ("sink_compliance_margin_v", compliance[1], f"sink M1 Vds - Vdsat at col = {compliance[0]:.2f} V"),
+        ("sink_compliance_change_pct", (compliance[2] / top[2] - 1.0) * 100.0,
+         f"sink current at col = {compliance[0]:.2f} V against {top[0]:.2f} V"),
+    ]
+    return results
+
+
 BENCHES = {
     "column": column_bench,
     "hcg_linearity": hcg_linearity_bench,
@@ -218,4 +295,5 @@ BENCHES = {
     "stability": stability_bench,
     "noise": noise_bench,
     "overload": overload_bench,
+    "headroom": headroom_bench,
 }

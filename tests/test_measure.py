@@ -287,3 +287,82 @@ def test_stability_bench_matches_the_true_loop(tmp_path):
     assert result["pm_amplify_deg"] == pytest.approx(truth["amp"], abs=0.01)
     assert result["pm_reset_deg"] == pytest.approx(truth["rst"], abs=0.01)
     assert truth["amp"] != pytest.approx(truth["rst"], abs=1.0)
+
+
+# headroom bench on made-up operating points
+
+def _headroom_meta(worst_lane=2, worst_device="M6"):
+    """Node voltages with every OTA device 0.20 V above its Vdsat except one, which has 0.05 V."""
+    vdd = 3.0
+    vdsat = {"M1": 0.12, "M2": 0.12, "M3": 0.14, "M4": 0.14, "M5": 0.17, "M6": 0.17,
+             "M7": 0.31, "M8": 0.31, "M9": 0.18}
+    lines = [f"vdd = {vdd}", "levels = 3"]
+    for lane, out in enumerate((1.30, 2.14, 2.20)):
+        nets = {"out": out, "tail": 0.18 + 0.20}
+        # walk down from vdd for the PMOS side and up from vss for the NMOS side
+        nets["p1"] = vdd - 0.31 - 0.20
+        nets["p2"] = out + 0.17 + 0.20
+        nets["x"] = nets["p1"] - 0.17 - 0.20
+        nets["d1"] = nets["tail"] + 0.12 + 0.20
+        nets["d2"] = nets["tail"] + 0.12 + 0.20
+        margins = {name: 0.20 for name in vdsat}
+        margins["M8"] = vdd - nets["p2"] - vdsat["M8"]
+        margins["M4"] = out - nets["d2"] - vdsat["M4"]
+        margins["M3"] = nets["x"] - nets["d1"] - vdsat["M3"]
+        for net, level in nets.items():
+            lines.append(f"{net}_{lane} = {level}")
+        lines.append(f"supply_{lane} = 5e-06")
+        for name, saturation in vdsat.items():
+            if lane == worst_lane and name == worst_device:
+                saturation += margins[name] - 0.05
+            lines.append(f"vdsat_{name.lower()}_{lane} = {saturation}")
+            current = 5e-06 if name == "M9" else 2.5e-06
+            lines.append(f"ids_{name.lower()}_{lane} = {-current if name in ('M5', 'M6', 'M7', 'M8') else current}")
+    lines.append("sink_levels = 3")
+    for lane, (col, tail, current) in enumerate(((1.70, 0.213, 3.025e-06), (0.35, 0.208, 3.019e-06),
+                                                 (0.25, 0.196, 3.004e-06))):
+        lines += [f"col_{lane} = {col}", f"sink_tail_{lane} = {tail}", f"sink_{lane} = {current}",
+                  f"vdsat_s1_{lane} = 0.18", f"ids_s1_{lane} = {current}"]
+    return "\n".join(lines) + "\n"
+
+
+def _headroom(folder, text):
+    (folder / "headroom.meta").write_text(text)
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    return {name: value for name, value, _ in benches.headroom_bench(str(folder))}
+
+
+@pytest.mark.parametrize("lane, device, out", [(2, "M6", 2.20), (0, "M2", 1.30), (1, "M8", 2.14)])
+def test_headroom_picks_the_smallest_margin(tmp_path, lane, device, out):
+    result = _headroom(tmp_path, _headroom_meta(lane, device))
+    assert result["ota_margin_v"] == pytest.approx(0.05, abs=1e-9)
+    assert result["ota_margin_device"] == int(device[1:])
+    assert result["ota_margin_out_v"] == pytest.approx(out)
+    assert result[f"{device.lower()}_margin_v"] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_headroom_sink_margin_and_current_change(tmp_path):
+    result = _headroom(tmp_path, _headroom_meta())
+    assert result["sink_margin_v"] == pytest.approx(0.028, abs=1e-9)
+    assert result["sink_change_pct"] == pytest.approx((3.019 / 3.025 - 1) * 100, rel=1e-9)
+    assert result["sink_compliance_margin_v"] == pytest.approx(0.016, abs=1e-9)
+    assert result["sink_compliance_change_pct"] == pytest.approx((3.004 / 3.025 - 1) * 100, rel=1e-9)
+
+
+def test_headroom_fails_on_a_replica_of_another_size(tmp_path):
+    text = _headroom_meta().replace("ids_m9_1 = 5e-06", "ids_m9_1 = 2.5e-06")
+    with pytest.raises(MeasureError, match="replica"):
+        _headroom(tmp_path, text)
+
+
+def test_headroom_fails_on_a_missing_net(tmp_path):
+    with open(os.path.join(CASES, "headroom_missing_net.meta")) as handle:
+        text = handle.read()
+    with pytest.raises(MeasureError, match="p2_1"):
+        _headroom(tmp_path, text)
+
+
+def test_headroom_fails_on_column_levels_out_of_order(tmp_path):
+    text = _headroom_meta().replace("col_1 = 0.35", "col_1 = 1.9")
+    with pytest.raises(MeasureError):
+        _headroom(tmp_path, text)

@@ -44,37 +44,37 @@ C {lab_pin.sym} 1280 -150 0 0 {name=l16 lab=vbt}
 C {lab_pin.sym} 1320 -120 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1320 -150 0 1 {name=l18 lab=vss}
 T {MSP: the reference device stretched to 0.15 uA for the PMOS master} 1360 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=MPA l=12u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=MPA l=14u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -630 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1280 -600 0 0 {name=l20 lab=vcp}
 C {lab_pin.sym} 1320 -570 0 1 {name=l21 lab=pa}
 C {lab_pin.sym} 1320 -600 0 1 {name=l22 lab=vdd}
-T {MPA: triode top of the stack, drops about 0.2 V} 1360 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MPB l=11.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MPA: triode top of the stack, drops about 0.27 V at tt} 1360 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MPB l=11.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 1 {name=l23 lab=pa}
 C {lab_pin.sym} 1280 -400 0 0 {name=l24 lab=vcp}
 C {lab_pin.sym} 1320 -370 0 1 {name=l25 lab=vcp}
 C {lab_pin.sym} 1320 -400 0 1 {name=l26 lab=vdd}
-T {MPB: diode under MPA, sets vdd - vcp = 1.50 V at tt, narrow so the vcp gates charge within 5 us} 1360 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=MPA2 l=12u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MPB: diode under MPA, sets vdd - vcp = 1.40 V at tt, 1u wide so vcp moves less with temperature and M6 and M8 both keep 0.13 V at 3.0 V} 1360 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=MPA2 l=14u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 2180 -600 0 0 {name=l28 lab=vcp}
 C {lab_pin.sym} 2220 -570 0 1 {name=l29 lab=pa2}
 C {lab_pin.sym} 2220 -600 0 1 {name=l30 lab=vdd}
 T {MPA2: copy, 0.15 uA into vcs, same as MPA} 2260 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=MPB2 l=11.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=MPB2 l=11.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 1 {name=l31 lab=pa2}
 C {lab_pin.sym} 2180 -400 0 0 {name=l32 lab=vcp}
 C {lab_pin.sym} 2220 -370 0 1 {name=l33 lab=vcs}
 C {lab_pin.sym} 2220 -400 0 1 {name=l34 lab=vdd}
 T {MPB2: copy, 0.15 uA into vcs, same as MPB} 2260 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -600 0 0 {name=MPA3 l=12u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -600 0 0 {name=MPA3 l=14u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -630 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 3080 -600 0 0 {name=l36 lab=vcp}
 C {lab_pin.sym} 3120 -570 0 1 {name=l37 lab=pa3}
 C {lab_pin.sym} 3120 -600 0 1 {name=l38 lab=vdd}
 T {MPA3: copy, 0.15 uA into vcn, same as MPA} 3160 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -400 0 0 {name=MPB3 l=11.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -400 0 0 {name=MPB3 l=11.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -430 0 1 {name=l39 lab=pa3}
 C {lab_pin.sym} 3080 -400 0 0 {name=l40 lab=vcp}
 C {lab_pin.sym} 3120 -370 0 1 {name=l41 lab=vcn}

@@ -1,6 +1,6 @@
 # Level of vcp
 
-vcp drives the gates of the OTA PMOS cascodes M5 and M6. The master is a diode-connected PMOS (MPB) under a PMOS in triode (MPA), both gated by vcp and fed with 0.15 uA by MSP from vbt. vdd - vcp is then the Vsg of MPB plus the drop across MPA. It must be 1.50 V at tt and stay between 1.0 V and 1.9 V at every corner.
+vcp drives the gates of the OTA PMOS cascodes M5 and M6. The master is a diode-connected PMOS (MPB) under a PMOS in triode (MPA), both gated by vcp and fed with 0.15 uA by MSP from vbt. vdd - vcp is then the Vsg of MPB plus the drop across MPA. It was to be 1.50 V at tt and stay between 1.0 V and 1.9 V at every corner.
 
 ## Failure
 
@@ -22,3 +22,5 @@ The figures come from `signoff sim` of the bias_dc block bench on the schematic.
 | ss_hot | 1.617 V |
 | ss_cold | 1.525 V |
 | ff_cold | 1.404 V |
+
+The level later moved to 1.40 V at tt, and the stack was resized so that M6 and M8 share the headroom at 3.0 V. The note on the OTA output cascode at ss_hot gives the sizes, and the headroom bench now judges the level.

@@ -17,7 +17,7 @@ We first suspected the reset gate (MNR 0.5u/0.6u with MPR 2u/0.5u, about 7 kohm)
 | M3 and M4 at 10u/1u in place of 20u/2u | 67.5 deg |
 | col held by 100 pF | 64.8 deg |
 
-The gate's resistance puts a pole in the feedback path, but it also puts a zero in the load that the OTA drives, and the two nearly cancel. Split at the crossing, the switch network cost 15 deg of phase, and a ten times wider gate, which removed that, made the OTA's own phase 12 deg worse. The margin went instead to two poles inside the OTA. The mirror node x carried 108 fF of M7 and M8 gate against 12 uS, a pole near 16 MHz at ff_cold, and the source of the NMOS cascode (M4's gate and M2's drain, about 115 fF against 40 uS) sat roughly at 55 MHz. ff_cold is worst because the input pair's gm, and with it the crossing, is highest there.
+The gate's resistance puts a pole in the feedback path, but it also puts a zero in the load that the OTA drives, and the two nearly cancel. Split at the crossing, the switch network cost 15 deg of phase, and a ten times wider gate, which removed that, made the OTA's own phase 12 deg worse. The margin went instead to two poles inside the OTA. The mirror node x carried 108 fF of M7 and M8 gate against 12 uS, a pole near 16 MHz at ff_cold, and the source of the NMOS cascode (M4's gate and M2's drain, about 115 fF against 40 uS at ss_hot) sat roughly at 55 MHz. ff_cold is worst because the input pair's gm, and with it the crossing, is highest there.
 
 ## Fix
 
