@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 
 CELLS := col_sink ota sc_net bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload
+BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload headroom
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
 PYTHON ?= python3

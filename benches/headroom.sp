@@ -79,15 +79,15 @@ xm9_2 xota_2.tail vbt 0 0 nmos_replica w=10u l=2u ng=5
 * one sink for each column level, with a replica of its bottom device M1
 vcol_0 col_0 0 {col_0}
 xsink_0 col_0 vbs vcs 0 col_sink
-xs1_0 xsink_0.tail vbs 0 0 nmos_replica w=6.44u l=2u ng=3
+xs1_0 xsink_0.tail vbs 0 0 nmos_replica w=6.64u l=2u ng=3
 
 vcol_1 col_1 0 {col_1}
 xsink_1 col_1 vbs vcs 0 col_sink
-xs1_1 xsink_1.tail vbs 0 0 nmos_replica w=6.44u l=2u ng=3
+xs1_1 xsink_1.tail vbs 0 0 nmos_replica w=6.64u l=2u ng=3
 
 vcol_2 col_2 0 {col_2}
 xsink_2 col_2 vbs vcs 0 col_sink
-xs1_2 xsink_2.tail vbs 0 0 nmos_replica w=6.44u l=2u ng=3
+xs1_2 xsink_2.tail vbs 0 0 nmos_replica w=6.64u l=2u ng=3
 
 .control
 set num_threads=1

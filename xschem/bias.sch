@@ -106,24 +106,24 @@ C {lab_pin.sym} 2180 400 0 0 {name=l56 lab=vcn}
 C {lab_pin.sym} 2220 430 0 1 {name=l57 lab=tr}
 C {lab_pin.sym} 2220 400 0 1 {name=l58 lab=vss}
 T {MX: sets the input Vds near 0.26 V, which puts vcn at vclamp + 0.42 V at tt} 2260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 200 0 0 {name=MCNF l=2u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 200 0 0 {name=MCNF l=2u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 170 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 3080 200 0 0 {name=l60 lab=vcn}
 C {lab_pin.sym} 3120 230 0 1 {name=l61 lab=dr}
 C {lab_pin.sym} 3120 200 0 1 {name=l62 lab=vss}
-T {MCNF: M3 scaled to 0.31 uA, holds the MINR drain where M1 drain sits} 3160 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 400 0 0 {name=MINR l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MCNF: an NMOS cascode at M3's current density, 0.16 uA, holds the MINR drain where M1 drain sits} 3160 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 400 0 0 {name=MINR l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 370 0 1 {name=l63 lab=dr}
 C {lab_pin.sym} 3080 400 0 0 {name=l64 lab=vclamp}
 C {lab_pin.sym} 3120 430 0 1 {name=l65 lab=tr}
 C {lab_pin.sym} 3120 400 0 1 {name=l66 lab=vss}
-T {MINR: one finger of the OTA input M1 at 0.31 uA, its current density, gate on vclamp. L 0.5u is safe because MCNF holds its drain near 0.9 V} 3160 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 600 0 0 {name=MTR l=4.7u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MINR: half a finger of the OTA input M1 at 0.16 uA, its current density, gate on vclamp. L 0.5u is safe because MCNF holds its drain near 0.9 V} 3160 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 600 0 0 {name=MTR l=7u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 570 0 1 {name=l67 lab=tr}
 C {lab_pin.sym} 3080 600 0 0 {name=l68 lab=vbt}
 C {lab_pin.sym} 3120 630 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 3120 600 0 1 {name=l70 lab=vss}
-T {MTR: replica tail, 0.46 uA for MINR and the MCNR stack} 3160 640 0 0 0.2 0.2 {}
+T {MTR: replica tail, 0.31 uA for MINR and the MCNR stack} 3160 640 0 0 0.2 0.2 {}
 T {Decoupling and wire loads} 0 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2 model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l71 lab=vcs}
