@@ -25,22 +25,22 @@ The copies still carry the master's 0.15 uA, vcn and vcs moved by less than 1 mV
 
 The bench holds three copies of the OTA at out = vclamp, vclamp + 0.84 V and vclamp + 0.90 V with a DC servo, all biased by one bias cell. It takes each Vds from the inner nets (d1, d2, x, p1, p2, tail), so those nets must keep their names in the extracted OTA. Vdsat comes from a replica of each device in the bench, a kit device of the same W/L and finger count whose four terminals copy the node voltages of the device under test through controlled sources. The measurement checks that the replicas carry the OTA's supply current within 2%, which catches a replica left at an old size.
 
-The figures below come from `signoff sim` of the headroom bench on the schematic. The crossings were run from a copy of the configuration with extra corners, which is not kept.
+The figures below come from `signoff sim` of the headroom bench on the schematic, with the sink at 3.1 uA as described in the note on settling. The crossings were run from a copy of the configuration with extra corners, which is not kept.
 
 | corner | ota_margin_v | set by | sink_margin_v | sink change to 0.35 V |
 | --- | --- | --- | --- | --- |
-| tt | 0.148 V | M2 at 1.30 V | 0.030 V | -0.21% |
-| ss_hot | 0.139 V | M6 at 2.20 V | 0.028 V | -0.18% |
-| ss_cold | 0.135 V | M8 at 2.20 V | 0.031 V | -0.19% |
-| ff_cold | 0.141 V | M7 at 2.14 V | 0.032 V | -0.26% |
-| ff, 3.0 V, 70 C | 0.142 V | M6 at 2.20 V | | |
-| ff, 3.0 V, 0 C | 0.140 V | M8 at 2.20 V | | |
-| ss, 3.6 V, 0 C | 0.136 V | M7 at 2.14 V | | |
-| fs, 3.0 V, 70 C | 0.136 V | M6 at 2.20 V | | |
-| fs, 3.0 V, 0 C | 0.139 V | M8 at 2.20 V | | |
-| sf, 3.0 V, 70 C | 0.146 V | M6 at 2.20 V | | |
-| sf, 3.0 V, 0 C | 0.136 V | M8 at 2.20 V | | |
-| ss, 3.0 V, 70 C, bcs passives | 0.139 V | M6 at 2.20 V | | |
-| ff, 3.6 V, 0 C, wcs passives | 0.141 V | M7 at 2.14 V | | |
+| tt | 0.150 V | M2 at 1.30 V | 0.029 V | -0.22% |
+| ss_hot | 0.139 V | M6 at 2.20 V | 0.027 V | -0.19% |
+| ss_cold | 0.135 V | M8 at 2.20 V | 0.030 V | -0.20% |
+| ff_cold | 0.141 V | M7 at 2.14 V | 0.031 V | -0.27% |
+| ff, 3.0 V, 70 C | 0.142 V | M6 at 2.20 V | 0.027 V | -0.18% |
+| ff, 3.0 V, 0 C | 0.140 V | M8 at 2.20 V | 0.030 V | -0.19% |
+| ss, 3.6 V, 0 C | 0.136 V | M7 at 2.14 V | 0.030 V | -0.27% |
+| fs, 3.0 V, 70 C | 0.136 V | M6 at 2.20 V | 0.026 V | -0.18% |
+| fs, 3.0 V, 0 C | 0.139 V | M8 at 2.20 V | 0.030 V | -0.19% |
+| sf, 3.0 V, 70 C | 0.146 V | M6 at 2.20 V | 0.027 V | -0.19% |
+| sf, 3.0 V, 0 C | 0.136 V | M8 at 2.20 V | 0.030 V | -0.19% |
+| ss, 3.0 V, 70 C, bcs passives | 0.139 V | M6 at 2.20 V | 0.027 V | -0.19% |
+| ff, 3.6 V, 0 C, wcs passives | 0.141 V | M7 at 2.14 V | 0.031 V | -0.27% |
 
-The sink's bottom device M1 has only about 30 mV of margin, by design. MCS1 holds it near 0.2 V so that the cascode M2 has room down to col = 0.25 V, where M1 still has 16 to 28 mV and the current has fallen by at most 0.7%.
+The sink's bottom device M1 has only about 30 mV of margin, by design. MCS1 holds it near 0.2 V so that the cascode M2 has room down to col = 0.25 V, where M1 still has 15 to 27 mV and the current has fallen by at most 0.7%.

@@ -23,7 +23,7 @@ The gate's resistance puts a pole in the feedback path, but it also puts a zero 
 
 The mirror devices M7 and M8 went from 4u/4u to 2u/2u, and the NMOS cascodes M3 and M4 from 20u/2u to 15u/1.5u. Both keep their W/L, so their saturation voltages and the output range stay as they were. The mirror pole is now 57 MHz at ss_hot and 91 MHz at ff_cold (ota_open_loop block bench).
 
-The figures below come from `signoff sim` of the stability bench on the schematic with its estimated wire loads. The crossings were run from a copy of the configuration with extra corners, which is not kept.
+The figures below come from `signoff sim` of the stability bench on the schematic with its estimated wire loads, after every change of this note and of the notes on output headroom and settling. The crossings were run from a copy of the configuration with extra corners, which is not kept.
 
 | corner | pm_reset | reset crossing | pm_amplify |
 | --- | --- | --- | --- |
@@ -31,7 +31,7 @@ The figures below come from `signoff sim` of the stability bench on the schemati
 | ss_hot | 77.7 deg | 10.2 MHz | 102.0 deg |
 | ss_cold | 76.5 deg | 12.4 MHz | 101.6 deg |
 | ff_cold | 73.9 deg | 15.1 MHz | 100.1 deg |
-| ff, 3.0 V, 70 C | 75.2 deg | 12.3 MHz | 100.8 deg |
+| ff, 3.0 V, 70 C | 75.3 deg | 12.3 MHz | 100.8 deg |
 | ff, 3.0 V, 0 C | 73.7 deg | 15.1 MHz | 100.4 deg |
 | ss, 3.6 V, 0 C | 76.7 deg | 12.5 MHz | 100.9 deg |
 | fs, 3.0 V, 70 C | 76.5 deg | 11.2 MHz | 101.4 deg |
@@ -39,7 +39,7 @@ The figures below come from `signoff sim` of the stability bench on the schemati
 | sf, 3.0 V, 70 C | 76.7 deg | 11.1 MHz | 101.4 deg |
 | sf, 3.0 V, 0 C | 75.3 deg | 13.5 MHz | 101.0 deg |
 | ss, 3.0 V, 70 C, bcs passives | 75.2 deg | 12.0 MHz | 101.3 deg |
-| ff, 3.6 V, 0 C, wcs passives | 76.5 deg | 12.8 MHz | 100.8 deg |
+| ff, 3.6 V, 0 C, wcs passives | 76.6 deg | 12.8 MHz | 100.8 deg |
 
 The reset gate was left as it was, so the injection offset does not move. The smaller mirror raises the load's share of the input offset from about 0.2 mV to 0.4 mV, and the shorter cascode lowers the smallest open-loop gain over the output range to 75.5 dB at ff_cold (ota_open_loop), still above the 72 dB that the gain error needs.
 
