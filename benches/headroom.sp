@@ -63,9 +63,6 @@ xm9_1 xota_1.tail vbt 0 0 nmos_replica w=10u l=2u ng=5
 vsup_2 vdd vdd_2 0
 xota_2 vclamp inn_2 out_2 vbt vcn vcp vdd_2 0 ota
 vshift_2 out_2 inn_2 {shift_2}
-
-* the three servo loops need a start near their levels, or gmin and source stepping fail
-.nodeset v(inn_0)=1.3 v(inn_1)=1.3 v(inn_2)=1.3
 xm1_2 xota_2.d1 vclamp xota_2.tail 0 nmos_replica w=80u l=0.5u ng=8
 xm2_2 xota_2.d2 inn_2 xota_2.tail 0 nmos_replica w=80u l=0.5u ng=8
 xm3_2 xota_2.x vcn xota_2.d1 0 nmos_replica w=15u l=1.5u ng=2
