@@ -11,13 +11,13 @@ file mkdir build/layout
 set pair_w 10.0
 set pair_l 0.5
 set pair_nf 8
-set casn_w 10.0
-set casn_l 2.0
+set casn_w 7.5
+set casn_l 1.5
 set casn_nf 2
 set casp_w 8.0
 set casp_l 1.0
-set load_w 4.0
-set load_l 4.0
+set load_w 2.0
+set load_l 2.0
 set tail_w 2.0
 set tail_l 2.0
 set tail_nf 5
@@ -91,10 +91,11 @@ set load_x [strip $load_l 2 2 0]
 set casp_x [strip $casp_l 1 1 -$load_x]
 set x_col [strip $casp_l 1 1 $casp_x]
 set casn_half [expr {[strip $casn_l $casn_nf $casn_nf 0] + 0.15}]
-if {-$x_col - $casn_half < 0.25} {
-    error "the NMOS cascodes overlap: shorten them or lengthen the mirror"
-}
-if {-$x_col + $casn_half > $ring_x - 0.6} {
+
+# The NMOS cascodes sit wider apart than the columns where the mirror is short, and
+# their drains jog over to the columns just above them.
+set casn_x [expr {max(-$x_col, $casn_half + 0.25)}]
+if {$casn_x + $casn_half > $ring_x - 0.6} {
     error "the NMOS cascodes reach the tap ring"
 }
 
@@ -187,7 +188,7 @@ set casn_y [expr {$casn_bottom + $casn_w / 2.0}]
 set casn_bus [expr {$casn_bottom + 0.25 * $casn_w}]
 set drain_bus [expr {$casn_bottom + 0.75 * $casn_w}]
 foreach side {-1 1} source {d1 d2} {
-    set centre [expr {-$side * $x_col}]
+    set centre [expr {$side * $casn_x}]
     device sg13_hv_nmos $casn_w $casn_l $casn_nf 0 1 $centre $casn_y
     set sources {}
     set drains {}
@@ -216,7 +217,7 @@ foreach side {-1 1} source {d1 d2} {
     via via3 m3 m4 $riser $casn_bus
     rect m4 [expr {$riser - 0.15}] $bus_y($source) [expr {$riser + 0.15}] $casn_bus
 }
-set vcn_x [expr {$x_col - $casn_half - 0.5}]
+set vcn_x [expr {-$casn_x - $casn_half - 0.5}]
 rect m1 [expr {$vcn_x - 0.15}] [expr {$vcn_gate - 0.32}] [expr {-$vcn_x}] [expr {$vcn_gate + 0.08}]
 
 # substrate ring around the NMOS
@@ -250,9 +251,16 @@ rect nwell [expr {-$well_x - $margin}] [expr {$well_bottom - $margin}] [expr {$w
 rect m1 -0.15 [expr {$load_top - 0.5}] 0.15 [expr {$well_top + 0.08}]
 
 # x, out, p1 and p2 on metal2 between the rows
-rect m2 [expr {$x_col - 0.1}] [expr {$casn_top - 0.5}] [expr {$x_col + 0.1}] [expr {$x_gate - 0.12}]
+set jog_y [expr {$casn_top + 0.3}]
+foreach side {-1 1} {
+    set drain [expr {$side * $casn_x}]
+    set column [expr {-$side * $x_col}]
+    rect m2 [expr {$drain - 0.1}] [expr {$casn_top - 0.5}] [expr {$drain + 0.1}] [expr {$jog_y + 0.1}]
+    rect m2 [expr {min($drain, $column) - 0.1}] [expr {$jog_y - 0.1}] [expr {max($drain, $column) + 0.1}] [expr {$jog_y + 0.1}]
+}
+rect m2 [expr {$x_col - 0.1}] [expr {$jog_y - 0.1}] [expr {$x_col + 0.1}] [expr {$x_gate - 0.12}]
 via via1 m1 m2 $x_col [expr {$x_gate - 0.12}]
-rect m2 [expr {-$x_col - 0.1}] [expr {$casn_top - 0.5}] [expr {-$x_col + 0.1}] [expr {$casp_bottom + 0.5}]
+rect m2 [expr {-$x_col - 0.1}] [expr {$jog_y - 0.1}] [expr {-$x_col + 0.1}] [expr {$casp_bottom + 0.5}]
 foreach x [list -$load_x $load_x] {
     rect m2 [expr {$x - 0.1}] [expr {$casp_top - 0.5}] [expr {$x + 0.1}] [expr {$load_bottom + 0.5}]
 }
