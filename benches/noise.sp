@@ -6,9 +6,11 @@ noise: HCG input-referred noise estimate from .noise of the reset and amplify co
 .param rf=15k
 .param vsource=2.2
 
-* double-sampling interval (s) and the feedback capacitor of 4 units (F)
+* double-sampling interval (s), the feedback capacitor of 4 units and the wiring on inn (F);
+* cwire is the extracted wiring of ota and sc_net from inn to vss and the OTA's quiet nodes
 .param interval=2u
 .param cf=202f
+.param cwire=56f
 .csparam interval={interval}
 
 vhigh high 0 {vdd}
@@ -43,7 +45,7 @@ cq_rst qg_rst 0 {cf}
 rq_rst qg_rst 0 1e12 noisy=0
 e1_rst q1_rst 0 y_rst col_rst 6
 e2_rst q2_rst q1_rst y_rst ota_rst 1
-e3_rst q3_rst q2_rst y_rst 0 {10f/cf}
+e3_rst q3_rst q2_rst y_rst 0 {cwire/cf}
 e4_rst qsum_rst q3_rst qg_rst 0 1
 
 * amplify: ph_rst open, ph_out closed; 1e12 H holds inn at its reset level in DC

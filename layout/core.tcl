@@ -368,9 +368,14 @@ set shield_after {7 15}
 array set bottom_net {s col f ota c cser_b t cser_b d vss}
 array set top_net {s inn f inn c out t out d vss}
 
-# vertical buses on metal4 under the array, and the vias to their plates
-set bus_x [dict create ota 10.0 cser_b 13.75 col 16.5]
+# Vertical buses under the dummy columns, each with a stub at its rows to a via into its own
+# plates. A bus under another net's plates couples col to ota and cser_b, which both swing six
+# times the column step against it in the HCG read and slow the column. The ota bus runs on
+# metal3 so that the cser_b stub on metal4 can cross it.
+set bus_x [dict create ota 5.0 cser_b 3.0 col 24.0]
+set bus_layer [dict create ota m3 cser_b m4 col m4]
 set bus_rows [dict create ota {4 19} cser_b {8} col {2 6 17 21}]
+set plate_x [dict create ota 10.0 cser_b 10.0 col 20.0]
 
 # metal7 feeds of inn and out over the dummy columns, and their TopVia2 straps
 set inn_feed_x 0.0
@@ -521,15 +526,24 @@ foreach row $shield_after {
 
 # buses
 dict for {net x} $bus_x {
+    set layer [dict get $bus_layer $net]
+    set xp [dict get $plate_x $net]
     set top 0
     foreach row [dict get $bus_rows $net] {
         set yc [expr {$ybase($row) + $half}]
-        place $via(v45) $x $yc
+        r $layer [expr {min($x, $xp) - 0.15}] [expr {$yc - 0.15}] [expr {max($x, $xp) + 0.15}] [expr {$yc + 0.15}]
+        if {$layer eq "m3"} {
+            place $via(v34) $xp $yc
+            r m4 [expr {$xp - 0.25}] [expr {$yc - 0.25}] [expr {$xp + 0.25}] [expr {$yc + 0.25}]
+        }
+        place $via(v45) $xp $yc
         if {$yc > $top} {set top $yc}
     }
     set bottom [expr {$net eq "ota" ? $y_ota : $y_plate_b}]
-    r m4 [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
-    place $via(v34) $x $bottom
+    r $layer [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    if {$layer eq "m4"} {
+        place $via(v34) $x $bottom
+    }
 }
 
 # inn and out feeds on TopMetal2, with TopVia2 in the strap between two rows
@@ -673,14 +687,14 @@ foreach {name side} {MNR 1 MNO -1} {
     rise $name $side $y_ota
     place $via(v23) [stripe_x $name $side] $y_ota
 }
-track $y_ota [stripe_x MNR 1] [stripe_x MNO -1]
+track $y_ota [dict get $bus_x ota] [stripe_x MNO -1]
 
 # cser_b and col tracks at the plate-bus level
 foreach {name side} {MNP1 1 MNL -1 MNL 1} {
     rise $name $side $y_plate_b
     place $via(v23) [stripe_x $name $side] $y_plate_b
 }
-track $y_plate_b [stripe_x MNP1 1] [stripe_x MNL -1]
+track $y_plate_b [dict get $bus_x cser_b] [stripe_x MNL -1]
 track $y_plate_b [stripe_x MNL 1] [dict get $bus_x col]
 
 # plate reset: MNP1 and MNP2 in series, MNP2 to vss
@@ -723,7 +737,7 @@ track $y_gate_p [stripe_x MNI2 -1] 24.2
 
 # ports
 foreach {name layer x y} [list \
-        col m3 [expr {[dict get $bus_x col] - 0.2}] $y_plate_b \
+        col m3 [expr {[dict get $bus_x col] - 0.5}] $y_plate_b \
         inn m7 [expr {$inn_feed_x + 1.0}] [expr {$y_stack + 3.0}] \
         ota m3 [dict get $bus_x ota] $y_ota \
         out m7 [expr {$out_feed_x + 1.0}] [expr {$y_stack + 3.0}] \
