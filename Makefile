@@ -9,12 +9,12 @@ BENCHES := column noise hcg_linearity lcg_linearity settle offset stability over
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
 CROSSINGS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_bcs ff_wcs
-CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability
+CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability headroom
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners mc signoff layout pex clean layout pex
+.PHONY: all netlist typ test corners schematic mc signoff layout pex clean layout pex
 
 all: netlist
 
@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mv $(@D)/$*.spice.tmp $@
 
 # whole column at 3.3 V and 27 C
-typ: netlist
+typ: netlist layout
 	signoff sim $(CONFIG) column --corner tt
 
 test:
@@ -37,7 +37,7 @@ test:
 # every bench at every corner of the specification, recorded in runs/corners/, then each
 # block's shortest bench and the column, settle and stability benches at the crossings of the
 # ranges, recorded in runs/crossings/; failures are recorded too and fail the target at the end
-corners: netlist
+corners: netlist layout
 	@mkdir -p runs/corners runs/crossings
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench > runs/corners/$$bench.txt 2>&1 || status=1; \
@@ -50,14 +50,26 @@ corners: netlist
 	  done; \
 	done; exit $${status:-0}
 
+# every bench at every corner with ota and sc_net as schematics (no wire loads), recorded in
+# runs/schematic/ for the comparison with the extracted core
+schematic: netlist
+	@mkdir -p runs/schematic
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --schematic > runs/schematic/$$bench.txt 2>&1 || status=1; \
+	  cp build/signoff/column.sim.$$bench/spec/table.md runs/schematic/$$bench.md; \
+	done; exit $${status:-0}
+
 # offset over 300 fixed-seed mismatch samples at typical, recorded in runs/mc/
-mc: netlist
+mc: netlist layout
 	@mkdir -p runs/mc
 	signoff sim $(CONFIG) offset --corner tt --samples 300 > runs/mc/offset.txt 2>&1
 	cp build/signoff/column.sim.offset/spec/table.md runs/mc/offset.md
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist layout
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $${status:-0}
 
 # drawn ota and sc_net, and the core of the two with its picture; Magic reads no input,
 # so that a script error cannot hang make

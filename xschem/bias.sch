@@ -36,7 +36,7 @@ T {MR: long channel resistor with its gate on vdd, about 0.2 Mohm at tt, low eno
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=CF model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 1 {name=l13 lab=vbs}
 C {lab_pin.sym} 0 180 0 1 {name=l14 lab=vss}
-T {CF: 3.5 pF, corner near 230 kHz at tt with MR, column noise near 30 uV against about 60 uV without it} 40 190 0 0 0.2 0.2 {}
+T {CF: 3.5 pF, corner near 230 kHz at tt with MR, column noise near 62 uV at tt (col_sink_dc, 31 kohm follower), about twice that without it} 40 190 0 0 0.2 0.2 {}
 T {PMOS master and copies} 1300 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -150 0 0 {name=MSP l=15u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=l15 lab=vcp}

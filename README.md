@@ -12,67 +12,96 @@ growrange-column is one column of a double-sampling readout for a lateral-overfl
      col_sink                           |  +  (vclamp)                ph_out  |
          |                                                                    |
    col --+---/ ---+----------------------||-----------------------------------+
-          ph_ls   |                Cser 16 units                      ADC capacitor,
+          ph_ls   |          Cser 15 units and a 0.3-unit trim        ADC capacitor,
                   +-- plate reset to vss (ph_rst and not ph_ls)       10 units
 ```
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, in the run `signoff run signoff/column.toml` of 2026-12-22 at the commit that added this table. Each is the worst over the corners that its row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C). The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. Nothing here has been simulated on an extracted layout yet.
+The figures below come from the run `signoff run signoff/column.toml` of 2026-12-22 at the commit that added this table, with ota and sc_net simulated from their drawn layout, extracted by Magic (capacitance only, coupling included), and col_sink and bias as schematics with estimated wire loads. signoff's own tables label these rows "on the schematic" because two of the four cells are schematics, while its note lists which ones. Each figure is the worst over the corners that its row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C). The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| gain error at typical (function_typ) | at most 2 % | 0.85 % | tt | schematic |
-| gain error (function) | at most 5 % | 0.86 % | ss_cold | schematic |
-| HCG over LCG gain (gain_ratio) | 9.7 to 10.3 | 9.904 | ff_cold | schematic |
-| HCG input-referred noise, estimate (hcg_noise) | at most 250 uVrms | 98.2 uVrms | ss_hot | schematic |
-| LCG input span (lcg_range) | at least 1.3 V | 1.32 V | 3.0 V, 0 C | schematic |
-| LCG INL (lcg_inl) | at most 0.5 % FS | 0.0006 % FS | 3.0 V, 0 C | schematic |
-| HCG input span (hcg_range) | at least 0.14 V | 0.145 V | ss_cold | schematic |
-| HCG INL (hcg_inl) | at most 0.5 % FS | 0.0044 % FS | ff_cold | schematic |
-| HCG output step (hcg_step) | at least 0.84 V | 0.851 V | ss_hot | schematic |
-| HCG settling to 0.1 % (hcg_settle) | at most 1.5 us | 1.25 us | ss_hot | schematic |
-| HCG offset sigma, 30 samples (hcg_offset) | at most 3 mV | 1.80 mV (2.25 mV over 300 samples, make mc) | tt | schematic |
-| column power (power) | at most 40 uW | 32.1 uW | tt | schematic |
-| phase margin, HCG amplify (pm_amplify) | at least 60 deg | 95.6 deg | ff_cold | schematic |
-| phase margin, lightest unity-gain reset (pm_reset) | at least 60 deg | 62.1 deg | ff_cold | schematic |
-| model HCG gain against transistors (model_gain) | at most 0.5 % | not built | | |
-| HCG noise at typical, estimate (hcg_noise_typ, stretch) | at most 200 uVrms | 96.9 uVrms | tt | schematic |
-| dynamic range (dynamic_range, stretch) | at least 100 dB | not built | | |
-| Cser plate below vdd in overload (overload_plate, own row) | at least 0.3 V | 1.14 V | ff_cold | schematic |
-| LCG read after overload (overload_lcg, own row) | at most 1 % | 0.0003 % | ss_hot | schematic |
+| Row | Limit | Worst, extracted ota and sc_net | Where |
+|---|---|---|---|
+| gain error at typical (function_typ) | at most 2 % | 0.33 % | tt |
+| gain error (function) | at most 5 % | 0.38 % | ff_cold |
+| HCG over LCG gain (gain_ratio) | 9.7 to 10.3 | 9.989 (9.989 to 10.003 over the corners) | ss_hot |
+| HCG input-referred noise, estimate (hcg_noise) | at most 250 uVrms | 98.9 uVrms | ss_hot |
+| LCG input span (lcg_range) | at least 1.3 V | 1.79 V | ss, 3.0 V, 0 C |
+| LCG INL over 1.32 V (lcg_inl) | at most 0.5 % FS | 0.0005 % FS | ff, 3.0 V, 0 C |
+| HCG input span (hcg_range) | at least 0.14 V | 0.232 V | ss_hot |
+| HCG INL over 0.145 V (hcg_inl) | at most 0.5 % FS | 0.0048 % FS | ff_cold |
+| HCG output step (hcg_step) | at least 0.84 V | 0.850 V | ss_cold |
+| HCG settling to 0.1 % (hcg_settle) | at most 1.5 us | 1.30 us | ss_hot |
+| HCG offset sigma, 30 samples (hcg_offset) | at most 3 mV | 1.55 mV | tt |
+| column power (power) | at most 40 uW | 32.0 uW | tt |
+| phase margin, HCG amplify (pm_amplify) | at least 60 deg | 100.3 deg | ff_cold |
+| phase margin, lightest unity-gain reset (pm_reset) | at least 60 deg | 74.5 deg | ff_cold |
+| model HCG gain against transistors (model_gain) | at most 0.5 % | not built | |
+| HCG noise at typical, estimate (hcg_noise_typ, stretch) | at most 200 uVrms | 97.5 uVrms | tt |
+| dynamic range (dynamic_range, stretch) | at least 100 dB | not built | |
+| OTA saturation margin (ota_headroom, own row) | at least 0.1 V | 0.135 V (M8 at out = 2.20 V) | ss_cold |
+| gain ratio in each of 30 mismatch samples (gain_ratio_mismatch, own row) | 9.7 to 10.3 | 9.947 to 10.010 | tt |
+| Cser plate below vdd in overload (overload_plate, own row) | at least 0.3 V | 1.14 V | ff_cold |
+| Cser plate above vss in overload (overload_plate_low, own row) | at least -0.3 V | -0.002 V | ff_cold |
+| LCG read after overload (overload_lcg, own row) | at most 1 % | 0.0004 % | ss_hot |
 
-At typical the HCG gain is 5.993 and the LCG gain 0.605, from the slope between two signal levels (signoff sim of the column bench at tt, schematic). The pixel follower's own noise is 71 uVrms at tt and is printed apart as pixel_noise_uv. The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink, and the capacitors' own is not simulated.
+The two drawn cells have one locked row each, judged on the extracted cell alone by `signoff run signoff/ota.toml` and `signoff run signoff/sc_net.toml` (same day, both SIGNOFF PASS with zero DRC errors and an LVS match):
+
+| Row | Limit | Worst, extracted | Where |
+|---|---|---|---|
+| OTA in unity gain at the lightest load (ota_stability) | at least 60 deg | 78.6 deg | ff_cold |
+| LCG clamp-and-divide gain of the network (sc_net_function) | 0.57 to 0.63 | 0.5977 | ff_cold |
+
+At typical the HCG gain is 5.980 and the LCG gain 0.5983, from the slope between two signal levels. The offset sigma over the 300 samples of `make mc` is in runs/mc/. The pixel follower's own noise is printed apart as pixel_noise_uv. The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink. The spans are the largest column steps over which the INL stays within 0.5 % of the span, found by sweeping past the required span until the INL fails or a rail is reached. doc/notes/schematic-against-extracted.md compares every row with the schematic and says what moved it.
+
+## Layout
+
+![core](doc/core.png)
+
+`make layout` runs one Magic script, layout/core.tcl, which draws ota and sc_net with the kit's device generators and places them as the core, the network above the OTA. The core's width is the column pitch. GDS goes to build/layout/ and is never committed, and the picture above is written by layout/picture.py from that GDS.
+
+| cell | width | height | area |
+|---|---|---|---|
+| ota | 19.48 um | 40.11 um | 781 um2 |
+| sc_net | 29.60 um | 203.09 um | 6011 um2 |
+| core, column pitch 29.60 um | 29.60 um | 244.66 um | 7242 um2 |
+
+The OTA's input pair is 16 fingers of 10u/0.5u in ABBA order with a dummy at each end, so both halves share one centroid, and the tail, d1 and d2 each have a bus of their own. The NMOS and PMOS cascodes and the mirror are drawn as mirrored pairs, inn is 4 um long beside a vss shield, and out leaves on the far side. The network's array is 4 columns by 24 rows of units, the two middle columns active inside a ring of dummies. Cs and CF sit in two point-symmetric blocks with CF in their middle rows, and Cser between them, so the three capacitors share the array's centre. Cser is 15 units and a trim MIM of 3.2 by 3.2 um in the slot of the sixteenth, which puts the gain ratio at 10.00 with the extracted load on out. inn and out reach the switches on TopMetal2 over the dummy columns, each with a vss line between it and the plates it passes, and the plate buses run under the dummy columns so that col does not couple to ota or cser_b.
+
+From the extraction (`make pex`, build/extracted/), inn carries 56 fF of wiring to vss and the quiet OTA nodes and 3.9 fF to ota, most of it the CF units' own plate fringe, which scales CF and Cs alike. out couples 0.00 fF to inn. out carries 23 fF to vss, and the Cser plates' fringe adds 16 fF from out to cser_b. The wiring between the two cells in the core is not drawn yet. gr_column joins them as nets, so that wire is not in the simulations. The OTA's inn port sits at its lower left edge and the network's at the left end of its switch row, about 40 um apart, so that wire would add a few fF to inn and must run beside a vss shield.
 
 ## Getting started
 
-The project needs xschem, ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy and pytest (`requirements.txt`), and the sign-off command `signoff`, which runs every bench at every corner and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. The column now ends SIGNOFF OPEN, because the parts in `signoff/pending` are not built yet.
+The project needs xschem, ngspice 45 with OSDI, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy and pytest (`requirements.txt`), and the sign-off command `signoff`, which checks DRC and LVS of the drawn cells, runs every bench at every corner on the extracted netlists and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. The ota and sc_net configurations end SIGNOFF PASS, and the column ends SIGNOFF OPEN, because the parts in `signoff/pending` are not built yet.
 
 ```
 make typ     # whole column at 3.3 V and 27 C: both outputs, both gains, the ratio and the power
 make test    # tests of the measurement code
 ```
 
-`make typ` builds the netlists first. Other targets:
+`make typ` builds the netlists and the layout first. Other targets:
 
 | target | what it does |
 |---|---|
 | `make netlist` | netlists the four xschem cells into build/netlist/ |
-| `make signoff` | `signoff run signoff/column.toml`, every row at every corner and the planted fault |
-| `make corners` | every bench at every corner, tables recorded in runs/corners/ |
+| `make layout` | draws ota, sc_net and the core into build/layout/, prints their sizes and writes doc/core.png |
+| `make pex` | matches both drawn cells against their schematics and writes their extracted netlists to build/extracted/ |
+| `make signoff` | `signoff run` on every configuration in signoff/: DRC, LVS, every row at every corner and the planted faults |
+| `make corners` | every bench at every corner, recorded in runs/corners/, and the crossings of the ranges, recorded in runs/crossings/ |
+| `make schematic` | every bench at every corner with ota and sc_net as schematics, recorded in runs/schematic/ |
 | `make mc` | the offset bench over 300 fixed-seed mismatch samples, recorded in runs/mc/ |
 
-One bench at one corner is run with `signoff sim signoff/column.toml BENCH --corner tt`. Its deck, log and waveforms land in build/signoff/column.sim.BENCH/.
+One bench at one corner is run with `signoff sim signoff/column.toml BENCH --corner tt`, and with `--schematic` it takes the schematic of every cell. Its deck, log and waveforms land in build/signoff/column.sim.BENCH/.
 
 ## Blocks
 
-The four blocks are xschem leaf cells in xschem/, each device with the reason for its size beside it. `gr_column` in spice/gr_column.spice is hand-written SPICE that wires them and holds no device of its own.
+The four blocks are xschem leaf cells in xschem/, each device with the reason for its size beside it. `gr_column` in spice/gr_column.spice is hand-written SPICE that wires them and holds no device of its own. ota and sc_net are drawn and have no estimated wire loads, because their extracted netlists replace them. col_sink and bias stay schematics and keep theirs.
 
 | cell | content | ports |
 |---|---|---|
-| col_sink | low-voltage cascode NMOS sink, 3.0 uA | col vbs vcs vss |
+| col_sink | low-voltage cascode NMOS sink, 3.1 uA | col vbs vcs vss |
 | ota | telescopic cascode, NMOS input pair 80u/0.5u, cascoded PMOS mirror load | inp inn out vbt vcn vcp vdd vss |
-| sc_net | transmission gates for ph_rst, ph_out and ph_ls with their inverters, plate reset of Cser, Cs 24, CF 4 and Cser 16 units with 7 dummies | col inn ota out ph_rst ph_out ph_ls vdd vss |
+| sc_net | transmission gates for ph_rst, ph_out and ph_ls with their inverters, plate reset of Cser, Cs 24, CF 4 and Cser 15 units with a 0.3-unit trim, and dummies | col inn ota out ph_rst ph_out ph_ls vdd vss |
 | bias | mirror tree from ibias, with a replica of the OTA input branch so that vcn follows vclamp, and a filtered vbs | ibias vclamp vbt vcn vcp vbs vcs vdd vss |
 
 | gr_column port | level | use |
@@ -105,19 +134,20 @@ The benches in benches/ are plain ngspice decks. A pixel bench model (an sg13_hv
 
 | bench | figures | notes |
 |---|---|---|
-| column | hcg_gain, lcg_gain, gain_ratio, gain_error_pct, power_uw, hcg_droop_mv, lcg_droop_mv | full sequence with both conversion windows, two lanes at two signal levels; gains are slopes between them, so a fixed injection offset does not count as gain |
+| column | hcg_gain, lcg_gain, gain_ratio, gain_error_pct, power_uw, hcg_droop_mv, lcg_droop_mv | full sequence with both conversion windows, two lanes at two signal levels; gains are slopes between them, so a fixed injection offset does not count as gain; the ratio is also judged in 30 fixed-seed mismatch samples |
 | noise | hcg_noise_uv, pixel_noise_uv | estimate; reset configuration as the charge sampled on inn, Cs (inn - col) + CF (inn - ota) + Cp inn over CF, amplify configuration at out, both weighted for double sampling 2 us apart, plus kT/C of 0.5 pF; the follower is its noiseless output resistance |
-| hcg_linearity | range_v, inl_pct | seven HCG reads over a 0.145 V column span |
-| lcg_linearity | range_v, inl_pct, sink_bottom_ua | seven LCG reads over a 1.32 V column span, judged at 3.0 V and 0 C |
+| hcg_linearity | range_v, range_stop_v, inl_pct | seven HCG reads over a 0.145 V column span for the INL, and seven more past it to the output's rail for the range |
+| lcg_linearity | range_v, range_stop_v, inl_pct, sink_bottom_ua | seven LCG reads over a 1.32 V column span for the INL, and seven more past it to the column's bottom for the range, judged at 3.0 V and 0 C |
 | settle | step_v, settle_us | full-scale HCG step through the pixel follower |
 | offset | hcg_offset_mv | dark HCG read, 30 fixed-seed mismatch samples |
 | stability | pm_amplify_deg, pm_reset_deg | Tian's two injections at the OTA's inverting input, in the HCG amplify configuration and at the lightest unity-gain reset load (LCG read after ph_out opens) |
-| overload | plate_max_v, plate_margin_v, lcg_error_pct | dark LCG line, HCG read at five times full scale, then a full-scale LCG read against the same read after a dark HCG line |
+| overload | plate_max_v, plate_min_v, plate_margin_v, lcg_error_pct | dark or bright LCG line, HCG read at five times full scale, then a full-scale LCG read against the same read after a dark HCG line |
+| headroom | ota_margin_v, sink_margin_v | smallest Vds - Vdsat of the OTA's devices with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V, Vds from inner nets and Vdsat from same-size kit replicas in the bench, so that it works on the extracted OTA |
 
 Power counts the vdd current of every block, the sink current (from the pixel supply) and the reference current. The phase drivers' CV^2 f is left out. The block benches in benches/blocks/ characterise one cell each and are run the same way.
 
-One planted fault is listed in signoff/column.toml. Its patch in tests/faults/ drives the PMOS of the ph_ls gate with the uninverted phase, and `signoff run` checks that function_typ then fails.
+Two planted faults are listed. In signoff/column.toml, tests/faults/ph_ls_pmos_uninverted.patch drives the PMOS of the ph_ls gate with the uninverted phase, in the schematic and in the layout drawn from it, so that LVS still matches, and `signoff run` checks that function_typ then fails. In signoff/sc_net.toml, tests/faults/cs_unit_on_cf_plate.patch marks one Cs unit of the layout's unit map as CF, and LVS must fail.
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. Not built yet are the Python model (and with it model_gain and dynamic_range), the drawn and extracted core, the datasheet, the layout and model faults, and the runs at the crossings of the ranges. Every binding row is to be judged on the extracted ota and sc_net once they exist, because coupling to inn can move the HCG gain while the schematic still reads 6.0. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
+`signoff/pending` lists what is not built or not met: the Python model (and with it model_gain and dynamic_range), the datasheet and the model's planted fault. The settling aim of 1.2 us at ss_hot on the extracted core is not reached (1.30 us against the 1.5 us limit), because about 1 uA more in the sink or the OTA tail would be needed, and doc/notes/settling-budget.md records the attempts. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.

@@ -1,10 +1,14 @@
 # Recorded runs
 
-These are the records of the longer sweeps, written by make and committed as they came out, failures included. All of them simulate the schematic with estimated wire loads.
+These are the records of the longer sweeps, written by make and committed as they came out, failures included. Unless a folder says otherwise, ota and sc_net are simulated from their extracted layout, and col_sink and bias are schematics with estimated wire loads.
 
 | folder | made by | content |
 |---|---|---|
-| corners/ | `make corners` | for each bench, the output of `signoff sim` (BENCH.txt) at every corner of the specification (every figure per corner) and its row table |
+| corners/ | `make corners` | for each bench, the output of `signoff sim` (BENCH.txt) at every corner of the specification, with every figure per corner, and its row table (BENCH.md) |
+| crossings/ | `make corners` | each block's shortest bench (col_sink_dc, bias_dc, ota_loop, sc_net_lcg) and the column, settle, stability and headroom benches at eight crossings of the ranges, defined in crossings/crossings.toml on top of the column's configuration |
+| schematic/ | `make schematic` | every bench at every corner with ota and sc_net as their schematics, for the comparison in doc/notes/schematic-against-extracted.md |
 | mc/ | `make mc` | the offset bench over 300 fixed-seed mismatch samples at tt |
 
-The runs of 2026-12-22 give the same corner figures as the sign-off run in the README. Over 300 samples the HCG offset sigma is 2.25 mV, against 1.80 mV over the 30 samples of the hcg_offset row, so the row's figure is on the low side of the spread. Both are under the 3 mV of the specification.
+The runs of 2026-12-22 give the same corner figures as the sign-off run in the README. Over 300 samples the HCG offset sigma is 1.61 mV on the extracted core, against 1.55 mV over the 30 samples of the hcg_offset row. Both are under the 3 mV of the specification and the 2.4 mV that we hold it to.
+
+At the crossings every figure stays inside its row's limit: pm_reset is 75.1 deg or more, hcg_settle 1.19 us or less (sf at 3.0 V and 70 C), the gain ratio 9.986 to 10.006, ota_headroom 0.136 V or more, and the sc_net_lcg gain 0.5976 to 0.5989. The bias tree and the sink keep their levels and currents within a few percent, and the sink's current changes by at most 0.58% over the column range.

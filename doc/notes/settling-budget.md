@@ -46,3 +46,15 @@ We moved current into the column, because the sink is ours to size and a change 
 | bias tree current at tt, reference excluded | 0.76 uA | 0.62 uA |
 
 The figures come from `signoff sim` of the settle, column and bias_dc benches on the schematic, with the OTA already at its new mirror and cascode sizes in both columns. The aim of 1.15 us is not met. Either the column power goes up by about 3.3 uW (a sixth finger in the tail M9, 6 uA, gave 1.156 us at 35.2 uW with the netlist edited by hand), or the margin to the 1.5 us limit stays near 0.26 us before extraction.
+
+## On the extracted core
+
+With ota and sc_net extracted, hcg_settle at ss_hot first came to 1.331 us. Moving the network's plate buses under the dummy columns brought it to 1.300 us (doc/notes/sc_net-bus-coupling.md). The same bench with both cells as bare schematics gives 1.207 us (runs/schematic/), so even a layout without any wiring would not reach the aim of 1.2 us at ss_hot. Three attempts are recorded:
+
+| attempt | hcg_settle at ss_hot | power at tt | kept |
+| --- | --- | --- | --- |
+| current from the vcn replica into the sink (schematic) | 1.240 us | 31.96 uW | yes |
+| a sixth finger in the tail M9, 6 uA (schematic, netlist edited by hand) | 1.156 us | 35.2 uW | no, over 32 uW |
+| plate buses under the dummy columns (extracted) | 1.300 us | 31.97 uW | yes |
+
+The row itself (1.5 us) is met with 0.2 us to spare. Reaching 1.2 us on the extracted core needs about 1.2 uA more in the sink or the tail, or about 4 uW at tt.
