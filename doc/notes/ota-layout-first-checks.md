@@ -1,6 +1,6 @@
 # First DRC and LVS runs of the OTA layout
 
-The first cut of layout/ota.tcl failed both checks of `signoff run signoff/ota.toml --only drc,lvs`. Each failure is listed with its cause and fix. The same command passes on the layout as it stands.
+The first cut of the OTA layout (now the ota part of layout/core.tcl) failed both checks of `signoff run signoff/ota.toml --only drc,lvs`. Each failure is listed with its cause and fix. The same command passes on the layout as it stands.
 
 ## Dummies of the input pair
 
