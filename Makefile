@@ -14,7 +14,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners schematic mc signoff layout pex clean layout pex
+.PHONY: all netlist typ test corners schematic mc signoff layout pex clean
 
 all: netlist
 
@@ -35,7 +35,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every bench at every corner of the specification, recorded in runs/corners/, then each
-# block's shortest bench and the column, settle and stability benches at the crossings of the
+# block's shortest bench and the column, settle, stability and headroom benches at the crossings of the
 # ranges, recorded in runs/crossings/; failures are recorded too and fail the target at the end
 corners: netlist layout
 	@mkdir -p runs/corners runs/crossings
