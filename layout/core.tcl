@@ -768,15 +768,15 @@ foreach name {ota sc_net} {
 }
 lassign $bounds(ota) ota_x0 ota_y0 ota_x1 ota_y1
 lassign $bounds(sc_net) net_x0 net_y0 net_x1 net_y1
-set pitch [expr {max($ota_x1 - $ota_x0, $net_x1 - $net_x0)}]
+set column_pitch [expr {max($ota_x1 - $ota_x0, $net_x1 - $net_x0)}]
 
 load core
 box values 0 0 0 0
-getcell ota child ${ota_x0}um ${ota_y0}um parent [expr {($pitch - $ota_x1 + $ota_x0) / 2.0}]um 0um
-getcell sc_net child ${net_x0}um ${net_y0}um parent [expr {($pitch - $net_x1 + $net_x0) / 2.0}]um [expr {$ota_y1 - $ota_y0 + $gap}]um
+getcell ota child ${ota_x0}um ${ota_y0}um parent [expr {($column_pitch - $ota_x1 + $ota_x0) / 2.0}]um 0um
+getcell sc_net child ${net_x0}um ${net_y0}um parent [expr {($column_pitch - $net_x1 + $net_x0) / 2.0}]um [expr {$ota_y1 - $ota_y0 + $gap}]um
 select top cell
-set width [expr {[box width]}]
-set height [expr {[box height]}]
+set width [box width]
+set height [box height]
 puts [format "core: width %.2f um, height %.2f um, area %.0f um2, column pitch %.2f um" $width $height [expr {$width * $height}] $width]
 
 foreach name {ota sc_net core} {
