@@ -1,0 +1,1 @@
+"""The column's error and noise model, with its parameters from block benches."""
