@@ -25,6 +25,17 @@ Xload out 0 cap_cmim w=29.15u l=29.15u
 
 Xota inp inn out vbt vcn vcp vdd_ota 0 ota
 
+* second OTA for gm, out held at the mid-range level, on bias copies of its own so that
+* its AC input stays out of the first one; ac 0 until its own analysis
+Ibt_gm vdd vbt_gm 1u
+Xbt_gm vbt_gm vbt_gm 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+Rcn_gm vcn_src vcn_gm 10k noisy=0
+Rcp_gm vcp_src vcp_gm 10k noisy=0
+Rinp_gm inp_src inp_gm 1k noisy=0
+Vin_gm inn_gm 0 dc {vclamp} ac 0
+Vhold_gm out_gm 0 1.70
+Xota_gm inp_gm inn_gm out_gm vbt_gm vcn_gm vcp_gm vdd 0 ota
+
 .control
 set num_threads=1
 set levels = ( 1250 1450 1700 1950 2200 )
@@ -43,12 +54,23 @@ foreach level $levels
 end
 echo "dc_gain_min_db = $gain_min"
 
+* gm as the short-circuit transconductance at 1 kHz, from nets that the extracted OTA keeps too
+alter vac acmag = 0
+alter vin_gm acmag = 1
+ac lin 1 1k 1k
+let gm_in = -real(i(vhold_gm)) * 1e6
+if gm_in > 0
+  echo "gm_in_us = $&gm_in"
+else
+  echo "error: no transconductance from inn to out"
+end
+alter vin_gm acmag = 0
+alter vac acmag = 1
+
 * mid-range point for bandwidth, bias and noise
 alter vshift dc = 0.40
 op
-let gm_in = @n.xota.xm1.nsg13_hv_nmos[gm] * 1e6
-let tail_vds = @n.xota.xm9.nsg13_hv_nmos[vds]
-echo "gm_in_us = $&gm_in"
+let tail_vds = v(xota.tail)
 echo "tail_vds_v = $&tail_vds"
 
 ac dec 50 1k 1g
