@@ -14,7 +14,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners schematic mc signoff layout pex clean
+.PHONY: all netlist typ test corners schematic mc model signoff layout pex clean
 
 all: netlist
 
@@ -64,6 +64,17 @@ mc: netlist layout
 	@mkdir -p runs/mc
 	signoff sim $(CONFIG) offset --corner tt --samples 300 > runs/mc/offset.txt 2>&1
 	cp build/signoff/column.sim.offset/spec/table.md runs/mc/offset.md
+
+# the model at every corner, recorded in runs/model/ with the curves at tt and the model beside
+# the transistors' records in runs/corners/; failures are recorded too and fail the target at the end
+MODEL_RUN := build/signoff/column.sim.model/spec
+model: netlist layout
+	@mkdir -p runs/model
+	@signoff sim $(CONFIG) model > runs/model/model.txt 2>&1 || status=1; \
+	cp $(MODEL_RUN)/table.md runs/model/model.md || status=1; \
+	cp $(MODEL_RUN)/model/tt/model_hcg.csv $(MODEL_RUN)/model/tt/model_lcg.csv runs/model/ || status=1; \
+	$(PYTHON) -m model.comparison runs/model/model.txt runs/corners runs/model/comparison.md || status=1; \
+	exit $${status:-0}
 
 signoff: netlist layout
 	@for config in signoff/*.toml; do \
