@@ -14,7 +14,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners schematic mc model signoff layout pex clean
+.PHONY: all netlist typ test corners schematic mc model model-fault signoff layout pex clean
 
 all: netlist
 
@@ -75,6 +75,19 @@ model: netlist layout
 	cp $(MODEL_RUN)/model/tt/model_hcg.csv $(MODEL_RUN)/model/tt/model_lcg.csv runs/model/ || status=1; \
 	$(PYTHON) -m model.comparison runs/model/model.txt runs/corners runs/model/comparison.md || status=1; \
 	exit $${status:-0}
+
+# the model at tt on the committed tree and on a copy with the fault that moves its HCG gain,
+# recorded in runs/model/fault.md
+MODEL_FAULT := tests/faults/cs_unit_on_cf_both_views.patch
+model-fault: netlist layout
+	@mkdir -p runs/model
+	rm -rf build/fault && mkdir -p build/fault/copy
+	git archive HEAD | tar -x -C build/fault/copy
+	patch -d build/fault/copy -p1 < $(MODEL_FAULT)
+	$(MAKE) -C build/fault/copy netlist layout > build/fault/build.log 2>&1
+	signoff sim $(CONFIG) model --corner tt > build/fault/before.txt 2>&1
+	cd build/fault/copy && signoff sim signoff/column.toml model --corner tt > ../after.txt 2>&1
+	$(PYTHON) -m model.comparison fault build/fault/before.txt build/fault/after.txt $(MODEL_FAULT) runs/model/fault.md
 
 signoff: netlist layout
 	@for config in signoff/*.toml; do \

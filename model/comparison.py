@@ -1,4 +1,4 @@
-"""python3 -m model.comparison MODEL_TXT RECORDS OUTPUT: the model's figures beside the transistors' records."""
+"""The model's figures beside the transistors' records, or beside its own figures under a planted fault."""
 
 import os
 import re
@@ -148,9 +148,60 @@ def write(model_path, records, output, corners):
         handle.write("\n".join(lines) + "\n")
 
 
+def fault_rows(before_path, after_path, corner=MISMATCH_CORNER):
+    """Rows of each model figure at one corner, without and with the fault, and the change."""
+    before = read_record(before_path, "model").get((corner, False))
+    after = read_record(after_path, "model").get((corner, False))
+    if before is None or after is None:
+        raise ComparisonError(f"no model run at {corner} in {before_path if before is None else after_path}")
+    rows = []
+    for name, value in before[1].items():
+        if name not in after[1]:
+            raise ComparisonError(f"{after_path}: no {name} at {corner}")
+        faulty = after[1][name]
+        change = f"{(faulty / value - 1) * 100:+.2f} %" if value != 0 else ""
+        rows.append(_row(name, _format(value), _format(faulty), change))
+    return rows
+
+
+def write_fault(before_path, after_path, patch, output):
+    with open(patch) as handle:
+        reason = []
+        for line in handle:
+            if line.startswith("--- "):
+                break
+            reason.append(line.strip())
+    while reason and not reason[-1]:
+        reason.pop()
+    rows = fault_rows(before_path, after_path)
+    lines = [
+        f"Written by python3 -m model.comparison fault from {before_path} and {after_path}.",
+        "",
+        "# The model under a planted fault",
+        "",
+        f"The model bench at {MISMATCH_CORNER}, on the project as it is and on a copy with {patch} applied "
+        "and rebuilt. The patch reads:",
+        "",
+    ] + ["> " + line if line else ">" for line in reason] + [
+        "",
+        _row("figure", "as built", "with the fault", "change"),
+        "|---|---|---|---|",
+    ] + rows
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main(argv):
+    if argv[:1] == ["fault"] and len(argv) == 5:
+        try:
+            write_fault(argv[1], argv[2], argv[3], argv[4])
+        except (ComparisonError, OSError) as error:
+            print(f"error: comparison: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3:
-        print("usage: python3 -m model.comparison MODEL_TXT RECORDS_FOLDER OUTPUT", file=sys.stderr)
+        print("usage: python3 -m model.comparison MODEL_TXT RECORDS_FOLDER OUTPUT\n"
+              "       python3 -m model.comparison fault BEFORE_TXT AFTER_TXT PATCH OUTPUT", file=sys.stderr)
         return 2
     try:
         write(argv[0], argv[1], argv[2], corners_of())

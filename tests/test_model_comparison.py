@@ -86,3 +86,30 @@ def test_garbled_value_fails(tmp_path, value):
 def test_corners_come_from_the_limits():
     names = [name for name, _, _ in comparison.corners_of()]
     assert names == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def test_fault_rows_before_and_after():
+    table = {row.split(" | ")[0][2:]: row for row in comparison.fault_rows(
+        os.path.join(CASES, "model.txt"), os.path.join(CASES, "model_fault.txt"))}
+    assert table["hcg_gain"] == "| hcg_gain | 6.03 | 4.6 | -23.71 % |"
+    assert table["hcg_noise_uv"] == "| hcg_noise_uv | 90 | 110 | +22.22 % |"
+
+
+def test_fault_rows_in_the_other_order():
+    table = {row.split(" | ")[0][2:]: row for row in comparison.fault_rows(
+        os.path.join(CASES, "model_fault.txt"), os.path.join(CASES, "model.txt"))}
+    assert table["hcg_gain"] == "| hcg_gain | 4.6 | 6.03 | +31.09 % |"
+
+
+def test_fault_rows_without_a_run_fail(tmp_path):
+    empty = tmp_path / "after.txt"
+    empty.write_text("Not a sign-off.\n")
+    with pytest.raises(ComparisonError, match="no line of bench model"):
+        comparison.fault_rows(os.path.join(CASES, "model.txt"), str(empty))
+
+
+def test_fault_rows_missing_a_figure_fail(tmp_path):
+    short = tmp_path / "after.txt"
+    short.write_text("model tt: hcg_gain=4.6\n")
+    with pytest.raises(ComparisonError, match="no lcg_gain at tt"):
+        comparison.fault_rows(os.path.join(CASES, "model.txt"), str(short))
