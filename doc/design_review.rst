@@ -51,7 +51,7 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
      - The thick oxide is rated for 3.3 V and the top supply is 3.6 V.
      - minor
      - The datasheet records a 0.3 V overstress at 3.6 V as a reliability caveat.
-     - None in simulation. The datasheet is not built yet and is on the pending list.
+     - None in simulation. The caveat stands in the reliability section of doc/datasheet.md.
    * - R1
      - Binding rows judged on the schematic can pass while the extracted core misses them. 8 fF of coupling from ota, out and the floating Cser plates to inn takes the HCG gain from 6.0 to 5.77 and the ratio to 9.6, while estimated loads to ground still read 10.
      - serious
@@ -60,8 +60,8 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
    * - R2
      - A gain taken from one signal level against vclamp counts the fixed injection offset as gain, which can move a ratio of 9.65 above the 9.7 limit and puts the model and the transistors 0.9% apart although both are right.
      - serious
-     - The column bench runs the whole sequence at two signal levels in two lanes and takes each gain as the slope between them. The model is to do the same, with the offset predicted apart.
-     - ``column`` bench. It also prints one_level_ratio for comparison (9.917 against a slope ratio of 9.905 at tt, signoff sim of the column bench, schematic). The model is not built yet.
+     - The column bench runs the whole sequence at two signal levels in two lanes and takes each gain as the slope between them. The model does the same at the column steps of its own two-lane HCG read, and gives each mode's injection offset apart as the read of a zero step.
+     - ``column`` bench. It also prints one_level_ratio for comparison (9.917 against a slope ratio of 9.905 at tt, signoff sim of the column bench, schematic). ``model`` bench with the model_gain row: 0.12% at tt and 0.14% at worst (ff_cold), extracted ota and sc_net, ``make model`` of 2026-12-22.
    * - R3
      - Integrating only the noise at inn in the reset configuration misses the column noise that Cs stores at the reset sample, so white column noise is counted once instead of twice.
      - serious

@@ -18,7 +18,7 @@ growrange-column is one column of a double-sampling readout for a lateral-overfl
 
 ## Results
 
-The figures below come from the run `signoff run signoff/column.toml` of 2026-12-22 at the commit that added this table, with ota and sc_net simulated from their drawn layout, extracted by Magic (capacitance only, coupling included), and col_sink and bias as schematics with estimated wire loads. signoff's own tables label these rows "on the schematic" because two of the four cells are schematics, while its note lists which ones. Each figure is the worst over the corners that its row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C). The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis.
+The figures below come from the run `signoff run signoff/column.toml` of 2026-12-22 at the commit that added the model, with ota and sc_net simulated from their drawn layout, extracted by Magic (capacitance only, coupling included), and col_sink and bias as schematics with estimated wire loads. signoff's own tables label these rows "on the schematic" because two of the four cells are schematics, while its note lists which ones. Each figure is the worst over the corners that its row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C). The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. model_gain and dynamic_range come from the model, whose parameters are simulated on the same netlists at the same corner.
 
 | Row | Limit | Worst, extracted ota and sc_net | Where |
 |---|---|---|---|
@@ -36,9 +36,9 @@ The figures below come from the run `signoff run signoff/column.toml` of 2026-12
 | column power (power) | at most 40 uW | 32.0 uW | tt |
 | phase margin, HCG amplify (pm_amplify) | at least 60 deg | 100.3 deg | ff_cold |
 | phase margin, lightest unity-gain reset (pm_reset) | at least 60 deg | 74.5 deg | ff_cold |
-| model HCG gain against transistors (model_gain) | at most 0.5 % | not built | |
+| model HCG gain against transistors (model_gain) | at most 0.5 % | 0.14 % (model 5.987, transistors 5.978) | ff_cold |
 | HCG noise at typical, estimate (hcg_noise_typ, stretch) | at most 200 uVrms | 97.5 uVrms | tt |
-| dynamic range (dynamic_range, stretch) | at least 100 dB | not built | |
+| dynamic range from the model (dynamic_range, stretch) | at least 100 dB | 107.4 dB | tt |
 | OTA saturation margin (ota_headroom, own row) | at least 0.1 V | 0.135 V (M8 at out = 2.20 V) | ss_cold |
 | gain ratio in each of 30 mismatch samples (gain_ratio_mismatch, own row) | 9.7 to 10.3 | 9.947 to 10.010 | tt |
 | Cser plate below vdd in overload (overload_plate, own row) | at least 0.3 V | 1.14 V | ff_cold |
@@ -72,11 +72,11 @@ From the extraction (`make pex`, build/extracted/), inn carries 56 fF of wiring 
 
 ## Getting started
 
-The project needs xschem, ngspice 45 with OSDI, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy and pytest (`requirements.txt`), and the sign-off command `signoff`, which checks DRC and LVS of the drawn cells, runs every bench at every corner on the extracted netlists and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. The ota and sc_net configurations end SIGNOFF PASS, and the column ends SIGNOFF OPEN, because the parts in `signoff/pending` are not built yet.
+The project needs xschem, ngspice 45 with OSDI, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy and pytest (`requirements.txt`), and the sign-off command `signoff`, which checks DRC and LVS of the drawn cells, runs every bench at every corner on the extracted netlists and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. All three configurations (column, ota and sc_net) end SIGNOFF PASS.
 
 ```
 make typ     # whole column at 3.3 V and 27 C: both outputs, both gains, the ratio and the power
-make test    # tests of the measurement code
+make test    # tests of the measurement code and of the model
 ```
 
 `make typ` builds the netlists and the layout first. Other targets:
@@ -90,6 +90,8 @@ make test    # tests of the measurement code
 | `make corners` | every bench at every corner, recorded in runs/corners/, and the crossings of the ranges, recorded in runs/crossings/ |
 | `make schematic` | every bench at every corner with ota and sc_net as schematics, recorded in runs/schematic/ |
 | `make mc` | the offset bench over 300 fixed-seed mismatch samples, recorded in runs/mc/ |
+| `make model` | the model at every corner, recorded in runs/model/ with its curves at tt and its figures beside the transistors' records |
+| `make model-fault` | the model at tt with and without the planted Cs-on-CF fault, recorded in runs/model/fault.md |
 
 One bench at one corner is run with `signoff sim signoff/column.toml BENCH --corner tt`, and with `--schematic` it takes the schematic of every cell. Its deck, log and waveforms land in build/signoff/column.sim.BENCH/.
 
@@ -142,12 +144,49 @@ The benches in benches/ are plain ngspice decks. A pixel bench model (an sg13_hv
 | offset | hcg_offset_mv | dark HCG read, 30 fixed-seed mismatch samples |
 | stability | pm_amplify_deg, pm_reset_deg | Tian's two injections at the OTA's inverting input, in the HCG amplify configuration and at the lightest unity-gain reset load (LCG read after ph_out opens) |
 | overload | plate_max_v, plate_min_v, plate_margin_v, lcg_error_pct | dark or bright LCG line, HCG read at five times full scale, then a full-scale LCG read against the same read after a dark HCG line |
+| model | gain_agreement_pct, dr_db, and the model's gains, offsets, INL, ranges and noise | a command bench, described under Model below |
+| hcg_read | hcg_gain, dcol_a_v, dcol_b_v | the column bench's HCG read alone, stopped after the HCG sample; the model runs it for its comparison |
 | headroom | ota_margin_v, sink_margin_v | smallest Vds - Vdsat of the OTA's devices with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V, Vds from inner nets and Vdsat from same-size kit replicas in the bench, so that it works on the extracted OTA |
 
 Power counts the vdd current of every block, the sink current (from the pixel supply) and the reference current. The phase drivers' CV^2 f is left out. The block benches in benches/blocks/ characterise one cell each and are run the same way.
 
-Two planted faults are listed. In signoff/column.toml, tests/faults/ph_ls_pmos_uninverted.patch drives the PMOS of the ph_ls gate with the uninverted phase, in the schematic and in the layout drawn from it, so that LVS still matches, and `signoff run` checks that function_typ then fails. In signoff/sc_net.toml, tests/faults/cs_unit_on_cf_plate.patch marks one Cs unit of the layout's unit map as CF, and LVS must fail.
+Three planted faults are listed. In signoff/column.toml, tests/faults/ph_ls_pmos_uninverted.patch drives the PMOS of the ph_ls gate with the uninverted phase, in the schematic and in the layout drawn from it, so that LVS still matches, and `signoff run` checks that function_typ then fails. tests/faults/cs_unit_on_cf_both_views.patch wires one unit of Cs to ota in place of col, in the schematic and in the layout's unit map alike, so that LVS still matches and gain_ratio must fail (7.66 at worst). It moves the model's HCG gain from 5.99 to 4.59, as runs/model/fault.md records. In signoff/sc_net.toml, tests/faults/cs_unit_on_cf_plate.patch marks the same Cs unit as CF in the layout alone, and LVS must fail. The column has no logic, so there is no logic fault.
+
+## Model
+
+The model in model/ predicts both gains, their injection offsets, the nonlinearity of both modes over their whole span, the HCG noise and the dynamic range, from the same netlists and the same corner as the transistors. It is one Python module of equations, model/equations.py (numpy and scipy), each function holding one equation in its docstring. Its command bench `model` runs at every corner of the specification and takes nothing from another bench's run.
+
+At each corner the bench reads the capacitors from the netlist that signoff hands it (`$SIGNOFF_NETLIST`, with ota and sc_net extracted), values each MIM geometry found there with a small deck at the corner, and runs these decks with the corner's models (`$SIGNOFF_HEADER`):
+
+| deck | what the model takes from it |
+|---|---|
+| blocks/ota_open_loop.sp | DC gain at out = 1.25, 1.45, 1.70, 1.95 and 2.20 V, short-circuit gm, white noise density and 1/f corner |
+| blocks/sc_net_inject.sp | charge left on inn when ph_rst opens, and on out when ph_out opens |
+| blocks/sc_net_junction.sp | capacitance at out with ph_out open, from 1.30 to 2.30 V, which holds the switches' junctions |
+| blocks/col_sink_dc.sp | the sink's noise at col through the follower, double sampled |
+| hcg_read.sp | the transistors' HCG gain and the two column steps it was taken at |
+
+The equations are charge balances. In the HCG read, with E(v) the input that the OTA needs to move its output from vclamp to v (the integral of 1/A(v)), the charge on inn gives
+
+    CF (out - vclamp) = Cs s - q - (Cs + CF + Cp_inn) E(out)
+
+for a column step s and a charge q left on inn. In the LCG read the charge on out, with C_out(v) the ADC capacitor, the wiring and the junctions, gives
+
+    Cser (out - vclamp - r) + integral of C_out(v) from vclamp to out = q
+
+for a column rise r. Cs, CF and Cser each hold their wiring between the same nodes. Both gains are slopes between two column steps, those of the transistors' read at HCG and ten times them at LCG, and each mode's offset is the read of a zero step. The INL comes from A(v) at HCG and from C_out(v) at LCG, and each span ends where the block bench's levels end (out at 2.20 V for the OTA, 2.30 V for the junctions). The noise is an estimate: the OTA's white noise sampled in unity-gain reset and at the end of the amplify phase, its 1/f noise weighted by double sampling 2 us apart, kT/C of the ADC's capacitor and the sink's noise, all referred to col. The dynamic range is the LCG full scale at 10 uV/e- over that HCG noise floor at 160 uV/e-, where the full scale is the ADC's 0.84 V span over the LCG gain, or the LCG span within 0.5 % INL where that is smaller.
+
+From `make model` of 2026-12-22 (runs/model/), extracted ota and sc_net, col_sink and bias schematics:
+
+| corner | model HCG gain | transistors' HCG gain | model_gain | model LCG gain | model HCG noise, estimate | dr_db |
+|---|---|---|---|---|---|---|
+| tt | 5.9875 | 5.9804 | 0.12 % | 0.59832 | 95.9 uVrms | 107.4 |
+| ss_hot | 5.9882 | 5.9818 | 0.11 % | 0.59884 | 95.2 uVrms | 107.5 |
+| ss_cold | 5.9884 | 5.9821 | 0.11 % | 0.59884 | 88.5 uVrms | 108.1 |
+| ff_cold | 5.9865 | 5.9783 | 0.14 % | 0.59769 | 97.6 uVrms | 107.3 |
+
+runs/model/comparison.md sets every figure of the model beside the transistors' recorded figure at the same corner. The LCG gain agrees to five digits, because the LCG read is a pure charge division of the same capacitors. The HCG noise totals agree within 4 %, but the parts do not compare one to one, because the noise bench's reset and amplify parts each carry the column's noise of their own sample while the model gives it as a part of its own. The model's HCG offset is the systematic injection offset (1.8 mV at tt), which the mismatch run spreads by 1.6 mV sigma.
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met: the Python model (and with it model_gain and dynamic_range), the datasheet and the model's planted fault. The settling aim of 1.2 us at ss_hot on the extracted core is not reached (1.30 us against the 1.5 us limit), because about 1 uA more in the sink or the OTA tail would be needed, and doc/notes/settling-budget.md records the attempts. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
+`signoff/pending` lists what is not built or not met. The settling aim of 1.2 us at ss_hot on the extracted core is not reached (1.30 us against the 1.5 us limit), because about 1 uA more in the sink or the OTA tail would be needed, and doc/notes/settling-budget.md records the attempts. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
