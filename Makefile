@@ -10,11 +10,16 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/column.toml
 CROSSINGS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_bcs ff_wcs
 CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability headroom
+# bench:corner of every curve that the datasheet plots
+CURVES := settle:ss_hot stability:tt hcg_linearity:tt lcg_linearity:tt lcg_linearity:ss_cold column:tt
+TYP_RUN := build/signoff/column.sim.column/spec/column/tt
 PYTHON ?= python3
+# simulations at once in the mismatch and curve runs
+JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners schematic mc signoff layout pex clean
+.PHONY: all netlist typ test corners schematic mc signoff layout pex curves datasheet clean
 
 all: netlist
 
@@ -27,9 +32,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	grep -q '^\.subckt $* ' $(@D)/$*.spice.tmp
 	mv $(@D)/$*.spice.tmp $@
 
-# whole column at 3.3 V and 27 C
+# whole column at 3.3 V and 27 C, and its waveforms in build/typ.png
 typ: netlist layout
 	signoff sim $(CONFIG) column --corner tt
+	$(PYTHON) doc/datasheet.py --typ $(TYP_RUN) build/typ.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -43,11 +49,24 @@ corners: netlist layout
 	  signoff sim $(CONFIG) $$bench > runs/corners/$$bench.txt 2>&1 || status=1; \
 	  cp build/signoff/column.sim.$$bench/spec/table.md runs/corners/$$bench.md; \
 	done; \
+	for curve in $(CURVES); do \
+	  $(PYTHON) -m measure.curves --target corners $${curve%%:*} $${curve##*:} || status=1; \
+	done; \
 	for bench in $(CROSSING_BENCHES); do \
 	  : > runs/crossings/$$bench.txt; \
 	  for corner in $(CROSSINGS); do \
 	    signoff sim runs/crossings/crossings.toml $$bench --corner $$corner >> runs/crossings/$$bench.txt 2>&1 || status=1; \
 	  done; \
+	done; exit $${status:-0}
+
+# only the runs that the datasheet's curves need, each at its corner, recorded in runs/curves/
+curves: netlist layout
+	@mkdir -p runs/curves
+	@for curve in $(CURVES); do \
+	  bench=$${curve%%:*}; corner=$${curve##*:}; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j $(JOBS) > build/curves.$$bench.$$corner.txt 2>&1 \
+	    || { tail -5 build/curves.$$bench.$$corner.txt; status=1; continue; }; \
+	  $(PYTHON) -m measure.curves --target curves $$bench $$corner || status=1; \
 	done; exit $${status:-0}
 
 # every bench at every corner with ota and sc_net as schematics (no wire loads), recorded in
@@ -59,16 +78,21 @@ schematic: netlist
 	  cp build/signoff/column.sim.$$bench/spec/table.md runs/schematic/$$bench.md; \
 	done; exit $${status:-0}
 
-# offset over 300 fixed-seed mismatch samples at typical, recorded in runs/mc/
+# offset over 300 fixed-seed mismatch samples at typical, recorded in runs/mc/ with each sample's offset
 mc: netlist layout
 	@mkdir -p runs/mc
-	signoff sim $(CONFIG) offset --corner tt --samples 300 > runs/mc/offset.txt 2>&1
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) > runs/mc/offset.txt 2>&1
 	cp build/signoff/column.sim.offset/spec/table.md runs/mc/offset.md
+	$(PYTHON) -m measure.curves --target mc offset 300
 
+# each configuration's spec table, values and verdict are recorded in runs/signoff/
 signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config 2>&1; echo $$? > build/signoff.$$name.rc; } | tee build/signoff.$$name.txt; \
+	  [ "$$(cat build/signoff.$$name.rc)" = 0 ] || status=1; \
+	  $(PYTHON) -m measure.curves --target signoff signoff $$name build/signoff.$$name.txt || status=1; \
 	done; exit $${status:-0}
 
 # drawn ota and sc_net, and the core of the two with its picture; Magic reads no input,
@@ -79,7 +103,9 @@ build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.gds
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	grep -E '^(ota|sc_net|core): ' build/layout/magic.log
+	@mkdir -p runs/layout
+	grep -E '^(ota|sc_net|core): ' build/layout/magic.log > runs/layout/sizes.txt
+	cat runs/layout/sizes.txt
 	test -s build/layout/ota.gds && test -s build/layout/sc_net.gds && test -s $@
 
 doc/core.png: build/layout/core.gds layout/picture.py
@@ -89,6 +115,10 @@ doc/core.png: build/layout/core.gds layout/picture.py
 pex: layout netlist
 	signoff extract signoff/ota.toml ota
 	signoff extract signoff/sc_net.toml sc_net
+
+# the datasheet from the records in runs/ alone
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build
