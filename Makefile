@@ -14,7 +14,7 @@ CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stabil
 CURVES := settle:ss_hot stability:tt hcg_linearity:tt lcg_linearity:tt lcg_linearity:ss_cold column:tt
 TYP_RUN := build/signoff/column.sim.column/spec/column/tt
 PYTHON ?= python3
-# simulations at once in the mismatch and curve runs
+# simulations at once in the typical, mismatch, curve and sign-off runs
 JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
@@ -34,7 +34,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # whole column at 3.3 V and 27 C, and its waveforms in build/typ.png
 typ: netlist layout
-	signoff sim $(CONFIG) column --corner tt
+	signoff sim $(CONFIG) column --corner tt -j $(JOBS)
 	$(PYTHON) doc/datasheet.py --typ $(TYP_RUN) build/typ.png
 
 test:
@@ -90,7 +90,7 @@ signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config 2>&1; echo $$? > build/signoff.$$name.rc; } | tee build/signoff.$$name.txt; \
+	  { signoff run $$config -j $(JOBS) 2>&1; echo $$? > build/signoff.$$name.rc; } | tee build/signoff.$$name.txt; \
 	  [ "$$(cat build/signoff.$$name.rc)" = 0 ] || status=1; \
 	  $(PYTHON) -m measure.curves --target signoff signoff $$name build/signoff.$$name.txt || status=1; \
 	done; exit $${status:-0}

@@ -67,18 +67,18 @@ def write_csv(path, comment, header, rows):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(header)
         for row in rows:
-            writer.writerow([value if isinstance(value, str) else f"{value:.6g}" for value in row])
+            writer.writerow([value if isinstance(value, str) else f"{value:.7g}" for value in row])
 
 
-def read_csv(path, header):
-    """A recorded curve: its comment line, then exactly the expected header, then numbers."""
+def read_csv(path, header, comment=True):
+    """A recorded curve: its comment line where asked, then exactly the expected header, then numbers."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path, newline="") as handle:
         lines = [line for line in handle if line.strip()]
     comments = [line for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
-    if not comments or not lines[0].startswith("#"):
+    if comment and not (comments and lines[0].startswith("#")):
         raise MeasureError(f"{path}: no comment line naming what wrote it")
     rows = list(csv.reader(body))
     if not rows or rows[0] != list(header):
@@ -155,18 +155,19 @@ def linearity_curve(folder, bench):
 # readout sequence
 
 def sequence_events(meta):
-    """Phase levels after each instant of the column bench's drive, as its deck sets them."""
-    t_rst, t_hs, t_he, t_lc, t_ls, t_le = need(meta, "t_rst", "t_hs", "t_he", "t_lc", "t_ls", "t_le")
-    if not 0 < t_rst < t_hs < t_he < t_lc < t_ls < t_le:
+    """The steps of the column bench's sequence: start, phase levels and name, as its deck drives them."""
+    t0, t_rst, t_hs, t_he, t_lc, t_ls, t_le = need(meta, "t0", "t_rst", "t_hs", "t_he", "t_lc", "t_ls", "t_le")
+    if not 0 < t0 < t_rst < t_hs < t_he < t_lc < t_ls < t_le:
         raise MeasureError("the instants of the sequence are out of order")
     return [
-        (0.0, 1, 1, 0, "HCG reset"),
-        (t_rst, 0, 1, 0, "reset sample"),
-        (t_hs, 0, 1, 0, "HCG sample"),
+        (0.0, 1, 1, 0, "start-up"),
+        (t0, 1, 1, 0, "HCG reset"),
+        (t_rst, 0, 1, 0, "HCG signal"),
+        (t_hs, 0, 1, 0, "HCG conversion"),
         (t_he, 1, 1, 1, "LCG clamp"),
-        (t_lc, 1, 0, 1, "clamp release"),
-        (t_ls, 1, 0, 1, "LCG sample"),
-        (t_le, 1, 0, 1, "end of LCG conversion"),
+        (t_lc, 1, 0, 1, "LCG reset"),
+        (t_ls, 1, 0, 1, "LCG conversion"),
+        (t_le, 1, 0, 1, "end"),
     ]
 
 
@@ -243,7 +244,7 @@ def record_signoff(name, output, build=BUILD, runs=RUNS):
     os.makedirs(folder, exist_ok=True)
     shutil.copyfile(os.path.join(spec, "table.md"), os.path.join(folder, f"{name}.table.md"))
     shutil.copyfile(os.path.join(spec, "values.csv"), os.path.join(folder, f"{name}.values.csv"))
-    notes = [line for line in lines if line.startswith("note:")]
+    notes = [line.strip() for line in lines if line.strip().startswith(("note:", "fail "))]
     with open(os.path.join(folder, f"{name}.verdict.txt"), "w") as handle:
         handle.write("\n".join(notes + [lines[-1]]) + "\n")
     return lines[-1]

@@ -117,17 +117,17 @@ def test_level_table_of_a_flat_output_fails():
         curves.level_table([0.0, 1.0, 2.0], [1.3, 1.3, 1.3], 3)
 
 
-META = {"t_rst": 3e-6, "t_hs": 5e-6, "t_he": 15e-6, "t_lc": 18e-6, "t_ls": 20.5e-6, "t_le": 30.5e-6}
+META = {"t0": 1e-6, "t_rst": 3e-6, "t_hs": 5e-6, "t_he": 15e-6, "t_lc": 18e-6, "t_ls": 20.5e-6, "t_le": 30.5e-6}
 
 
 def test_sequence_events_follow_the_drive():
     events = curves.sequence_events(META)
-    assert [event[0] for event in events] == [0.0, 3e-6, 5e-6, 15e-6, 18e-6, 20.5e-6, 30.5e-6]
+    assert [event[0] for event in events] == [0.0, 1e-6, 3e-6, 5e-6, 15e-6, 18e-6, 20.5e-6, 30.5e-6]
     levels = {event[4]: event[1:4] for event in events}
     assert levels["HCG reset"] == (1, 1, 0)
-    assert levels["HCG sample"] == (0, 1, 0)
+    assert levels["HCG signal"] == (0, 1, 0)
     assert levels["LCG clamp"] == (1, 1, 1)
-    assert levels["LCG sample"] == (1, 0, 1)
+    assert levels["LCG reset"] == (1, 0, 1)
 
 
 def test_sequence_events_out_of_order_fail():
@@ -223,7 +223,7 @@ def _signoff_run(build, verdict="SIGNOFF OPEN"):
     (spec / "table.md").write_text("| Row | Limit |\n|---|---|\n| gain | at most 2 |\n")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\nfunction_typ,tt,0.33,%,schematic\n")
     output = build / "output.txt"
-    output.write_text(f"checks...\nnote: schematic of col_sink, bias\n{verdict}\n")
+    output.write_text(f"checks...\n        note: col_sink, bias: simulated from the SPICE netlist\n{verdict}\n")
     return str(output)
 
 
@@ -232,7 +232,8 @@ def test_signoff_record_keeps_table_values_and_verdict(tmp_path):
     runs = tmp_path / "runs"
     assert curves.record_signoff("column", output, str(tmp_path / "build"), str(runs)) == "SIGNOFF OPEN"
     assert (runs / "signoff" / "column.values.csv").read_text().startswith("row,where,value")
-    assert (runs / "signoff" / "column.verdict.txt").read_text().splitlines()[-1] == "SIGNOFF OPEN"
+    assert (runs / "signoff" / "column.verdict.txt").read_text().splitlines() == [
+        "note: col_sink, bias: simulated from the SPICE netlist", "SIGNOFF OPEN"]
 
 
 def test_signoff_record_without_a_verdict_fails(tmp_path):
