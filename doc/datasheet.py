@@ -17,6 +17,7 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 from measure.curves import EVENT_HEADER, SEQUENCE_HEADER, read_csv, sequence_curve  # noqa: E402
 from measure.data import MeasureError  # noqa: E402
@@ -34,9 +35,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 class Records:
     """Paths of the records, each failing clearly when it is not there."""
 
-    def __init__(self, runs, root=ROOT):
+    def __init__(self, runs):
         self.runs = runs
-        self.root = root
 
     def path(self, *parts):
         path = os.path.join(self.runs, *parts)
@@ -261,6 +261,11 @@ def layout_sizes(records):
 def save(figure, path):
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+    # a 64-colour palette keeps the plots at a third of their size with no visible change
+    with Image.open(path) as image:
+        quantized = image.convert("RGB").quantize(colors=64)
+    quantized.save(path, optimize=True)
     if os.path.getsize(path) > PNG_LIMIT:
         raise MeasureError(f"{path}: {os.path.getsize(path)} bytes, over {PNG_LIMIT}")
     return path
@@ -318,7 +323,7 @@ def plot_sequence(sequence, events, path, title):
 
 
 def plot_transfer(model, levels, path, run_names):
-    figure, axes = plt.subplots(2, 2, figsize=(8, 5.6))
+    figure, axes = plt.subplots(2, 2, figsize=(7.4, 5.2))
     for column, mode in enumerate(("hcg", "lcg")):
         curve = model[mode]
         transfer, inl = axes[0, column], axes[1, column]
@@ -476,8 +481,10 @@ def markdown_table(header, rows):
 
 
 def write_datasheet(runs, out, root=ROOT):
-    records = Records(runs, root)
+    records = Records(runs)
     specs = spec_rows(root)
+    if not os.path.isfile(os.path.join(root, "doc", "core.png")):
+        raise MeasureError("doc/core.png: missing, run `make layout`")
     results = result_rows(records, specs)
     sizes, pitch = layout_sizes(records)
     os.makedirs(out, exist_ok=True)
@@ -520,8 +527,8 @@ def write_datasheet(runs, out, root=ROOT):
         "sequence": plot_sequence(sequence, events, os.path.join(out, "sequence.png"),
                                   "readout sequence at tt, extracted core, runs/curves/sequence_tt.csv"),
         "transfer": plot_transfer(model, levels, os.path.join(out, "transfer.png"),
-                                  "model: runs/model/model_hcg.csv, model_lcg.csv; transistor levels on the extracted "
-                                  "core: runs/curves/hcg_levels_*.csv, lcg_levels_*.csv"),
+                                  "model: runs/model/model_*.csv; transistors on the extracted core: "
+                                  "runs/curves/*_levels_*.csv"),
         "settling": plot_settling(settle, settle_us[0], os.path.join(out, "settling.png"),
                                   "HCG full-scale step at ss_hot, extracted core, runs/curves/settle_ss_hot.csv"),
         "noise": plot_noise(bench_noise, model_figures, os.path.join(out, "noise.png"),
