@@ -169,6 +169,8 @@ def source_of(spec, netlist):
 
 def result_rows(records, specs):
     """One line per row: name, limit, typical, worst, where, status, source and the record it came from."""
+    model_path = records.path("model", "model.txt")
+    model_typical = corner_figures(records.text("model", "model.txt"), "model", "tt", model_path)
     lines = []
     for config in CONFIGS:
         table_path = records.path("signoff", f"{config}.table.md")
@@ -191,15 +193,16 @@ def result_rows(records, specs):
             typ = typical(values, name)
             if spec.get("samples") and not spec.get("statistic"):
                 typ_text = f"{row['Least']} to {row['Greatest']} over {spec['samples']} samples"
+            elif spec["figure"].startswith("model."):
+                (value,) = need(model_typical, [spec["figure"].split(".", 1)[1]], model_path)
+                typ_text = f"{value:.4g}"
             elif typ is not None:
                 typ_text = f"{typ[0]:.4g}"
-            elif spec["figure"].startswith("model."):
-                typ_text = row["Worst"]
             else:
                 raise MeasureError(f"{name}: no value at tt in {records.path('signoff', config + '.values.csv')}")
             source = source_of(spec, netlist)
             status = row["Status"].replace(" (stretch)", "")
-            if source == "extracted core":
+            if source in ("extracted core", "model"):
                 status = status.replace(" on the schematic", "")
             lines.append({
                 "name": name,
@@ -341,7 +344,7 @@ def plot_transfer(model, levels, path, run_names):
         inl.set_xlabel("column step (V)")
         for axis in (transfer, inl):
             axis.grid(alpha=0.3)
-            axis.legend(fontsize=7)
+            axis.legend(fontsize=6.5, framealpha=0.6)
     figure.suptitle(run_names, fontsize=8)
     figure.tight_layout()
     return save(figure, path)
