@@ -14,9 +14,9 @@
 | column power over the readout sequence, current sink and bias tree included | at most 40 | 31.968 | uW | tt | 31.968 | 31.968 | met on the schematic |
 | OTA loop phase margin in the HCG amplify configuration with its loads | at least 60 | 100.31 | deg | ff_cold | 100.31 | 102.1 | met on the schematic |
 | OTA loop phase margin in unity-gain reset, at the lightest load of the readout sequence | at least 60 | 74.495 | deg | ff_cold | 74.495 | 77.852 | met on the schematic |
-| HCG gain of the model, from block simulations at the same corner, against the transistors | at most 0.5 |  | % |  |  |  | not measured |
+| HCG gain of the model, from block simulations at the same corner, against the transistors | at most 0.5 | 0.13688 | % | ff_cold | 0.10519 | 0.13688 | met on the schematic |
 | HCG input-referred noise at typical, an estimate | at most 200 | 97.514 | uVrms | tt | 97.514 | 97.514 | met on the schematic (stretch) |
-| dynamic range from the model with pixel conversion gains of 160 and 10 uV/e- | at least 100 |  | dB |  |  |  | not measured (stretch) |
+| dynamic range from the model with pixel conversion gains of 160 and 10 uV/e- | at least 100 | 107.39 | dB | tt | 107.39 | 107.39 | met on the schematic (stretch) |
 | column-side plate of Cser at least 0.3 V below vdd through an HCG read of five times full scale after a dark LCG line | at least 0.3 | 1.1424 | V | ff_cold | 1.1424 | 1.2165 | met on the schematic |
 | column-side plate of Cser no more than 0.3 V below vss through the overload runs, after a dark or a bright LCG line | at least -0.3 | -0.0016355 | V | ff_cold | -0.0016355 | -0.0012938 | met on the schematic |
 | full-scale LCG read after the HCG overload, against the same read after a dark HCG line | at most 1 | 0.00037448 | % | ss_hot | 2.4308e-05 | 0.00037448 | met on the schematic |
