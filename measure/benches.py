@@ -143,11 +143,17 @@ def offset_bench(folder):
     return [("hcg_offset_mv", (out - clamp) * 1e3, "out less vclamp at the HCG sample, dark")]
 
 
-def stability_bench(folder):
+def read_injections(folder):
+    """Frequency and the voltage and current injection tables of the stability bench."""
     frequency, inject = read_table(os.path.join(folder, "stability_v.dat"), complex_values=True)
     frequency_i, current = read_table(os.path.join(folder, "stability_i.dat"), complex_values=True)
     if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
         raise MeasureError("the two injection runs have different frequencies")
+    return frequency, inject, current
+
+
+def stability_bench(folder):
+    frequency, inject, current = read_injections(folder)
     results = []
     for lane, name, about in (
         ("amp", "pm_amplify_deg", "HCG amplify: ph_rst open, ph_out closed, out on the ADC capacitor and Cser"),

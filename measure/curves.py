@@ -114,10 +114,7 @@ def settle_curve(folder):
 # loop gain of both configurations
 
 def loop_curve(folder):
-    frequency, inject = read_table(os.path.join(folder, "stability_v.dat"), complex_values=True)
-    frequency_i, current = read_table(os.path.join(folder, "stability_i.dat"), complex_values=True)
-    if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
-        raise MeasureError("the two injection runs have different frequencies")
+    frequency, inject, current = benches.read_injections(folder)
     curves = []
     for lane in ("amp", "rst"):
         loop = figures.tian_loop_gain(
