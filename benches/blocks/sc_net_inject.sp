@@ -1,5 +1,7 @@
 * sc_net charge injection of ph_rst at the HCG reset sample and of ph_out at the LCG clamp release
 
+.include $ROOT/benches/lane.spice
+
 * supplies and phases, each phase through 2 kohm
 vsup vdd 0 {vdd}
 vph_rst ph_rst_drive 0 pulse({vdd} 0 1u 10n 10n 1 2)
@@ -16,16 +18,7 @@ vcol col_drive 0 {vdd-1.3}
 rcol col_drive col 500
 
 xdut col inn ota out ph_rst ph_out ph_ls vdd 0 sc_net
-xadc1 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc2 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc3 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc4 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc5 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc6 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc7 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc8 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc9 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xadc10 out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
+xadc out 0 adc_cap
 
 * a known 10 fC into the floating inn afterwards gives the node's capacitance
 iref 0 inn pwl(0 0 1.5u 0 1.501u 1u 1.51u 1u 1.511u 0)
@@ -40,16 +33,7 @@ rrel_ota vclamp rel_ota 1k
 rrel_col col_drive rel_col 500
 
 xrelease rel_col rel_inn rel_ota rel_out rel_ph_rst rel_ph_out rel_ph_ls vdd 0 sc_net
-xrel_adc1 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc2 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc3 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc4 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc5 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc6 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc7 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc8 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc9 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
-xrel_adc10 rel_out 0 cap_cmim w=5.75e-6 l=5.75e-6 m=1
+xrel_adc rel_out 0 adc_cap
 
 * the same 10 fC into the floating out
 irel 0 rel_out pwl(0 0 1.5u 0 1.501u 1u 1.51u 1u 1.511u 0)
