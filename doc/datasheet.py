@@ -21,6 +21,7 @@ from PIL import Image  # noqa: E402
 
 from measure.curves import EVENT_HEADER, SEQUENCE_HEADER, read_csv, sequence_curve  # noqa: E402
 from measure.data import MeasureError  # noqa: E402
+from model.comparison import ComparisonError, parse_record  # noqa: E402
 
 DPI = 100
 PNG_LIMIT = 100_000
@@ -223,16 +224,13 @@ def result_rows(records, specs):
 
 def corner_figures(text, bench, corner, path):
     """name=value pairs of the line 'BENCH CORNER: ...' of a signoff sim output."""
-    for line in text.splitlines():
-        if line.startswith(f"{bench} {corner}:"):
-            pairs = {}
-            for item in line.split(":", 1)[1].split(","):
-                match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)=(" + NUMBER + r")\s*", item)
-                if not match:
-                    raise MeasureError(f"{path}: '{item.strip()}' is not name=value")
-                pairs[match.group(1)] = float(match.group(2))
-            return pairs
-    raise MeasureError(f"{path}: no line for {bench} at {corner}")
+    try:
+        run = parse_record(text, path, bench).get((corner, False))
+    except ComparisonError as error:
+        raise MeasureError(str(error)) from None
+    if run is None:
+        raise MeasureError(f"{path}: no line for {bench} at {corner}")
+    return run[1]
 
 
 def need(pairs, names, path):

@@ -46,30 +46,35 @@ def parse_value(text, where):
     raise ComparisonError(f"{where}: unparsed value {text!r}")
 
 
-def read_record(path, bench):
+def parse_record(text, path, bench):
     """{(corner, mismatch): (conditions, {figure: value})} from the output of `signoff sim`."""
-    if not os.path.isfile(path):
-        raise ComparisonError(f"{path}: missing")
     runs = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            match = _LINE.match(line.strip())
-            if not match or match.group(1) != bench:
-                continue
-            corner, conditions, body = match.group(2), match.group(3).strip(), match.group(4)
-            mismatch = conditions.split()[:1] == ["mismatch"]
-            figures = {}
-            for item in body.split(", "):
-                pair = _PAIR.fullmatch(item.strip())
-                if not pair and not figures:
-                    raise ComparisonError(f"{path}:{number}: {bench} at {corner} gave no figures: {body[:200]}")
-                if not pair:
-                    raise ComparisonError(f"{path}:{number}: unparsed figure {item.strip()!r}")
-                figures[pair.group(1)] = parse_value(pair.group(2), f"{path}:{number}")
-            runs[(corner, mismatch)] = (conditions, figures)
+    for number, line in enumerate(text.splitlines(), 1):
+        match = _LINE.match(line.strip())
+        if not match or match.group(1) != bench:
+            continue
+        corner, conditions, body = match.group(2), match.group(3).strip(), match.group(4)
+        mismatch = conditions.split()[:1] == ["mismatch"]
+        figures = {}
+        for item in body.split(", "):
+            pair = _PAIR.fullmatch(item.strip())
+            if not pair and not figures:
+                raise ComparisonError(f"{path}:{number}: {bench} at {corner} gave no figures: {body[:200]}")
+            if not pair:
+                raise ComparisonError(f"{path}:{number}: unparsed figure {item.strip()!r}")
+            figures[pair.group(1)] = parse_value(pair.group(2), f"{path}:{number}")
+        runs[(corner, mismatch)] = (conditions, figures)
     if not runs:
         raise ComparisonError(f"{path}: no line of bench {bench}")
     return runs
+
+
+def read_record(path, bench):
+    """parse_record of a recorded file."""
+    if not os.path.isfile(path):
+        raise ComparisonError(f"{path}: missing")
+    with open(path) as handle:
+        return parse_record(handle.read(), path, bench)
 
 
 def corners_of(limits=LIMITS):
