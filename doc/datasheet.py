@@ -170,8 +170,8 @@ def source_of(spec, netlist):
 
 def result_rows(records, specs):
     """One line per row: name, limit, typical, worst, where, status, source and the record it came from."""
-    model_path = records.path("model", "model.txt")
-    model_typical = corner_figures(records.text("model", "model.txt"), "model", "tt", model_path)
+    model_txt = records.path("model", "model.txt")
+    model_typical = corner_figures(records.text("model", "model.txt"), "model", "tt", model_txt)
     lines = []
     for config in CONFIGS:
         table_path = records.path("signoff", f"{config}.table.md")
@@ -195,7 +195,7 @@ def result_rows(records, specs):
             if spec.get("samples") and not spec.get("statistic"):
                 typ_text = f"{row['Least']} to {row['Greatest']} over {spec['samples']} samples"
             elif spec["figure"].startswith("model."):
-                (value,) = need(model_typical, [spec["figure"].split(".", 1)[1]], model_path)
+                (value,) = need(model_typical, [spec["figure"].split(".", 1)[1]], model_txt)
                 typ_text = f"{value:.4g}"
             elif typ is not None:
                 typ_text = f"{typ[0]:.4g}"
