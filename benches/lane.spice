@@ -48,7 +48,8 @@ xph_out out_drive ph_out vss phase_line
 xph_ls ls_drive ph_ls vss phase_line
 xref clamp_drive vclamp vss ref_line
 iref vdd ibias 1u
-xcol col out vclamp ibias ph_rst ph_out ph_ls vdd vss gr_column
+xbias ibias vclamp vbt vcn vcp vbs vcs vdd vss bias
+xcol col out vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd vss gr_column
 xadc out vss adc_cap
 .ends
 
