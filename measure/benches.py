@@ -143,26 +143,22 @@ def offset_bench(folder):
     return [("hcg_offset_mv", (out - clamp) * 1e3, "out less vclamp at the HCG sample, dark")]
 
 
-def read_injections(folder):
-    """Frequency and the voltage and current injection tables of the stability bench."""
-    frequency, inject = read_table(os.path.join(folder, "stability_v.dat"), complex_values=True)
-    frequency_i, current = read_table(os.path.join(folder, "stability_i.dat"), complex_values=True)
-    if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
-        raise MeasureError("the two injection runs have different frequencies")
-    return frequency, inject, current
+def read_loops(folder):
+    """Frequency and the loop gain of each configuration of the stability bench."""
+    frequency, waves = read_table(os.path.join(folder, "stability.dat"), complex_values=True)
+    loops = {lane: figures.closed_loop_gain(column(waves, f"v(inp_{lane})"), column(waves, f"v(x{lane}.inn)"))
+             for lane in ("amp", "rst")}
+    return frequency, loops
 
 
 def stability_bench(folder):
-    frequency, inject, current = read_injections(folder)
+    frequency, loops = read_loops(folder)
     results = []
     for lane, name, about in (
         ("amp", "pm_amplify_deg", "HCG amplify: ph_rst open, ph_out closed, out on the ADC capacitor and Cser"),
         ("rst", "pm_reset_deg", "unity-gain reset at its lightest load: LCG read after ph_out opens, Cs and Cp only"),
     ):
-        loop = figures.tian_loop_gain(
-            column(inject, f"v(x_{lane})"), column(inject, f"i(vinj_{lane})"),
-            column(current, f"v(x_{lane})"), column(current, f"i(vinj_{lane})"))
-        margin, crossing = figures.phase_margin(frequency, loop)
+        margin, crossing = figures.phase_margin(frequency, loops[lane])
         results.append((name, margin, about))
         results.append((name.replace("pm_", "fu_").replace("_deg", "_mhz"), crossing / 1e6, "loop unity crossing"))
     return results

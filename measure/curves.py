@@ -114,13 +114,10 @@ def settle_curve(folder):
 # loop gain of both configurations
 
 def loop_curve(folder):
-    frequency, inject, current = benches.read_injections(folder)
+    frequency, loops = benches.read_loops(folder)
     curves = []
     for lane in ("amp", "rst"):
-        loop = figures.tian_loop_gain(
-            column(inject, f"v(x_{lane})"), column(inject, f"i(vinj_{lane})"),
-            column(current, f"v(x_{lane})"), column(current, f"i(vinj_{lane})"))
-        curves += [20 * np.log10(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop)))]
+        curves += [20 * np.log10(np.abs(loops[lane])), np.degrees(np.unwrap(np.angle(loops[lane])))]
     grid, curves = resample(frequency, curves, frequency[0], frequency[-1], LOOP_ROWS, log=True)
     return ["frequency_hz", "amplify_db", "amplify_deg", "reset_db", "reset_deg"], zip(grid, *curves)
 

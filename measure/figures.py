@@ -103,16 +103,18 @@ def settle_time(time, signal, step_time, final_start, final_stop, band=1e-3):
     return crossing - step_time, step
 
 
-def tian_loop_gain(v_inject, i_inject, v_current, i_current):
-    """Loop gain by Tian's two injections at one break point.
+def closed_loop_gain(v_drive, v_inn):
+    """Loop gain of a follower-connected OTA from its closed loop, T = v(inn) / (v(inp) - v(inn)).
 
-    The break sits between the feedback side y and the amplifier side x, with the voltage
-    source from y (minus) to x (plus) and the current source into x. From the voltage run
-    come v(x) and the current through the source from x to y (v_inject, i_inject); from the
-    current run the same two (v_current, i_current), per unit injection.
+    The AC drive is on inp alone. It is exact while the OTA's output follows only its
+    differential input, which leaves out its reverse transmission and common-mode gain.
     """
-    denominator = 2.0 * (i_inject * v_current - v_inject * i_current) + v_inject + i_current
-    return -1.0 / (1.0 - 1.0 / denominator)
+    v_drive = np.asarray(v_drive, dtype=complex)
+    v_inn = np.asarray(v_inn, dtype=complex)
+    error = v_drive - v_inn
+    if np.any(error == 0):
+        raise MeasureError("inp and inn are equal, so the loop gain is unbounded")
+    return v_inn / error
 
 
 def phase_margin(frequency, loop_gain):

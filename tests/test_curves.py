@@ -69,17 +69,13 @@ def test_settle_curve_starts_before_the_step(tmp_path):
 
 
 def _stability_run(folder, loops):
-    """Injections for which Tian's formula gives exactly the loop gains `loops` (by lane)."""
+    """Closed-loop voltages whose loop gains are exactly `loops` (by lane)."""
     frequency = np.logspace(2, 9, 281)
-    zero = np.zeros(frequency.size, dtype=complex)
-    columns_v, columns_i = {}, {}
+    columns = {}
     for lane, loop in loops.items():
-        # with the cross terms at zero, T = -1 / (1 - 1 / D), so D = T / (T + 1)
-        denominator = np.full(frequency.size, loop / (loop + 1), dtype=complex)
-        columns_v[f"v(x_{lane})"], columns_v[f"i(vinj_{lane})"] = denominator, zero
-        columns_i[f"v(x_{lane})"], columns_i[f"i(vinj_{lane})"] = zero, zero
-    _write_table(folder / "stability_v.dat", "frequency", frequency, columns_v, complex_values=True)
-    _write_table(folder / "stability_i.dat", "frequency", frequency, columns_i, complex_values=True)
+        columns[f"v(inp_{lane})"] = np.ones(frequency.size, dtype=complex)
+        columns[f"v(x{lane}.inn)"] = np.full(frequency.size, loop / (loop + 1), dtype=complex)
+    _write_table(folder / "stability.dat", "frequency", frequency, columns, complex_values=True)
 
 
 def test_loop_curve_keeps_the_two_configurations_apart(tmp_path):
@@ -94,10 +90,10 @@ def test_loop_curve_keeps_the_two_configurations_apart(tmp_path):
     assert table[:, 2] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_loop_curve_with_other_frequencies_fails(tmp_path):
+def test_loop_curve_with_a_cut_row_fails(tmp_path):
     _stability_run(tmp_path, {"amp": 100.0, "rst": 10.0})
-    text = (tmp_path / "stability_i.dat").read_text().splitlines()
-    (tmp_path / "stability_i.dat").write_text("\n".join(text[:-1]) + "\n")
+    text = (tmp_path / "stability.dat").read_text().splitlines()
+    (tmp_path / "stability.dat").write_text("\n".join(text[:-1]) + "\n" + text[-1][:10] + "\n")
     with pytest.raises(MeasureError):
         curves.loop_curve(str(tmp_path))
 

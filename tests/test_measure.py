@@ -76,23 +76,13 @@ def test_settle_time_fails_when_never_settled():
 
 # loop gain and phase margin
 
-def _network(gm, y_x, y_y):
-    y_x = np.asarray(y_x, dtype=complex)
-    y_y = np.asarray(y_y, dtype=complex)
-    if y_x.ndim or y_y.ndim:
-        results = [_network(gm, a, b) for a, b in np.broadcast(y_x, y_y)]
-        return tuple(np.array(part) for part in zip(*results))
-    # voltage source from y to x, current source into x; amplifier gm from x into y
-    matrix = np.array([[1, -1, 0], [y_x, 0, 1], [gm, y_y, -1]], dtype=complex)
-    v_inject, _, i_inject = np.linalg.solve(matrix, np.array([1, 0, 0], dtype=complex))
-    v_current, _, i_current = np.linalg.solve(matrix, np.array([0, 1, 0], dtype=complex))
-    return v_inject, i_inject, v_current, i_current
-
-
-def test_tian_gives_the_return_ratio():
-    gm, y_x, y_y = 1e-3, 1e-4 + 2e-5j, 2e-4 + 1e-4j
-    loop = figures.tian_loop_gain(*_network(gm, y_x, y_y))
-    assert loop == pytest.approx(gm / (y_x + y_y), rel=1e-9)
+def test_closed_loop_gain_gives_the_loop_back():
+    loop = np.array([1000.0, 3.0 - 4.0j, 0.5j])
+    assert figures.closed_loop_gain(np.ones(3), loop / (1 + loop)) == pytest.approx(loop, rel=1e-12)
+    # drive and inn swapped turn the loop gain negative at DC
+    assert figures.closed_loop_gain(loop[:1] / (1 + loop[:1]), [1.0]).real < 0
+    with pytest.raises(MeasureError):
+        figures.closed_loop_gain([1.0, 0.5], [0.2, 0.5])
 
 
 def test_phase_margin_of_two_poles():
@@ -285,25 +275,32 @@ def test_overload_bench_without_the_bright_lane_fails(tmp_path):
         benches.overload_bench(str(tmp_path))
 
 
+def _closed_loops(folder, loops, frequency):
+    columns = {}
+    for lane, loop in loops.items():
+        columns[f"v(inp_{lane})"] = np.ones(frequency.size, dtype=complex)
+        columns[f"v(x{lane}.inn)"] = loop / (1 + loop)
+    _write_table(folder / "stability.dat", "frequency", frequency, columns, complex_values=True)
+
+
 def test_stability_bench_matches_the_true_loop(tmp_path):
     frequency = np.logspace(2, 9, 561)
     s = 2j * np.pi * frequency
-    gm = 60e-6
-    y_x = s * 0.1e-12
-    columns_v, columns_i, truth = {}, {}, {}
-    for lane, load in (("amp", 0.8e-12), ("rst", 1.3e-12)):
-        # a second pole from a 20 kohm series resistance in the feedback side
-        y_y = 1 / (2e4 + 1 / (s * load)) + 1e-9
-        v_inject, i_inject, v_current, i_current = _network(gm, y_x, y_y)
-        columns_v[f"v(x_{lane})"], columns_v[f"i(vinj_{lane})"] = v_inject, i_inject
-        columns_i[f"v(x_{lane})"], columns_i[f"i(vinj_{lane})"] = v_current, i_current
-        truth[lane] = figures.phase_margin(frequency, gm / (y_x + y_y))[0]
-    _write_table(tmp_path / "stability_v.dat", "frequency", frequency, columns_v, complex_values=True)
-    _write_table(tmp_path / "stability_i.dat", "frequency", frequency, columns_i, complex_values=True)
+    loops = {lane: 3000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second)))
+             for lane, second in (("amp", 2e7), ("rst", 8e6))}
+    truth = {lane: figures.phase_margin(frequency, loop)[0] for lane, loop in loops.items()}
+    _closed_loops(tmp_path, loops, frequency)
     result = {name: value for name, value, _ in benches.stability_bench(str(tmp_path))}
     assert result["pm_amplify_deg"] == pytest.approx(truth["amp"], abs=0.01)
     assert result["pm_reset_deg"] == pytest.approx(truth["rst"], abs=0.01)
-    assert truth["amp"] != pytest.approx(truth["rst"], abs=1.0)
+    assert truth["amp"] != pytest.approx(truth["rst"], abs=5.0)
+
+
+def test_stability_bench_without_a_lane_fails(tmp_path):
+    frequency = np.logspace(2, 9, 281)
+    _closed_loops(tmp_path, {"amp": 100.0 / (1 + 1j * frequency / 1e4)}, frequency)
+    with pytest.raises(MeasureError):
+        benches.stability_bench(str(tmp_path))
 
 
 # linear range
