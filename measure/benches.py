@@ -73,6 +73,7 @@ def column_bench(folder):
 STOPS = {
     "inl": "first span whose INL exceeds 0.5% of it",
     "rail": "first span that has reached a rail, the column at its bottom or the output at its top",
+    "sink": "first span at which the sink current has fallen by more than 2% from the top of the column",
     "end": "end of the sweep, no level failed",
 }
 
@@ -93,8 +94,8 @@ def span_ends(inputs, span_lanes):
     return int(np.argmax(steps)), int(np.argmin(steps))
 
 
-def _range_figures(inputs, outputs, span_lanes, mode):
-    found, stop, reason = figures.linear_range(inputs, outputs)
+def _range_figures(inputs, outputs, span_lanes, mode, sink=None):
+    found, stop, reason = figures.linear_range(inputs, outputs, sink=sink)
     return [
         ("range_v", found, f"largest {mode} column span with INL within 0.5% of it"),
         ("range_stop_v", stop, STOPS[reason]),
@@ -113,12 +114,12 @@ def lcg_linearity_bench(folder):
     inputs, outputs, span_lanes, meta, time, waves = _linearity(folder, "lcg_linearity", _lcg_read)
     (t_lc,) = need(meta, "t_lc")
     bottom, top = span_ends(inputs, span_lanes)
-    sink_bottom = -value_at(time, column(waves, f"i(vpix_{bottom})"), t_lc)
-    sink_top = -value_at(time, column(waves, f"i(vpix_{top})"), t_lc)
+    sink = np.array([-value_at(time, column(waves, f"i(vpix_{lane})"), t_lc) for lane in range(inputs.size)])
+    sink_bottom, sink_top = sink[bottom], sink[top]
     if sink_top <= 0:
         raise MeasureError("no sink current at the top of the span")
     col_bottom = value_at(time, column(waves, f"v(col_{bottom})"), t_lc)
-    return _range_figures(inputs, outputs, span_lanes, "LCG") + [
+    return _range_figures(inputs, outputs, span_lanes, "LCG", sink) + [
         ("col_bottom_v", col_bottom, "column at the bottom of the span"),
         ("sink_bottom_ua", sink_bottom * 1e6, "sink current with the column at the bottom of the span"),
         ("sink_change_pct", (sink_bottom / sink_top - 1.0) * 100.0, "against the top of the span"),

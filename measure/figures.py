@@ -38,15 +38,17 @@ def inl_pct(inputs, outputs):
     return float(np.max(np.abs(residual)) / span * 100.0)
 
 
-def linear_range(inputs, outputs, limit_pct=0.5, rail_fraction=0.5):
+def linear_range(inputs, outputs, limit_pct=0.5, rail_fraction=0.5, sink=None, sink_drop_pct=2.0):
     """Largest span from the first level over which the INL stays within limit_pct of that span.
 
     Levels come in sweep order, each past the one before. The span grows one level at a time
     and stops at the first level whose INL over the levels so far exceeds the limit, or that
     has reached a rail: its input no longer moves on (the column at its bottom), or its own
     step gain falls under rail_fraction of the mean gain below it (the output at a rail).
+    Where the sink current of each level is given, it also stops at the first level whose
+    current has fallen by more than sink_drop_pct from the first level's.
     Returns (range, stop, reason): stop is the span of the level that failed, or of the last
-    level where none did, and reason is "inl", "rail" or "end".
+    level where none did, and reason is "inl", "rail", "sink" or "end".
     """
     x = np.asarray(inputs, dtype=float)
     y = np.asarray(outputs, dtype=float)
@@ -54,9 +56,17 @@ def linear_range(inputs, outputs, limit_pct=0.5, rail_fraction=0.5):
         raise MeasureError("a range needs three or more matching levels")
     if np.any(np.diff(x[:3]) < 1e-6):
         raise MeasureError("the first three levels do not rise")
+    if sink is not None:
+        sink = np.asarray(sink, dtype=float)
+        if sink.size != x.size or not sink[0] > 0:
+            raise MeasureError("the sink currents do not match the levels, or the first is not positive")
     passed = 0.0
-    for k in range(2, x.size):
+    for k in range(1, x.size):
         span = x[k] - x[0]
+        if sink is not None and sink[k] < sink[0] * (1.0 - sink_drop_pct / 100.0):
+            return passed, span, "sink"
+        if k == 1:
+            continue
         mean_gain = (y[k - 1] - y[0]) / (x[k - 1] - x[0])
         if mean_gain <= 0:
             raise MeasureError("the output does not follow the input")

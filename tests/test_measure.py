@@ -328,6 +328,22 @@ def test_linear_range_stops_where_the_input_no_longer_moves():
     assert (found, stop, reason) == (pytest.approx(1.86), pytest.approx(1.86), "rail")
 
 
+def test_linear_range_stops_where_the_sink_current_falls():
+    # a straight LCG line, the sink 1% low at the fourth level and 3% low at the fifth
+    inputs = [0.0, 0.4, 0.8, 1.2, 1.6, 1.8]
+    outputs = [1.3 + 0.6 * x for x in inputs]
+    sink = [3.1e-6, 3.1e-6, 3.09e-6, 3.069e-6, 3.007e-6, 2.9e-6]
+    found, stop, reason = figures.linear_range(inputs, outputs, sink=sink)
+    assert (found, stop, reason) == (pytest.approx(1.2), pytest.approx(1.6), "sink")
+    # in reverse order every current is above the first, so the sweep runs to its end
+    found, stop, reason = figures.linear_range(inputs, outputs, sink=sink[::-1])
+    assert (found, stop, reason) == (pytest.approx(1.8), pytest.approx(1.8), "end")
+    with pytest.raises(MeasureError):
+        figures.linear_range(inputs, outputs, sink=sink[:-1])
+    with pytest.raises(MeasureError):
+        figures.linear_range(inputs, outputs, sink=[0.0] * 6)
+
+
 def test_linear_range_to_the_end_and_a_small_bow():
     # a bow of 0.2% of the span passes, and the range is the whole sweep
     inputs = np.linspace(0, 0.3, 7)
@@ -392,16 +408,17 @@ def test_hcg_linearity_bench_without_span_lanes_fails(tmp_path):
 
 
 def test_lcg_linearity_bench_takes_the_sink_at_the_span_bottom(tmp_path):
-    # the span's bottom lane draws 2.94 uA against 3.0 uA at the top; lanes past the span draw
-    # less, and must not be taken for the bottom of the span
+    # the span's bottom lane draws 2.95 uA against 3.0 uA at the top; lanes past the span draw
+    # less, and must not be taken for the bottom of the span, but they end the range
     steps = [0.0, 0.22, 0.44, 0.66, 0.88, 1.1, 1.32, 1.43, 1.54, 1.65, 1.76, 1.86, 1.86, 1.86]
-    sinks = [3.0e-6] * 6 + [2.94e-6] + [1.0e-6] * 7
+    sinks = [3.0e-6] * 6 + [2.95e-6] + [1.0e-6] * 7
     _linearity_run(tmp_path, "lcg_linearity", steps, 0.6, 3.0, sinks)
     result = {name: value for name, value, _ in benches.lcg_linearity_bench(str(tmp_path))}
-    assert result["sink_bottom_ua"] == pytest.approx(2.94)
-    assert result["sink_change_pct"] == pytest.approx(-2.0)
+    assert result["sink_bottom_ua"] == pytest.approx(2.95)
+    assert result["sink_change_pct"] == pytest.approx(-5.0 / 3.0)
     assert result["col_bottom_v"] == pytest.approx(2.0 - 1.32)
-    assert result["range_v"] == pytest.approx(1.86)
+    assert result["range_v"] == pytest.approx(1.32)
+    assert result["range_stop_v"] == pytest.approx(1.43)
     assert result["span_v"] == pytest.approx(1.32)
 
 
