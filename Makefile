@@ -4,7 +4,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CELLS := col_sink ota sc_net bias
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+STRIP_CELLS := col_sink sc_net ota
+LAYOUT_CELLS := $(CELLS)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/gr_column.spice build/netlist/gr_column_tile.spice
 BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload headroom
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
@@ -31,6 +33,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o $(@D) -N $*.spice.tmp $<
 	grep -q '^\.subckt $* ' $(@D)/$*.spice.tmp
 	mv $(@D)/$*.spice.tmp $@
+
+# the strip and the tile above the leaf cells, for their layout match
+build/netlist/gr_column.spice: spice/gr_column.spice $(STRIP_CELLS:%=build/netlist/%.spice)
+	cat $^ > $@
+
+build/netlist/gr_column_tile.spice: spice/gr_column_tile.spice
+	@mkdir -p $(@D)
+	cp $< $@
 
 # whole column at 3.3 V and 27 C, and its waveforms in build/typ.png
 typ: netlist layout
@@ -119,26 +129,38 @@ signoff: netlist layout
 	  $(PYTHON) -m measure.curves --target signoff signoff $$name build/signoff.$$name.txt || status=1; \
 	done; exit $${status:-0}
 
-# drawn ota and sc_net, and the core of the two with its picture; Magic reads no input,
-# so that a script error cannot hang make
-layout: build/layout/core.gds doc/core.png
-
-build/layout/core.gds: layout/core.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/*.gds
-	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+# every drawn cell, the strip of three and the tile of three strips, with their sizes and
+# pictures; Magic reads no input, so that a script error cannot hang make, and a script
+# that stops early writes no GDS
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/gr_column.gds build/layout/gr_column_tile.gds \
+	doc/strip.png doc/tile.png
 	@mkdir -p runs/layout
-	grep -E '^(ota|sc_net|core): ' build/layout/magic.log > runs/layout/sizes.txt
+	grep -h -E '^[a-z_]+: width' $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column gr_column_tile)) \
+	  > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
-	test -s build/layout/ota.gds && test -s build/layout/sc_net.gds && test -s $@
 
-doc/core.png: build/layout/core.gds layout/picture.py
-	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/picture.py
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@ || { grep -i -B2 -A2 error build/layout/$*.log | tail -20; exit 1; }
 
-# layout against schematic, and the extracted netlists in build/extracted/
+build/layout/gr_column.gds: $(STRIP_CELLS:%=build/layout/%.gds)
+build/layout/gr_column_tile.gds: build/layout/gr_column.gds
+
+doc/strip.png: build/layout/gr_column.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd fold=6 -r layout/picture.py
+
+doc/tile.png: build/layout/gr_column_tile.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd fold=6 -r layout/picture.py
+
+# layout against schematic for every drawn cell, and the extracted netlists in build/extracted/
 pex: layout netlist
 	signoff extract signoff/ota.toml ota
 	signoff extract signoff/sc_net.toml sc_net
+	signoff extract signoff/col_sink.toml col_sink
+	signoff extract signoff/bias.toml bias
+	signoff extract signoff/gr_column.toml gr_column gr_column_tile
 
 # the datasheet from the records in runs/ alone
 datasheet:

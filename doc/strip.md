@@ -33,4 +33,4 @@ Nets that pass from one cell to the next meet at the shared edge on the layer an
 | sc_net bottom, ota top | out | Metal4 | 5.75 to 6.75 |
 | ota bottom, strip bottom | out | Metal4 | 5.75 to 6.75 |
 
-out passes the OTA on Metal4. The OTA keeps Metal4 and everything above it clear over x = 5.0 to 8.0 um for its whole height, apart from its rails, and `gr_column` draws the out wire there with a vss line of Metal4 on each side of it.
+out passes the OTA on Metal4. The OTA keeps Metal4 and everything above it clear over x = 5.0 to 8.0 um for its whole height, apart from its rails, and `gr_column` draws the out wire there. The OTA's quiet nodes lie under it, and the Metal2 vss line at the edge stands between it and the next strip.
