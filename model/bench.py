@@ -20,6 +20,8 @@ DECKS = {
     "sc_net_junction": "benches/blocks/sc_net_junction.sp",
     "col_sink_dc": "benches/blocks/col_sink_dc.sp",
 }
+# the lane that holds the ADC's sampling capacitor, adc_cap
+LANE = "benches/lane.spice"
 OTA_LEVELS_MV = (1250, 1450, 1700, 1950, 2200)
 OUT_LEVELS_MV = tuple(range(1300, 2301, 100))
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -192,7 +194,11 @@ def bench():
     header, netlist_path = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     with open(netlist_path) as handle:
         netlist_text = handle.read()
-    geometries = netlist.mim_geometries(netlist_text)
+    with open(os.path.join(ROOT, LANE)) as handle:
+        lane_text = handle.read()
+    with open(os.path.join(ROOT, DECKS["hcg_read"])) as handle:
+        vclamp = netlist.source_level(handle.read(), "vclamp")
+    geometries = netlist.mim_geometries(netlist_text, lane_text)
 
     decks = {}
     for name, path in DECKS.items():
@@ -201,9 +207,9 @@ def bench():
     decks["mim"] = write_deck(mim_deck(geometries), header, netlist_path, ROOT)
     figures = run_decks(folder, decks)
 
-    capacitors = netlist.read_capacitors(netlist_text, mim_values(figures["mim"], geometries))
+    capacitors = netlist.read_capacitors(netlist_text, mim_values(figures["mim"], geometries), lane_text)
     ota, switches, column = block_inputs(figures)
-    conditions = Conditions(vdd=settings["SIGNOFF_VDD"], temp=settings["SIGNOFF_TEMP"])
+    conditions = Conditions(vdd=settings["SIGNOFF_VDD"], temp=settings["SIGNOFF_TEMP"], vclamp=vclamp)
     small, large, transistor_gain = need(figures["hcg_read"], "hcg_read", "dcol_a_v", "dcol_b_v", "hcg_gain")
 
     results, curves = equations.predict(capacitors, ota, switches, column, conditions, (small, large))

@@ -1,12 +1,8 @@
-"""Capacitors of sc_net and ota, read from the netlist that the benches simulate."""
+"""Capacitors of the column, read from the netlist that the benches simulate and from the bench's ADC load."""
 
 import re
 
 from .parameters import Capacitors, ModelError
-
-# the ADC's sampling capacitor is 10 units of the array's MIM
-UNIT_GEOMETRY = (5.75e-6, 5.75e-6)
-ADC_UNITS = 10
 
 # sc_net node pairs of the three capacitors
 PAIRS = {
@@ -114,35 +110,81 @@ def _wires(lines):
     return found
 
 
-def mim_geometries(text):
-    """Every (w, l) of cap_cmim in sc_net, and the unit of the ADC's capacitor, in metres."""
-    _, lines = subcircuit(text, "sc_net")
+def _network(text):
+    """Lines of the network and of the OTA, and the node pairs of Cs, CF and Cser.
+
+    The strip extracted as one flat gr_column holds every MIM itself, with the network's
+    inner net cser_b renamed by its instance (xnet_cser_b) and the OTA's out being ota.
+    Otherwise the MIMs are in sc_net and the OTA's wiring in ota.
+    """
+    try:
+        _, lines = subcircuit(text, "gr_column")
+    except ModelError:
+        lines = []
+    mims = _mims(lines)
+    if not mims:
+        _, lines = subcircuit(text, "sc_net")
+        _, ota_lines = subcircuit(text, "ota")
+        return lines, ota_lines, PAIRS
+    plates = sorted({node for plus, minus, *_ in mims for node in (plus, minus) if node.endswith("cser_b")})
+    if len(plates) != 1:
+        raise ModelError(f"the strip has {len(plates)} nets for Cser's bottom plate, not one")
+    return lines, [], dict(PAIRS, cser=frozenset(("out", plates[0])))
+
+
+def adc_units(text):
+    """(w, l, m) of every MIM unit of the ADC's sampling capacitor, the bench's adc_cap from out to vss."""
+    _, lines = subcircuit(text, "adc_cap")
+    units = []
+    for plus, minus, w, l, multiplier in _mims(lines):
+        if (plus, minus) != ("out", "vss"):
+            raise ModelError(f"ADC capacitor unit from {plus} to {minus}, not from out to vss")
+        units.append((w, l, multiplier))
+    if not units:
+        raise ModelError("the bench's adc_cap holds no MIM")
+    return units
+
+
+def source_level(text, name):
+    """DC level of the voltage source NAME of a deck, such as the clamp level of vclamp."""
+    for line in _lines(text):
+        words = line.split()
+        if words[0] != name.lower():
+            continue
+        values = words[4:] if len(words) > 4 and words[3] == "dc" else words[3:]
+        if not values:
+            raise ModelError(f"source {name} has no level: {line}")
+        return spice_number(values[0])
+    raise ModelError(f"the deck has no source {name}")
+
+
+def mim_geometries(text, adc_text):
+    """Every (w, l) of cap_cmim in the network and in the ADC's capacitor, in metres."""
+    lines, _, _ = _network(text)
     shapes = {(w, l) for _, _, w, l, _ in _mims(lines)}
-    shapes.add(tuple(round(side, 12) for side in UNIT_GEOMETRY))
+    shapes |= {(w, l) for w, l, _ in adc_units(adc_text)}
     return sorted(shapes)
 
 
-def read_capacitors(text, mim):
+def read_capacitors(text, mim, adc_text):
     """Cs, CF, Cser and the parasitics of inn and out, with the MIMs valued from mim {(w, l): F}.
 
     Each of Cs, CF and Cser is the sum of its MIM units and of the wiring between the same two
-    nodes. Wiring from inn to any other node of sc_net or ota counts to cp_inn, and wiring from
-    out to any node but cser_b counts to cp_out: in the HCG read those nodes are held, and in
-    the LCG read ota is held at vclamp. The OTA's own out is the column's ota.
+    nodes. Wiring from inn to any other node counts to cp_inn, and wiring from out to any node
+    but Cser's bottom plate counts to cp_out: in the HCG read those nodes are held, and in
+    the LCG read ota is held at vclamp. The OTA's own out is the column's ota. The ADC's
+    capacitor is the bench's adc_cap, valued the same way.
     """
-    unit_key = tuple(round(side, 12) for side in UNIT_GEOMETRY)
-    if unit_key not in mim:
-        raise ModelError("no capacitance for the MIM unit of 5.75 x 5.75 um")
     values = {"cs": 0.0, "cf": 0.0, "cser": 0.0}
     units = {"cs": 0, "cf": 0, "cser": 0}
     cp_inn = cp_out = 0.0
 
-    _, lines = subcircuit(text, "sc_net")
+    lines, ota_lines, pairs = _network(text)
     for plus, minus, w, l, multiplier in _mims(lines):
         pair = frozenset((plus, minus))
         if plus == minus:
             continue
-        key = next((name for name, nodes in PAIRS.items() if nodes == pair), None)
+        key = next((name for name, nodes in pairs.items() if nodes == pair), None)
         if key is None:
             raise ModelError(f"cap_cmim between {plus} and {minus} is none of Cs, CF, Cser or a dummy")
         if (w, l) not in mim:
@@ -151,11 +193,11 @@ def read_capacitors(text, mim):
         units[key] += 1
     for key, count in units.items():
         if count == 0:
-            raise ModelError(f"netlist has no {NAMES[key]} in sc_net")
+            raise ModelError(f"netlist has no {NAMES[key]} in the network")
 
     for first, second, farads in _wires(lines):
         pair = frozenset((first, second))
-        key = next((name for name, nodes in PAIRS.items() if nodes == pair), None)
+        key = next((name for name, nodes in pairs.items() if nodes == pair), None)
         if key is not None:
             values[key] += farads
         elif "inn" in pair and first != second:
@@ -164,7 +206,6 @@ def read_capacitors(text, mim):
             cp_out += farads
 
     # ota wiring on inn, its out being the column's ota
-    _, ota_lines = subcircuit(text, "ota")
     for first, second, farads in _wires(ota_lines):
         pair = frozenset((first, second))
         if pair == frozenset(("inn", "out")):
@@ -172,5 +213,10 @@ def read_capacitors(text, mim):
         elif "inn" in pair and first != second:
             cp_inn += farads
 
+    adc = []
+    for w, l, multiplier in adc_units(adc_text):
+        if (w, l) not in mim:
+            raise ModelError(f"no capacitance for the ADC's MIM of {w * 1e6:g} x {l * 1e6:g} um")
+        adc.append(multiplier * mim[(w, l)])
     return Capacitors(cs=values["cs"], cf=values["cf"], cser=values["cser"], cp_inn=cp_inn,
-                      cp_out=cp_out, c_adc=ADC_UNITS * mim[unit_key], unit=mim[unit_key])
+                      cp_out=cp_out, c_adc=sum(adc), unit=sum(adc) / len(adc))

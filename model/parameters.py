@@ -59,5 +59,5 @@ class Conditions:
 
     vdd: float
     temp: float            # degrees C
-    vclamp: float = 1.30
+    vclamp: float          # V, from the bench
     interval: float = 2e-6  # reset sample to signal sample (s)

@@ -36,6 +36,9 @@ def read_case(name):
         return handle.read()
 
 
+LANE = read_case("model_lane.spice")
+
+
 # charge packets on inn
 
 def test_charge_on_inn_with_ideal_ota():
@@ -174,7 +177,7 @@ def test_predict_gains_and_offsets():
     ota = flat_ota(60.0)
     switches = flat_switches(reset_charge=1 * FF, release_charge=-1 * FF)
     figures, curves = equations.predict(CAPS, ota, switches, Column(sink_noise=50e-6),
-                                        Conditions(vdd=3.3, temp=27.0), (0.03, 0.12))
+                                        Conditions(vdd=3.3, temp=27.0, vclamp=VCLAMP), (0.03, 0.12))
     values = {name: value for name, value, _ in figures}
     assert values["hcg_gain"] == pytest.approx(1200.0 / 201.45, rel=1e-6)
     assert values["lcg_gain"] == pytest.approx(800.0 / 1330.0, rel=1e-6)
@@ -188,7 +191,7 @@ def test_predict_gains_and_offsets():
 # netlist
 
 def test_netlist_capacitors():
-    capacitors = netlist.read_capacitors(read_case("model_netlist.spice"), MIM)
+    capacitors = netlist.read_capacitors(read_case("model_netlist.spice"), MIM, LANE)
     assert capacitors.cs == pytest.approx(202 * FF)
     assert capacitors.cf == pytest.approx(51.5 * FF)
     assert capacitors.cser == pytest.approx(119 * FF)
@@ -198,42 +201,80 @@ def test_netlist_capacitors():
 
 
 def test_netlist_geometries():
-    assert netlist.mim_geometries(read_case("model_netlist.spice")) == [TRIM, UNIT]
+    assert netlist.mim_geometries(read_case("model_netlist.spice"), LANE) == [TRIM, UNIT]
 
 
 def test_netlist_missing_cf_fails():
     text = read_case("model_netlist.spice").replace("X5 inn ota cap_cmim l=5.75u w=5.75u\n", "")
     with pytest.raises(ModelError, match="no CF"):
-        netlist.read_capacitors(text, MIM)
+        netlist.read_capacitors(text, MIM, LANE)
 
 
 def test_netlist_garbled_value_fails():
     text = read_case("model_netlist.spice").replace("X1 inn col cap_cmim l=5.75u", "X1 inn col cap_cmim l=5.7x5u")
     with pytest.raises(ModelError, match="not a number"):
-        netlist.read_capacitors(text, MIM)
+        netlist.read_capacitors(text, MIM, LANE)
 
 
 def test_netlist_cut_short_fails():
     text = read_case("model_netlist.spice").split(".ends sc_net")[0]
     with pytest.raises(ModelError, match="no .ends"):
-        netlist.read_capacitors(text, MIM)
+        netlist.read_capacitors(text, MIM, LANE)
 
 
 def test_netlist_without_ota_fails():
     text = read_case("model_netlist.spice").split(".subckt ota")[0]
     with pytest.raises(ModelError, match="no subcircuit ota"):
-        netlist.read_capacitors(text, MIM)
+        netlist.read_capacitors(text, MIM, LANE)
 
 
 def test_netlist_stray_mim_fails():
     text = read_case("model_netlist.spice").replace("X0 vss vss cap_cmim", "X0 inn vss cap_cmim")
     with pytest.raises(ModelError, match="none of Cs, CF, Cser"):
-        netlist.read_capacitors(text, MIM)
+        netlist.read_capacitors(text, MIM, LANE)
 
 
 def test_netlist_unvalued_geometry_fails():
     with pytest.raises(ModelError, match="3.2 x 3.2 um"):
-        netlist.read_capacitors(read_case("model_netlist.spice"), {UNIT: 50 * FF})
+        netlist.read_capacitors(read_case("model_netlist.spice"), {UNIT: 50 * FF}, LANE)
+
+
+def test_strip_capacitors_from_the_flat_netlist():
+    # the same network as the hierarchical case, with the OTA's inn-to-out wiring (0.5 fF) on
+    # inn to ota and its 4 fF to vss on inn to vss; the vcs decoupling unit is nobody's
+    capacitors = netlist.read_capacitors(read_case("model_strip.spice").replace(
+        "X10 vcs vss cap_cmim l=5.75u w=5.75u\n", ""), MIM, LANE)
+    hierarchical = netlist.read_capacitors(read_case("model_netlist.spice"), MIM, LANE)
+    for name in ("cs", "cf", "cser", "cp_inn", "cp_out", "c_adc", "unit"):
+        assert getattr(capacitors, name) == pytest.approx(getattr(hierarchical, name), rel=1e-12)
+    assert netlist.mim_geometries(read_case("model_strip.spice"), LANE) == [TRIM, UNIT]
+
+
+def test_strip_decoupling_unit_is_a_stray_mim():
+    with pytest.raises(ModelError, match="vcs and vss"):
+        netlist.read_capacitors(read_case("model_strip.spice"), MIM, LANE)
+
+
+def test_strip_with_two_plate_nets_fails():
+    text = read_case("model_strip.spice").replace("X8 out xnet_cser_b", "X8 out xspare_cser_b")
+    with pytest.raises(ModelError, match="2 nets"):
+        netlist.read_capacitors(text, MIM, LANE)
+
+
+def test_adc_capacitor_and_clamp_level_come_from_the_bench():
+    half = LANE.replace("xc6 out vss", "* xc6").replace("xc7 out vss", "* xc7").replace(
+        "xc8 out vss", "* xc8").replace("xc9 out vss", "* xc9").replace("xc10 out vss", "* xc10")
+    assert netlist.read_capacitors(read_case("model_netlist.spice"), MIM, half).c_adc == pytest.approx(250 * FF)
+    assert netlist.source_level(LANE, "vclamp") == pytest.approx(1.3)
+    assert netlist.source_level(LANE, "vdd") == pytest.approx(3.3)
+    with pytest.raises(ModelError, match="no source"):
+        netlist.source_level(LANE, "vref")
+    with pytest.raises(ModelError, match="not a number"):
+        netlist.source_level(LANE.replace("0 1.3", "0 x1.3"), "vclamp")
+    with pytest.raises(ModelError, match="not from out to vss"):
+        netlist.read_capacitors(read_case("model_netlist.spice"), MIM, LANE.replace("xc3 out vss", "xc3 out vdd"))
+    with pytest.raises(ModelError, match="no subcircuit adc_cap"):
+        netlist.read_capacitors(read_case("model_netlist.spice"), MIM, "* nothing\n")
 
 
 def test_flicker_noise_follows_its_corner():
