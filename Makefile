@@ -161,6 +161,8 @@ pex: layout netlist
 	signoff extract signoff/col_sink.toml col_sink
 	signoff extract signoff/bias.toml bias
 	signoff extract signoff/gr_column.toml gr_column gr_column_tile
+	@mkdir -p runs/layout
+	$(PYTHON) -m measure.coupling build/extracted/gr_column_tile.spice | tee runs/layout/tile_coupling.txt
 
 # the datasheet from the records in runs/ alone
 datasheet:
