@@ -120,8 +120,9 @@ signoff: netlist layout
 	done; exit $${status:-0}
 
 # drawn ota and sc_net, and the core of the two with its picture; Magic reads no input,
-# so that a script error cannot hang make
-layout: build/layout/core.gds doc/core.png
+# so that a script error cannot hang make. The strip's ota and col_sink come after the
+# core, whose ota.gds they replace.
+layout: build/layout/core.gds doc/core.png build/layout/ota.gds build/layout/col_sink.gds
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
@@ -131,6 +132,12 @@ build/layout/core.gds: layout/core.tcl
 	grep -E '^(ota|sc_net|core): ' build/layout/magic.log > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
 	test -s build/layout/ota.gds && test -s build/layout/sc_net.gds && test -s $@
+
+build/layout/ota.gds build/layout/col_sink.gds: build/layout/core.gds
+build/layout/ota.gds build/layout/col_sink.gds: build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	grep '^$*: ' build/layout/$*.log
+	test -s $@
 
 doc/core.png: build/layout/core.gds layout/picture.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/picture.py

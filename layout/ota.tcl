@@ -42,7 +42,6 @@ set decap_x 2.5
 # spacings (um)
 set tap_gap 0.6
 set well_gap 1.2
-set line 0.3
 
 
 load ota
