@@ -224,7 +224,7 @@ for {set k 0} {$k <= $casn_nf} {incr k} {
 set gate_via [expr {$pad_in + 0.15}]
 set vcn_x [expr {$centre + $gate_via}]
 set vcn_y [expr {($m4_bottom + $casn_height + $m3_bottom) / 2.0}]
-rect m1 [expr {$vcn_x - 0.15}] [expr {$casn_strip(M4,0)}] [expr {$vcn_x + 0.15}] [expr {$casn_strip(M3,$casn_nf)}]
+rect m1 [expr {$vcn_x - 0.15}] $casn_strip(M4,0) [expr {$vcn_x + 0.15}] $casn_strip(M3,$casn_nf)
 
 # PMOS cascodes and mirror in their NWell, the mirror's gates joined below it
 set well_bottom [expr {$casn_top + $well_gap}]
