@@ -14,6 +14,7 @@ set supply_rail 3.0
 set cas_w 5.0
 set cas_l 2.0
 set cas_nf 8
+# 6.64u in three fingers, rounded up to the 5 nm grid
 set sink_w 2.215
 set sink_l 2.0
 set sink_nf 3
