@@ -37,10 +37,10 @@ xm d g s b sg13_hv_pmos w={w} l={l} ng={ng} m=1
 vsup_0 vdd vdd_0 0
 xota_0 vclamp inn_0 out_0 vbt vcn vcp vdd_0 0 ota
 vshift_0 out_0 inn_0 {shift_0}
-xm1_0 xota_0.d1 vclamp xota_0.tail 0 nmos_replica w=80u l=0.5u ng=8
-xm2_0 xota_0.d2 inn_0 xota_0.tail 0 nmos_replica w=80u l=0.5u ng=8
-xm3_0 xota_0.x vcn xota_0.d1 0 nmos_replica w=15u l=1.5u ng=2
-xm4_0 out_0 vcn xota_0.d2 0 nmos_replica w=15u l=1.5u ng=2
+xm1_0 xota_0.d1 vclamp xota_0.tail 0 nmos_replica w=80u l=0.5u ng=16
+xm2_0 xota_0.d2 inn_0 xota_0.tail 0 nmos_replica w=80u l=0.5u ng=16
+xm3_0 xota_0.x vcn xota_0.d1 0 nmos_replica w=15u l=1.5u ng=3
+xm4_0 out_0 vcn xota_0.d2 0 nmos_replica w=15u l=1.5u ng=3
 xm5_0 xota_0.x vcp xota_0.p1 vdd pmos_replica w=8u l=1u ng=1
 xm6_0 out_0 vcp xota_0.p2 vdd pmos_replica w=8u l=1u ng=1
 xm7_0 xota_0.p1 xota_0.x vdd vdd pmos_replica w=2u l=2u ng=1
@@ -50,10 +50,10 @@ xm9_0 xota_0.tail vbt 0 0 nmos_replica w=10u l=2u ng=5
 vsup_1 vdd vdd_1 0
 xota_1 vclamp inn_1 out_1 vbt vcn vcp vdd_1 0 ota
 vshift_1 out_1 inn_1 {shift_1}
-xm1_1 xota_1.d1 vclamp xota_1.tail 0 nmos_replica w=80u l=0.5u ng=8
-xm2_1 xota_1.d2 inn_1 xota_1.tail 0 nmos_replica w=80u l=0.5u ng=8
-xm3_1 xota_1.x vcn xota_1.d1 0 nmos_replica w=15u l=1.5u ng=2
-xm4_1 out_1 vcn xota_1.d2 0 nmos_replica w=15u l=1.5u ng=2
+xm1_1 xota_1.d1 vclamp xota_1.tail 0 nmos_replica w=80u l=0.5u ng=16
+xm2_1 xota_1.d2 inn_1 xota_1.tail 0 nmos_replica w=80u l=0.5u ng=16
+xm3_1 xota_1.x vcn xota_1.d1 0 nmos_replica w=15u l=1.5u ng=3
+xm4_1 out_1 vcn xota_1.d2 0 nmos_replica w=15u l=1.5u ng=3
 xm5_1 xota_1.x vcp xota_1.p1 vdd pmos_replica w=8u l=1u ng=1
 xm6_1 out_1 vcp xota_1.p2 vdd pmos_replica w=8u l=1u ng=1
 xm7_1 xota_1.p1 xota_1.x vdd vdd pmos_replica w=2u l=2u ng=1
@@ -63,10 +63,10 @@ xm9_1 xota_1.tail vbt 0 0 nmos_replica w=10u l=2u ng=5
 vsup_2 vdd vdd_2 0
 xota_2 vclamp inn_2 out_2 vbt vcn vcp vdd_2 0 ota
 vshift_2 out_2 inn_2 {shift_2}
-xm1_2 xota_2.d1 vclamp xota_2.tail 0 nmos_replica w=80u l=0.5u ng=8
-xm2_2 xota_2.d2 inn_2 xota_2.tail 0 nmos_replica w=80u l=0.5u ng=8
-xm3_2 xota_2.x vcn xota_2.d1 0 nmos_replica w=15u l=1.5u ng=2
-xm4_2 out_2 vcn xota_2.d2 0 nmos_replica w=15u l=1.5u ng=2
+xm1_2 xota_2.d1 vclamp xota_2.tail 0 nmos_replica w=80u l=0.5u ng=16
+xm2_2 xota_2.d2 inn_2 xota_2.tail 0 nmos_replica w=80u l=0.5u ng=16
+xm3_2 xota_2.x vcn xota_2.d1 0 nmos_replica w=15u l=1.5u ng=3
+xm4_2 out_2 vcn xota_2.d2 0 nmos_replica w=15u l=1.5u ng=3
 xm5_2 xota_2.x vcp xota_2.p1 vdd pmos_replica w=8u l=1u ng=1
 xm6_2 out_2 vcp xota_2.p2 vdd pmos_replica w=8u l=1u ng=1
 xm7_2 xota_2.p1 xota_2.x vdd vdd pmos_replica w=2u l=2u ng=1
