@@ -46,10 +46,10 @@ def column_bench(folder):
     lcg_gain = figures.slope_gain(lcg_low_out, lcg_high_out, lcg_low_in, lcg_high_in)
     if hcg_gain <= 0 or lcg_gain <= 0:
         raise MeasureError(f"gain of the wrong sign (HCG {hcg_gain:.4g}, LCG {lcg_gain:.4g})")
-    supply = column(waves, "i(vdd_a)") + column(waves, "i(vpix_a)")
-    power = -vdd * mean_over(time, supply, t0, t_le)
-    if power <= 0:
-        raise MeasureError("the supplies deliver no power")
+    own, share = column_power(meta, time, waves)
+    power = own + share
+    vdd_drop = vdd - mean_over(time, column(waves, "v(xa.vdd_col)"), t0, t_le)
+    vss_rise = mean_over(time, column(waves, "v(xa.vss_col)"), t0, t_le)
     out_b = column(waves, "v(out_b)")
     clamp = value_at(time, column(waves, "v(vclamp_b)"), t_hs)
     one_level_ratio = ((hcg_high_out - clamp) / hcg_high_in) / ((lcg_high_out - clamp) / lcg_high_in)
@@ -58,7 +58,11 @@ def column_bench(folder):
         ("lcg_gain", lcg_gain, "LCG gain, slope between the two signal levels"),
         ("gain_ratio", hcg_gain / lcg_gain, None),
         ("gain_error_pct", figures.gain_error_pct([(hcg_gain, HCG_TARGET), (lcg_gain, LCG_TARGET)]), None),
-        ("power_uw", power * 1e6, "vdd and pixel supply, averaged over the sequence; phase drivers left out"),
+        ("power_uw", power * 1e6, "column_uw and bias_share_uw, averaged over the sequence; phase drivers' CV^2 f left out"),
+        ("column_uw", own * 1e6, "the column's own vdd current and its sink current from the pixel supply"),
+        ("bias_share_uw", share * 1e6, "the bias block's and the reference mirror's supply current over the array's columns"),
+        ("vdd_drop_mv", vdd_drop * 1e3, "vdd rail drop at the column under test, averaged over the sequence"),
+        ("vss_rise_mv", vss_rise * 1e3, "vss rail rise at the column under test, averaged over the sequence"),
         ("hcg_out_v", hcg_high_out, "out at the HCG sample, higher signal level"),
         ("lcg_out_v", lcg_high_out, "out at the LCG sample, higher signal level"),
         ("one_level_ratio", one_level_ratio,
@@ -325,3 +329,15 @@ BENCHES = {
     "overload": overload_bench,
     "headroom": headroom_bench,
 }
+
+
+def column_power(meta, time, waves):
+    """The column's own power and its share of the bias block's, from lane a's sense sources."""
+    vdd, t0, t_le, columns = need(meta, "vdd", "t0", "t_le", "columns")
+    if columns < 1:
+        raise MeasureError(f"an array of {columns:g} columns")
+    own = vdd * mean_over(time, column(waves, "i(v.xa.vsense_col)") + column(waves, "i(v.xa.vsense_pix)"), t0, t_le)
+    block = vdd * mean_over(time, column(waves, "i(v.xa.vsense_bias)") + column(waves, "i(v.xa.vsense_ref)"), t0, t_le)
+    if own <= 0 or block <= 0:
+        raise MeasureError("the column or the bias block draws no power")
+    return own, block / columns

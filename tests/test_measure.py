@@ -185,8 +185,12 @@ def _column_run(folder, swap=False, offset=0.0074):
         columns[f"v(col_{lane})"] = col
         columns[f"v(out_{lane})"] = out
     columns["v(vclamp_b)"] = np.full(time.size, 1.3)
-    columns["i(vdd_a)"] = np.full(time.size, -7e-6)
-    columns["i(vpix_a)"] = np.full(time.size, -3e-6)
+    columns["i(v.xa.vsense_col)"] = np.full(time.size, 7e-6)
+    columns["i(v.xa.vsense_pix)"] = np.full(time.size, 3e-6)
+    columns["i(v.xa.vsense_bias)"] = np.full(time.size, 316e-6)
+    columns["i(v.xa.vsense_ref)"] = np.full(time.size, 4e-6)
+    columns["v(xa.vdd_col)"] = np.full(time.size, 3.299)
+    columns["v(xa.vss_col)"] = np.full(time.size, 0.0015)
     names = list(columns)
     with open(folder / "column.dat", "w") as handle:
         handle.write(" time " + " ".join(names) + "\n")
@@ -194,7 +198,7 @@ def _column_run(folder, swap=False, offset=0.0074):
             handle.write(" ".join(f"{x:.12e}" for x in [time[k]] + [columns[n][k] for n in names]) + "\n")
     with open(folder / "column.meta", "w") as handle:
         for name, value in (("vdd", 3.3), ("t0", t0), ("t_rst", t_rst), ("t_hs", t_hs), ("t_he", t_he),
-                            ("t_lc", t_lc), ("t_ls", t_ls), ("t_le", t_le)):
+                            ("t_lc", t_lc), ("t_ls", t_ls), ("t_le", t_le), ("columns", 160)):
             handle.write(f"{name} = {value}\n")
     (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
 
@@ -207,7 +211,11 @@ def test_column_bench_known_answer(tmp_path, swap):
     assert result["lcg_gain"] == pytest.approx(0.6, rel=1e-6)
     assert result["gain_ratio"] == pytest.approx(10.0, rel=1e-6)
     assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert result["power_uw"] == pytest.approx(33.0, rel=1e-6)
+    assert result["power_uw"] == pytest.approx(39.6, rel=1e-6)
+    assert result["column_uw"] == pytest.approx(33.0, rel=1e-6)
+    assert result["bias_share_uw"] == pytest.approx(6.6, rel=1e-6)
+    assert result["vdd_drop_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert result["vss_rise_mv"] == pytest.approx(1.5, rel=1e-6)
     assert result["hcg_droop_mv"] == pytest.approx(0.0, abs=1e-6)
     # the one-level ratio counts the offset: (6 + 0.0074 / 0.12) / (0.6 - 0.0074 / 1.2)
     high_hcg, high_lcg = (0.02, 0.3) if swap else (0.12, 1.2)
