@@ -341,3 +341,8 @@ def column_power(meta, time, waves):
     if own <= 0 or block <= 0:
         raise MeasureError("the column or the bias block draws no power")
     return own, block / columns
+
+
+from .array import streak_bench  # noqa: E402
+
+BENCHES["streak"] = streak_bench

@@ -1,0 +1,66 @@
+"""Figures of the array benches: streaking of a dark column and power-up of the shared bias."""
+
+import os
+
+import numpy as np
+
+from .data import MeasureError, column, need, read_meta, read_table, value_at
+
+HCG_GAIN = 6.0
+LCG_GAIN = 0.6
+LINES = ("vbt", "vcn", "vcp", "vbs", "vcs")
+BAND_FRACTION = 0.01
+BAND_FLOOR = 10e-6
+
+
+def line_settle_time(time, signal, start, stop):
+    """Time after start until a line stays within 1% of its peak deviation (at least 10 uV).
+
+    The final value is the line's level at stop; the deviation is taken against it.
+    Returns (settle time, peak deviation).
+    """
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("no points in the settling window")
+    final = value_at(time, signal, stop)
+    deviation = np.abs(signal[window] - final)
+    peak = float(np.max(deviation))
+    band = max(BAND_FRACTION * peak, BAND_FLOOR)
+    outside = np.nonzero(deviation > band)[0]
+    if outside.size == 0:
+        return 0.0, peak
+    last = outside[-1]
+    times = time[window]
+    if last + 1 >= times.size:
+        raise MeasureError("line never settles inside the window")
+    return float(times[last + 1] - start), peak
+
+
+def streak_bench(folder):
+    meta = read_meta(os.path.join(folder, "streak.meta"))
+    t_rst, t_hs, t_he, t_lc, t_ls = need(meta, "t_rst", "t_hs", "t_he", "t_lc", "t_ls")
+    time_b, bright = read_table(os.path.join(folder, "streak_bright.dat"))
+    time_d, dark = read_table(os.path.join(folder, "streak_dark.dat"))
+    col = column(bright, "v(col_bright)")
+    hcg_step = value_at(time_b, col, t_rst) - value_at(time_b, col, t_hs)
+    lcg_step = value_at(time_b, col, t_ls) - value_at(time_b, col, t_lc)
+    if hcg_step < 0.1 or lcg_step < 1.0:
+        raise MeasureError(f"the bright columns do not read full scale (HCG {hcg_step:.3g} V, LCG {lcg_step:.3g} V)")
+
+    def shift(instant):
+        return (value_at(time_b, column(bright, "v(out_dark)"), instant)
+                - value_at(time_d, column(dark, "v(out_dark)"), instant))
+
+    results = [
+        ("streak_hcg_uv", shift(t_hs) / HCG_GAIN * 1e6, "dark column's HCG read, bright row against dark row, referred to col"),
+        ("streak_lcg_uv", shift(t_ls) / LCG_GAIN * 1e6, "dark column's LCG read, bright row against dark row, referred to col"),
+        ("bright_hcg_step_v", hcg_step, "column step of the bright columns at HCG"),
+    ]
+    for line in LINES + ("vclamp",):
+        signal = column(bright, f"v(xa.{line})")
+        hcg_settle, hcg_peak = line_settle_time(time_b, signal, t_rst, t_hs)
+        lcg_settle, lcg_peak = line_settle_time(time_b, signal, t_he, t_lc)
+        results.append((f"settle_{line}_us", max(hcg_settle, lcg_settle) * 1e6,
+                        f"{line} at the far column after the bright row's HCG and LCG steps, worst of the two"))
+        results.append((f"peak_{line}_mv", max(hcg_peak, lcg_peak) * 1e3, f"largest deviation of {line}"))
+    return results
