@@ -64,6 +64,9 @@ xc10 out vss cap_cmim w=5.75e-6 l=5.75e-6 m=1
 .param r_rail={0.011*1280/3.0/8}
 .param columns_other=159
 
+* 1 ramps the reference current with the supply over the first microsecond, for power-up benches
+.param ref_ramp=0
+
 * bias or reference line across the array: the other columns' load in two sections
 .subckt array_line near far ground r=225 c=1p
 xr1 near mid Rparasitic R={r/2}
@@ -91,7 +94,7 @@ xclamp_line vclamp_end vclamp vss array_line r={r_line} c={c_array_vclamp}
 
 * reference current through a 1:1 PMOS mirror, so that its own noise reaches the block
 vsense_ref vdd vdd_ref 0
-iref_set ref_gate vss 1u
+iref_set ref_gate vss pwl(0 {1u*(1-ref_ramp)} 1u 1u)
 xref_diode ref_gate ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 xref_copy ibias ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 

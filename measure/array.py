@@ -64,3 +64,44 @@ def streak_bench(folder):
                         f"{line} at the far column after the bright row's HCG and LCG steps, worst of the two"))
         results.append((f"peak_{line}_mv", max(hcg_peak, lcg_peak) * 1e3, f"largest deviation of {line}"))
     return results
+
+
+WAKE_SIGNALS = [(f"v(xa.{line})", line) for line in LINES] + [
+    ("i(v.xa.vsense_pix)", "sink"), ("i(v.xa.vsense_col)", "tail"),
+]
+WAKE_BAND = 0.01
+
+
+def last_time_outside(time, signal, band=WAKE_BAND):
+    """Last instant at which a waveform is more than band (relative) from its value at the end."""
+    final = float(signal[-1])
+    if final == 0:
+        raise MeasureError("a waveform ends at zero, so it has no relative band")
+    late = float(np.interp(time[0] + 0.9 * (time[-1] - time[0]), time, signal))
+    if abs(late / final - 1.0) > band / 10:
+        raise MeasureError("a waveform still moves over the last tenth of the run")
+    outside = np.nonzero(np.abs(signal / final - 1.0) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] + 1 >= time.size:
+        raise MeasureError("a waveform is still outside its band at the end of the run")
+    return float(time[outside[-1] + 1])
+
+
+def wake_bench(folder):
+    meta = read_meta(os.path.join(folder, "wake.meta"))
+    t_ramp, t_hs, t_he = need(meta, "t_ramp", "t_hs", "t_he")
+    time, idle = read_table(os.path.join(folder, "wake_idle.dat"))
+    results = []
+    wake = 0.0
+    for name, label in WAKE_SIGNALS:
+        settled = last_time_outside(time, column(idle, name)) - t_ramp
+        wake = max(wake, settled)
+        results.append((f"wake_{label}_us", settled * 1e6, f"{label} within 1% of its final value, from supply-up"))
+    time_r, read = read_table(os.path.join(folder, "wake_read.dat"))
+    out = column(read, "v(out)")
+    drift = value_at(time_r, out, t_he) - value_at(time_r, out, t_hs)
+    return [
+        ("wake_us", wake * 1e6, "every bias line, the sink and the OTA current within 1% of final, from supply-up"),
+        ("first_read_drift_mv", drift * 1e3, "out across the HCG conversion window of a dark read 20 us after supply-up"),
+    ] + results

@@ -343,6 +343,7 @@ def column_power(meta, time, waves):
     return own, block / columns
 
 
-from .array import streak_bench  # noqa: E402
+from .array import streak_bench, wake_bench  # noqa: E402
 
 BENCHES["streak"] = streak_bench
+BENCHES["wake"] = wake_bench

@@ -1,0 +1,95 @@
+"""Tests of the array benches' figures: streaking, line settling and wake time."""
+
+import numpy as np
+import pytest
+
+from measure import array
+from measure.data import MeasureError
+
+
+def _table(path, time, columns):
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for k in range(time.size):
+            handle.write(" ".join(f"{x:.12e}" for x in [time[k]] + [columns[n][k] for n in columns]) + "\n")
+
+
+def _streak_run(folder, hcg_shift=30e-6, lcg_shift=-3e-6):
+    time = np.linspace(0, 31e-6, 3101)
+    meta = {"t_rst": 3e-6, "t_hs": 5e-6, "t_he": 15e-6, "t_lc": 18e-6, "t_ls": 20.5e-6, "copies": 158}
+    (folder / "streak.meta").write_text("".join(f"{k} = {v}\n" for k, v in meta.items()))
+    col = np.full(time.size, 2.0)
+    col[(time > 3.1e-6) & (time < 15.1e-6)] -= 0.14
+    col[(time > 15.1e-6) & (time < 18.1e-6)] -= 1.4
+    for name, shift_h, shift_l in (("bright", hcg_shift, lcg_shift), ("dark", 0.0, 0.0)):
+        out = np.full(time.size, 1.3)
+        out[(time > 3.1e-6) & (time < 15e-6)] += shift_h
+        out[time > 18.1e-6] += shift_l
+        columns = {"v(out_dark)": out, "v(col_bright)": col}
+        for line in array.LINES + ("vclamp",):
+            level = np.full(time.size, 1.0)
+            kick = (time >= 3e-6) & (time < 5e-6)
+            level[kick] += 5e-3 * np.exp(-(time[kick] - 3e-6) / 20e-9)
+            columns[f"v(xa.{line})"] = level
+        _table(folder / f"streak_{name}.dat", time, columns)
+
+
+def test_streak_known_answer(tmp_path):
+    _streak_run(tmp_path)
+    result = {name: value for name, value, _ in array.streak_bench(str(tmp_path))}
+    assert result["streak_hcg_uv"] == pytest.approx(5.0, rel=1e-6)
+    assert result["streak_lcg_uv"] == pytest.approx(-5.0, rel=1e-6)
+    # 5 mV decaying with 20 ns reaches 1% (50 uV) after 20 ns ln(100), on a 10 ns grid
+    assert result["settle_vcs_us"] == pytest.approx(0.02 * np.log(100), abs=0.011)
+    assert result["peak_vcs_mv"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_streak_without_a_bright_row_fails(tmp_path):
+    _streak_run(tmp_path)
+    (tmp_path / "streak_bright.dat").write_text((tmp_path / "streak_dark.dat").read_text().replace("1.860000000000e+00", "2.0"))
+    with pytest.raises(MeasureError):
+        array.streak_bench(str(tmp_path))
+
+
+def test_streak_missing_and_garbled_input_fails(tmp_path):
+    _streak_run(tmp_path)
+    (tmp_path / "streak_dark.dat").unlink()
+    with pytest.raises(MeasureError):
+        array.streak_bench(str(tmp_path))
+    _streak_run(tmp_path)
+    (tmp_path / "streak.meta").write_text("t_rst = three\n")
+    with pytest.raises(MeasureError):
+        array.streak_bench(str(tmp_path))
+
+
+def _wake_run(folder, sink_tau=30e-6, vbs_tau=10e-6):
+    time = np.linspace(0, 400e-6, 4001)
+    (folder / "wake.meta").write_text("t_ramp = 1e-06\nt_hs = 2.5e-05\nt_he = 3.5e-05\n")
+    columns = {}
+    for line in array.LINES:
+        tau = vbs_tau if line == "vbs" else 1e-6
+        columns[f"v(xa.{line})"] = 1.0 - np.exp(-time / tau)
+    columns["i(v.xa.vsense_pix)"] = 3e-6 * (1.0 - np.exp(-time / sink_tau))
+    columns["i(v.xa.vsense_col)"] = 5e-6 * (1.0 - np.exp(-time / 1e-6))
+    _table(folder / "wake_idle.dat", time, columns)
+    read_time = np.linspace(0, 40e-6, 4001)
+    _table(folder / "wake_read.dat", read_time, {"v(out)": 1.3 + 100.0 * read_time})
+
+
+@pytest.mark.parametrize("sink_tau, vbs_tau, slowest", [(30e-6, 10e-6, 30e-6), (10e-6, 30e-6, 30e-6)])
+def test_wake_picks_the_slowest_in_both_orders(tmp_path, sink_tau, vbs_tau, slowest):
+    _wake_run(tmp_path, sink_tau, vbs_tau)
+    result = {name: value for name, value, _ in array.wake_bench(str(tmp_path))}
+    # within 1% after tau ln(100), less the 1 us ramp, on a 0.1 us grid
+    assert result["wake_us"] == pytest.approx(slowest * np.log(100) * 1e6 - 1.0, abs=0.11)
+    assert result["first_read_drift_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_wake_never_settled_and_missing_input_fail(tmp_path):
+    _wake_run(tmp_path, sink_tau=1e-3)
+    with pytest.raises(MeasureError):
+        array.wake_bench(str(tmp_path))
+    _wake_run(tmp_path)
+    (tmp_path / "wake_read.dat").unlink()
+    with pytest.raises(MeasureError):
+        array.wake_bench(str(tmp_path))
