@@ -121,7 +121,7 @@ signoff: netlist layout
 
 # drawn ota and sc_net, and the core of the two with its picture; Magic reads no input,
 # so that a script error cannot hang make
-layout: build/layout/core.gds doc/core.png
+layout: build/layout/core.gds build/layout/sc_net.gds doc/core.png
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
@@ -131,6 +131,12 @@ build/layout/core.gds: layout/core.tcl
 	grep -E '^(ota|sc_net|core): ' build/layout/magic.log > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
 	test -s build/layout/ota.gds && test -s build/layout/sc_net.gds && test -s $@
+
+# sc_net as one strip pitch, over the one that core.tcl writes
+build/layout/sc_net.gds: layout/sc_net.tcl build/layout/core.gds
+	$(MAGIC) layout/sc_net.tcl < /dev/null > build/layout/sc_net.log 2>&1 || { tail -20 build/layout/sc_net.log; exit 1; }
+	grep '^sc_net: ' build/layout/sc_net.log
+	test -s $@ && test -s build/layout/sc_net.mag
 
 doc/core.png: build/layout/core.gds layout/picture.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/picture.py

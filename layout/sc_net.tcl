@@ -11,7 +11,7 @@ set edge 0.4
 # unit and trim MIM (um); the trim is the one parameter that sets the gain ratio
 set unit_w 3.6
 set unit_l 9.2
-set trim_l 3.0
+set trim_l 15.1
 set enclosure 0.6
 set unit_gap 0.6
 

@@ -220,7 +220,7 @@ C {lab_pin.sym} 2500 630 0 1 {name=l140 lab=cser_b}
 C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=CSER15 model=cap_cmim w=3.6e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 1 {name=l141 lab=out}
 C {lab_pin.sym} 2600 630 0 1 {name=l142 lab=cser_b}
-C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CSERT model=cap_cmim w=3.6e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CSERT model=cap_cmim w=3.6e-6 l=15.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 570 0 1 {name=l169 lab=out}
 C {lab_pin.sym} 2700 630 0 1 {name=l170 lab=cser_b}
 T {CSERT: trim of about 0.33 unit above the Cser units, 3.6 um wide like a unit; its length trim_l sets the gain ratio} 2600 680 0 0 0.2 0.2 {}
