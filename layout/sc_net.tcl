@@ -15,9 +15,10 @@ set trim_l 15.1
 set enclosure 0.6
 set unit_gap 0.6
 
-# stack from the bottom up: d dummy, s Cs, f CF, c Cser, t trim; each half puts CF at
-# the same places, so Cs, CF and Cser share the middle of the stack
-set half {s s s f s s s s s s f s s s}
+# stack halves from the bottom up: s Cs, f CF; d dummy, c Cser, t trim. Both halves put CF
+# at the same places, so Cs, CF and Cser share the middle of the stack.
+set lower_half {s s s f s s s s s s f s s s}
+set upper_half {s s s f s s s s s s f s s s}
 array set bottom_net {s col f ota c cser_b t cser_b d vss}
 array set top_net {s inn f inn c out t out d vss}
 
@@ -420,7 +421,7 @@ proc gap {length} {
 # bottom end row and dummy, bottom half, gap with both vias, Cser and trim, gap, top half, dummy
 set end_bottom $y
 slot d $unit_l
-foreach kind $half {slot $kind $unit_l}
+foreach kind $lower_half {slot $kind $unit_l}
 set gap_b $y
 gap 7.96
 set cser_bottom $y
@@ -428,7 +429,7 @@ for {set k 0} {$k < 15} {incr k} {slot c $unit_l}
 slot t $trim_l
 set gap_a $y
 gap 5.64
-foreach kind [lreverse $half] {slot $kind $unit_l}
+foreach kind $upper_half {slot $kind $unit_l}
 slot d $unit_l
 set end_top [expr {$y - $unit_gap}]
 set height [expr {$end_top + 2.64}]
