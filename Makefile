@@ -135,7 +135,7 @@ signoff: netlist layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/gr_column.gds build/layout/gr_column_tile.gds \
 	doc/strip.png doc/tile.png
 	@mkdir -p runs/layout
-	grep -h -E '^[a-z_]+: ([0-9.]+ x|width)' $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column gr_column_tile)) \
+	grep -h -E '^[a-z_]+: ([0-9.]+ x|width)' $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column)) \
 	  > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
 
@@ -145,8 +145,10 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@ || { grep -i -B2 -A2 error build/layout/$*.log | tail -20; exit 1; }
 
+# the strip's script also draws the tile of three strips
 build/layout/gr_column.gds: $(STRIP_CELLS:%=build/layout/%.gds)
 build/layout/gr_column_tile.gds: build/layout/gr_column.gds
+	test -s $@
 
 doc/strip.png: build/layout/gr_column.gds layout/picture.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd fold=6 -r layout/picture.py
