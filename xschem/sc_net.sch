@@ -174,7 +174,7 @@ C {lab_pin.sym} 1400 330 0 1 {name=l110 lab=ota}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=CF4 model=cap_cmim w=3.6e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l111 lab=inn}
 C {lab_pin.sym} 1500 330 0 1 {name=l112 lab=ota}
-T {Cser: 15 units and CSERT, trimmed from 17 on the extracted network for a gain ratio of 10 (LCG gain near 0.598 with the 10-unit ADC capacitor)} 1200 510 0 0 0.25 0.25 {}
+T {Cser: 15 units and the trim CSERT, set on the extracted strip network for a gain ratio of 10 (LCG gain near 0.599 with the 10-unit ADC capacitor)} 1200 510 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CSER1 model=cap_cmim w=3.6e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l113 lab=out}
 C {lab_pin.sym} 1200 630 0 1 {name=l114 lab=cser_b}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 2600 630 0 1 {name=l142 lab=cser_b}
 C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CSERT model=cap_cmim w=3.6e-6 l=15.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 570 0 1 {name=l169 lab=out}
 C {lab_pin.sym} 2700 630 0 1 {name=l170 lab=cser_b}
-T {CSERT: trim of about 0.33 unit above the Cser units, 3.6 um wide like a unit; its length trim_l sets the gain ratio} 2600 680 0 0 0.2 0.2 {}
+T {CSERT: trim of about 1.6 units above the Cser units, 3.6 um wide like a unit; its length (trim_l in the layout) sets the gain ratio and carries the load of the out bus} 2600 680 0 0 0.2 0.2 {}
 T {dummies: both plates on vss, one at each end of the stack} 1200 810 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CD1 model=cap_cmim w=3.6e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l147 lab=vss}
