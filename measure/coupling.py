@@ -10,6 +10,8 @@ MIDDLE = 1
 NEIGHBOURS = (0, 2)
 VICTIMS = ("inn", "out")
 AGGRESSORS = ("col", "out", "cser_b", "inn", "ota")
+# the neighbours' nets that swing with their signal
+SIGNALS = ("col", "out", "cser_b")
 
 _SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[kmunpfa])?f?$")
@@ -93,7 +95,7 @@ def main(argv):
         print(f"error: coupling: {error}", file=sys.stderr)
         return 1
     for victim in VICTIMS:
-        total = sum(value for (into, _), value in table.items() if into == victim)
+        total = sum(value for (into, source), value in table.items() if into == victim and source in SIGNALS)
         print(f"{victim}_from_neighbours_ff = {total * 1e15:.4g}")
         for aggressor in AGGRESSORS:
             print(f"{victim}_from_{aggressor}_ff = {table[(victim, aggressor)] * 1e15:.4g}")

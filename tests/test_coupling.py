@@ -13,6 +13,7 @@ C2 x1_inn vss 12f
 C3 out_1 out_2 0.3f
 C4 x0_xnet_cser_b out_1 1.5e-16
 C5 x1_inn x1_ota 3f
+C8 x1_inn x0_inn 7f
 C6 col_1 col_2 4f
 C7 out_1 vss
 + 20f
@@ -26,8 +27,10 @@ def test_coupling_into_the_middle_strip():
     assert table[("inn", "cser_b")] == pytest.approx(0.05e-15)
     assert table[("out", "out")] == pytest.approx(0.3e-15)
     assert table[("out", "cser_b")] == pytest.approx(0.15e-15)
-    # the strip's own ota, vss and the neighbours' coupling to each other do not count
-    assert sum(table.values()) == pytest.approx(0.7e-15)
+    # inn to inn is kept apart; the strip's own ota, vss and the neighbours' coupling to
+    # each other do not count
+    assert table[("inn", "inn")] == pytest.approx(7e-15)
+    assert sum(table.values()) == pytest.approx(7.7e-15)
 
 
 def test_coupling_printed_in_femtofarads(tmp_path, capsys):
@@ -35,6 +38,7 @@ def test_coupling_printed_in_femtofarads(tmp_path, capsys):
     path.write_text(TILE)
     assert coupling.main([str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
+    # the neighbours' signals alone: col, out and the Cser plates
     assert "inn_from_neighbours_ff = 0.25" in lines
     assert "out_from_neighbours_ff = 0.45" in lines
 
