@@ -180,9 +180,11 @@ def read_capacitors(text, mim, adc_text):
     cp_inn = cp_out = 0.0
 
     lines, ota_lines, pairs = _network(text)
+    network = set().union(*pairs.values())
     for plus, minus, w, l, multiplier in _mims(lines):
         pair = frozenset((plus, minus))
-        if plus == minus:
+        # dummies, and the strip's decoupling units on the bias lines
+        if plus == minus or not pair & network:
             continue
         key = next((name for name, nodes in pairs.items() if nodes == pair), None)
         if key is None:

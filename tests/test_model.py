@@ -241,18 +241,18 @@ def test_netlist_unvalued_geometry_fails():
 
 def test_strip_capacitors_from_the_flat_netlist():
     # the same network as the hierarchical case, with the OTA's inn-to-out wiring (0.5 fF) on
-    # inn to ota and its 4 fF to vss on inn to vss; the vcs decoupling unit is nobody's
-    capacitors = netlist.read_capacitors(read_case("model_strip.spice").replace(
-        "X10 vcs vss cap_cmim l=5.75u w=5.75u\n", ""), MIM, LANE)
+    # inn to ota and its 4 fF to vss on inn to vss; the vcs decoupling unit counts nowhere
+    capacitors = netlist.read_capacitors(read_case("model_strip.spice"), MIM, LANE)
     hierarchical = netlist.read_capacitors(read_case("model_netlist.spice"), MIM, LANE)
     for name in ("cs", "cf", "cser", "cp_inn", "cp_out", "c_adc", "unit"):
         assert getattr(capacitors, name) == pytest.approx(getattr(hierarchical, name), rel=1e-12)
     assert netlist.mim_geometries(read_case("model_strip.spice"), LANE) == [TRIM, UNIT]
 
 
-def test_strip_decoupling_unit_is_a_stray_mim():
-    with pytest.raises(ModelError, match="vcs and vss"):
-        netlist.read_capacitors(read_case("model_strip.spice"), MIM, LANE)
+def test_strip_mim_from_inn_to_a_rail_is_a_stray_mim():
+    text = read_case("model_strip.spice").replace("X10 vcs vss", "X10 inn vss")
+    with pytest.raises(ModelError, match="inn and vss"):
+        netlist.read_capacitors(text, MIM, LANE)
 
 
 def test_strip_with_two_plate_nets_fails():

@@ -26,11 +26,9 @@ Hnoise inoise 0 Vsense 1
 .control
 set num_threads=1
 
-* bottom device
+* bottom device, from its net: the extracted sink renumbers its devices
 op
-let gm_m1_us = @n.xsink.xm1.nsg13_hv_nmos[gm] * 1e6
 let vds_m1_mv = v(xsink.tail) * 1e3
-echo "gm_m1_us = $&gm_m1_us"
 echo "vds_m1_mv = $&vds_m1_mv"
 
 * current over the column range, read at col = 0.9, 1.0 and 1.1 V by interpolation

@@ -1,4 +1,4 @@
-* sc_net capacitance at out with ph_out open, over the output range
+* capacitance at the strip's out with ph_out open, over the output range
 
 * supplies, ph_rst and ph_ls closed, ph_out open, each phase through 2 kohm
 vsup vdd 0 {vdd}
@@ -8,15 +8,20 @@ rph_ls on_drive ph_ls 2k
 vph_off off_drive 0 0
 rph_out off_drive ph_out 2k
 
-* ota held at vclamp through 1 kohm, column at the top of its range through 500 ohm
-vclamp vclamp 0 1.3
-rota vclamp ota 1k
+* The whole strip is measured, so that out's wiring past the OTA counts. The OTA holds
+* ota at vclamp in unity-gain reset, on the bias block from 1 uA.
+iref vdd ibias 1u
+vclamp clamp_drive 0 1.3
+rclamp clamp_drive vclamp 1k
+xbias ibias vclamp vbt vcn vcp vbs vcs vdd 0 bias
+
+* column at the top of its range through 500 ohm
 vcol col_drive 0 {vdd-1.3}
 rcol col_drive col 500
 
 * out set by the source, no ADC capacitor
 vout out 0 dc 1.3 ac 1
-xdut col inn ota out ph_rst ph_out ph_ls vdd 0 sc_net
+xdut col out vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd 0 gr_column
 
 .control
 set num_threads=1
