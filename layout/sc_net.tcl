@@ -4,9 +4,12 @@ units microns
 drc off
 file mkdir build/layout
 
-# strip
+# strip; vias on the edge lines stay 0.25 um in, so that they keep their space to the
+# neighbour's across the boundary
 set pitch 8.0
 set edge 0.4
+set edge_via_x0 0.25
+set edge_via_x1 [expr {$pitch - 0.25}]
 
 # unit and trim MIM (um); the trim is the one parameter that sets the gain ratio
 set unit_w 3.6
@@ -14,6 +17,14 @@ set unit_l 9.2
 set trim_l 15.1
 set enclosure 0.6
 set unit_gap 0.6
+
+# Each strip has one vss shield of TopMetal1 at its right edge, so the top plates of
+# two abutted strips always face a shield. The plates are cut to one minimum TopMetal1
+# width and the stack sits left of the pitch's centre, which leaves the TopMetal1 space
+# to the shield and MIM.e. The leftmost strip of an array takes its shield from the end cap.
+set unit_x 3.8
+set plate_w 1.64
+set edge_shield_x0 [expr {$pitch - 1.64}]
 
 # stack halves from the bottom up: s Cs, f CF; d dummy, c Cser, t trim. Both halves put CF
 # at the same places, so Cs, CF and Cser share the middle of the stack.
@@ -89,8 +100,10 @@ proc vias {from to x y} {
     }
 }
 
-set unit [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_l]
-set trim [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $trim_l]
+# contacts over the middle of the MIM only, as wide as the plate
+set coverage [expr {100.0 * $plate_w / ($unit_w - 0.4)}]
+set unit [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_l ccov $coverage]
+set trim [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $trim_l ccov $coverage]
 foreach name [array names dev] {
     lassign $dev($name) kind w l
     foreach side {top bottom} {
@@ -189,9 +202,10 @@ proc tap {kind y x0 x1} {
 
 lassign $column c1 c2 c3 c4
 
-# vss and vdd rails on TopMetal2, at the bottom of the cell
-set y_vss 2.0
-set y_vdd 6.0
+# vss and vdd rails on TopMetal2, at the bottom of the cell; the OTA's vdd rail ends
+# 0.42 um under our edge, so ours start 1.6 um up to keep the TopMetal2 space
+set y_vss 2.6
+set y_vdd 6.6
 r m7 0 [expr {$y_vss - 1.0}] $pitch [expr {$y_vss + 1.0}]
 r m7 0 [expr {$y_vdd - 1.0}] $pitch [expr {$y_vdd + 1.0}]
 
@@ -231,8 +245,8 @@ tap n $y_ntap 0.9 7.1
 r nwell 0 [expr {$y_p1 - 0.75}] $pitch [expr {$y_p2 + 0.75}]
 foreach y [list $y_ptap1 $y_ptap2] {
     r m1 0 [expr {$y - 0.25}] $pitch [expr {$y + 0.25}]
-    place $via(12) 0.2 $y
-    place $via(12) 7.8 $y
+    place $via(12) $edge_via_x0 $y
+    place $via(12) $edge_via_x1 $y
 }
 
 # transmission gates and inverters, N and P drains joined across the gaps
@@ -396,14 +410,10 @@ r m4 [expr {$shield_x - 0.2}] $y_vss [expr {$shield_x + 0.2}] $stack_y
 ######## capacitor stack
 
 set m5_w [expr {$unit_w + 2 * $enclosure}]
-set m5_x0 [expr {($pitch - $m5_w) / 2.0}]
+set m5_x0 [expr {$unit_x - $m5_w / 2.0}]
 set m5_x1 [expr {$m5_x0 + $m5_w}]
-set top_x0 [expr {$m5_x0 + $enclosure + 0.2}]
-set top_x1 [expr {$m5_x1 - $enclosure - 0.2}]
-set strap_x0 [expr {$pitch / 2.0 - 1.0}]
-set strap_x1 [expr {$pitch / 2.0 + 1.0}]
-set tm1_x0 0.82
-set tm1_x1 [expr {$pitch - 0.82}]
+set plate_x0 [expr {$unit_x - $plate_w / 2.0}]
+set plate_x1 [expr {$unit_x + $plate_w / 2.0}]
 
 # slot list from the bottom up: kind and the bottom of its metal5
 set slots {}
@@ -440,7 +450,7 @@ foreach entry $slots {
     lassign $entry kind y0 length
     set y1 [expr {$y0 + $length + 2 * $enclosure}]
     set yc [expr {($y0 + $y1) / 2.0}]
-    place [expr {$kind eq "t" ? $trim : $unit}] [expr {$pitch / 2.0}] $yc
+    place [expr {$kind eq "t" ? $trim : $unit}] $unit_x $yc
     if {$previous ne ""} {
         lassign $previous last_kind last_y0 last_length
         set last_y1 [expr {$last_y0 + $last_length + 2 * $enclosure}]
@@ -449,7 +459,7 @@ foreach entry $slots {
                 r m5 $m5_x0 $last_y1 $m5_x1 $y0
             }
             if {$top_net($kind) eq $top_net($last_kind)} {
-                r m6 $strap_x0 [expr {$last_y1 - $enclosure - 0.4}] $strap_x1 [expr {$y0 + $enclosure + 0.4}]
+                r m6 $plate_x0 [expr {$last_y1 - $enclosure - 0.4}] $plate_x1 [expr {$y0 + $enclosure + 0.4}]
             }
         }
     }
@@ -459,7 +469,8 @@ foreach entry $slots {
 # end rows: each dummy's plates tied together and to vss
 foreach {y_m5 y_via dir} [list $end_bottom [expr {$end_bottom - 1.0}] -1 $end_top [expr {$end_top + 1.0}] 1] {
     r m5 $m5_x0 $y_m5 $m5_x1 [expr {$y_m5 + $dir * 1.5}]
-    r m6 $top_x0 [expr {$y_m5 - $dir * 1.0}] $top_x1 [expr {$y_via + $dir * 0.82}]
+    r m6 $plate_x0 [expr {$y_m5 - $dir * 1.0}] $plate_x1 $y_via
+    r m6 0 [expr {$y_via - 0.82}] $pitch [expr {$y_via + 0.82}]
     foreach x {2.5 5.5} {
         place $via(56) $x $y_via
         place $via(45) $x $y_via
@@ -468,23 +479,21 @@ foreach {y_m5 y_via dir} [list $end_bottom [expr {$end_bottom - 1.0}] -1 $end_to
 
 # the gaps: inn via of the lower block, vss shield, out via of the upper block
 proc shield {y0 y1 y_tm1} {
-    global pitch tm1_x0 tm1_x1 via
+    global pitch via
     r m5 0 $y0 $pitch $y1
-    r m6 $tm1_x0 [expr {$y_tm1 - 0.82}] $tm1_x1 [expr {$y_tm1 + 0.82}]
+    r m6 0 [expr {$y_tm1 - 0.82}] $pitch [expr {$y_tm1 + 0.82}]
     foreach x {2.0 4.0 6.0} {
         place $via(56) $x $y_tm1
         place $via(45) $x $y_tm1
     }
 }
+# The top via sits on the plate's own column, and metal5 carries the net over to its bus.
 proc tab {net x y_via y0 y1} {
-    global tm1_x0 tm1_x1 top_x0 top_x1 via
-    if {$x < 4.0} {
-        r m6 $tm1_x0 $y0 $top_x1 $y1
-    } else {
-        r m6 $top_x0 $y0 $tm1_x1 $y1
-    }
-    r m5 [expr {$x - 0.35}] [expr {$y_via - 0.35}] [expr {$x + 0.35}] [expr {$y_via + 0.35}]
-    vias 3 6 $x $y_via
+    global plate_x0 plate_x1 unit_x via
+    r m6 $plate_x0 $y0 $plate_x1 $y1
+    r m5 [expr {min($x, $unit_x) - 0.35}] [expr {$y_via - 0.35}] [expr {max($x, $unit_x) + 0.35}] [expr {$y_via + 0.35}]
+    vias 3 5 $x $y_via
+    place $via(56) $unit_x $y_via
 }
 set y_e [expr {$gap_b - $unit_gap}]
 set y_n [expr {$y_e + 7.96}]
@@ -503,6 +512,16 @@ set inn_via_high [expr {$y_u - 0.7}]
 # metal5 vss lines along both edges
 r m5 0 $stack_y 0.6 $height
 r m5 7.4 $stack_y $pitch $height
+
+# TopMetal1 shield at the right edge, between the end rows, tied down beside every unit
+set edge_shield_xc [expr {$edge_shield_x0 + 0.82}]
+r m6 $edge_shield_x0 [expr {$end_bottom - 1.82}] $pitch [expr {$end_top + 1.82}]
+foreach entry $slots {
+    lassign $entry kind y0 length
+    set yc [expr {$y0 + $length / 2.0 + $enclosure}]
+    place $via(56) $edge_shield_xc $yc
+    place $via(45) $edge_shield_xc $yc
+}
 
 # metal4 vss plane with a hole at every bus tap
 r m4 0 $stack_y $pitch $height
@@ -559,10 +578,10 @@ foreach x $separators {
 r m3 0 $stack_y 0.4 $height
 r m3 7.6 $stack_y $pitch $height
 for {set y [expr {$stack_y + 3.0}]} {$y < $height - 3.0} {set y [expr {$y + 40.0}]} {
-    foreach x [concat $separators {0.2 7.8}] {
+    foreach x [concat $separators [list $edge_via_x0 $edge_via_x1]] {
         place $via(34) $x $y
     }
-    foreach x {0.2 7.8} {
+    foreach x [list $edge_via_x0 $edge_via_x1] {
         place $via(23) $x $y
     }
 }
