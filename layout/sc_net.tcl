@@ -33,9 +33,12 @@ set upper_half {s s s f s s s s s s f s s s}
 array set bottom_net {s col f ota c cser_b t cser_b d vss}
 array set top_net {s inn f inn c out t out d vss}
 
-# vertical buses on metal3 under a metal4 vss plane, with a vss line between each two
-set bus_x [dict create inn 1.2 col 2.6 ota 4.0 cser_b 5.4 out 6.8]
-set separators {1.9 3.3 4.7 6.1}
+# Vertical buses on metal3 under a metal4 vss plane, with a vss line between each two.
+# out and cser_b share their channel with no line between, and out is a narrow bus kept
+# clear of the edge line. Coupling to cser_b acts as a little more Cser, whereas every fF
+# from out to vss adds to the LCG divider.
+set bus_x [dict create inn 1.2 col 2.6 ota 4.0 cser_b 5.4 out 6.5]
+set separators {1.9 3.3 4.7}
 
 # switch columns, and the metal4 tracks of inn, ota and out through the switch rows
 set column {1.3 3.1 4.9 6.7}
@@ -562,7 +565,8 @@ foreach entry $taps {
 # buses, each from the zone below up to its highest tap; col goes on to the top edge
 foreach net {inn ota cser_b out} {
     set x [dict get $bus_x $net]
-    r m3 [expr {$x - 0.15}] $stack_y [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.15}]
+    set half [expr {$net eq "out" ? 0.1 : 0.15}]
+    r m3 [expr {$x - $half}] $stack_y [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.15}]
 }
 set x [dict get $bus_x col]
 set y_entry [expr {$height - 0.9}]
