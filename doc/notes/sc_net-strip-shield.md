@@ -40,7 +40,7 @@ From the same extractions, the middle strip of the tile and sc_net extracted alo
 | out to vss | 56.2 fF | 52.2 fF | 62.2 fF | 46.6 fF |
 | out to cser_b | 11.4 fF | 15.7 fF | 11.4 fF | 15.7 fF |
 
-inn gains about 2 fF in total, because the coupling it had to the neighbours now goes to the shield and the narrower plates face less of col. On out (sc_net alone) the shield added 5.8 fF to vss, and the bus change then took 21.4 fF off it, of which 8.0 fF went over to cser_b.
+inn gains about 2 fF in total, because the coupling it had to the neighbours now goes to the shield and the narrower plates face less of col. On out (sc_net alone) the shield added 5.8 fF to vss, and the bus change with the shorter trim then took 21.4 fF off it, of which 8.0 fF went over to cser_b.
 
 ## Trim
 
