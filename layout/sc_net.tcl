@@ -103,7 +103,8 @@ proc vias {from to x y} {
     }
 }
 
-# contacts over the middle of the MIM only, as wide as the plate
+# contacts over the middle of the MIM only, as wide as the plate; the generator keeps
+# them 0.2 um inside the MIM, and ccov is their share of what is left
 set coverage [expr {100.0 * $plate_w / ($unit_w - 0.4)}]
 set unit [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_l ccov $coverage]
 set trim [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $trim_l ccov $coverage]
