@@ -64,6 +64,9 @@ xc10 out vss cap_cmim w=5.75e-6 l=5.75e-6 m=1
 .param r_rail={0.011*1280/3.0/8}
 .param columns_other=159
 
+* reference current into ibias (A)
+.param iref=1u
+
 * 1 ramps the reference current with the supply over the first microsecond, for power-up benches
 .param ref_ramp=0
 
@@ -94,7 +97,7 @@ xclamp_line vclamp_end vclamp vss array_line r={r_line} c={c_array_vclamp}
 
 * reference current through a 1:1 PMOS mirror, so that its own noise reaches the block
 vsense_ref vdd vdd_ref 0
-iref_set ref_gate vss pwl(0 {1u*(1-ref_ramp)} 1u 1u)
+iref_set ref_gate vss pwl(0 {iref*(1-ref_ramp)} 1u {iref})
 xref_diode ref_gate ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 xref_copy ibias ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 
@@ -123,7 +126,7 @@ xph_rst rst_drive ph_rst vss phase_line
 xph_out out_drive ph_out vss phase_line
 xph_ls ls_drive ph_ls vss phase_line
 xref clamp_drive vclamp vss ref_line
-iref vdd ibias 1u
+iref vdd ibias {iref}
 xsink col vbs vcs vss col_sink
 xota vclamp x ota vbt vcn vcp vdd vss ota
 xnet col y ota out ph_rst ph_out ph_ls vdd vss sc_net

@@ -26,7 +26,7 @@ set pmos_row {
     MPV   1.0 20.0 1 vpc   vpc   vdd
     MPMC  2.0 2.0  2 vpm   vpc   pm
     MPM   2.0 2.0  2 pm    vpm   vdd
-    MPS   2.0 2.0  4 mpsx  vpm   vdd
+    MPS   2.0 2.0  5 mpsx  vpm   vdd
     MPSC  2.0 2.0  4 vbd   vpc   mpsx
     MPT   2.0 2.0 24 mptx  vpm   vdd
     MPTC  2.0 2.0 24 vbt   vpc   mptx

@@ -70,7 +70,7 @@ C {lab_pin.sym} 2020 -170 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 2020 -200 0 1 {name=l36 lab=vss}
 T {MBT: 24 fingers of the 2u/2u tail finger at 1.0 uA, so M9 carries 5.0 uA; 24 uA gives about 0.6 mS against 18 pF of tails} 2060 -160 0 0 0.2 0.2 {}
 T {Sink bottom gate vbs} 3000 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -600 0 0 {name=MPS l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -600 0 0 {name=MPS l=2u w=10u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 2980 -600 0 0 {name=l38 lab=vpm}
 C {lab_pin.sym} 3020 -570 0 1 {name=l39 lab=mpsx}
