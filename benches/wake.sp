@@ -1,27 +1,28 @@
-wake: power-up of the array's bias and the first HCG read 20 us after a 1 us supply ramp
+wake: power-up of the array's bias, and the first dark HCG read at the stated wake time against the same read in steady state
 
 .include $ROOT/spice/gr_column.spice
 .include $ROOT/benches/lane.spice
 
-* supply ramp, then one dark HCG read as in the column bench
+* supply ramp, then one dark HCG read as in the column bench, t_first after supply-up
 .param t_ramp=1u
-.param t0={t_ramp+20u}
+.param t_wake=300u
+.param t_first={t_wake}
+.param t0={t_ramp+t_first}
 .param t_rst={t0+2u} t_hs={t0+4u} t_he={t0+14u}
-.param t_end=400u
-.param reading=0
+
+* 1 holds every supply at its level from the start, for the steady-state read
+.param powered=0
 
 .csparam t_ramp={t_ramp}
-.csparam t_hs={t_hs}
-.csparam t_he={t_he}
-.csparam t_end={t_end}
+.csparam t_wake={t_wake}
 
-vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-vpix vpix 0 pwl(0 0 {t_ramp} {vdd})
-vfd fd 0 pwl(0 0 {t_ramp} {vdd})
-vrs rs_drive 0 pwl(0 0 {t_ramp} {vdd})
-vclamp clamp_drive 0 pwl(0 0 {t_ramp} 1.3)
-vrst rst_drive 0 pwl(0 0 {t_ramp} {vdd} {t_rst*reading+t_end*(1-reading)} {vdd} {t_rst*reading+t_end*(1-reading)+10n} 0)
-vout out_drive 0 pwl(0 0 {t_ramp} {vdd})
+vdd vdd 0 pwl(0 {vdd*powered} {t_ramp} {vdd})
+vpix vpix 0 pwl(0 {vdd*powered} {t_ramp} {vdd})
+vfd fd 0 pwl(0 {vdd*powered} {t_ramp} {vdd})
+vrs rs_drive 0 pwl(0 {vdd*powered} {t_ramp} {vdd})
+vclamp clamp_drive 0 pwl(0 {1.3*powered} {t_ramp} 1.3)
+vrst rst_drive 0 pwl(0 {vdd*powered} {t_ramp} {vdd} {t_rst} {vdd} {t_rst+10n} 0)
+vout out_drive 0 pwl(0 {vdd*powered} {t_ramp} {vdd})
 vls ls_drive 0 0
 xa fd rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col out vclamp lane
 
@@ -31,17 +32,29 @@ xa fd rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col out vclam
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* power-up with the read at the stated wake time
 alterparam ref_ramp = 1
 reset
-tran 20n 400u 0 100n uic
-wrdata wake_idle.dat v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col)
-alterparam reading = 1
-alterparam t_end = 40u
+let stop = t_wake + 16u
+tran 20n $&stop 0 100n uic
+wrdata wake_first.dat v(out) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col)
+
+* the same read 20 us after supply-up
+alterparam t_first = 20u
 reset
-tran 5n 40u 0 20n uic
-wrdata wake_read.dat v(out)
+tran 5n 36u 0 20n uic
+wrdata wake_early.dat v(out)
+
+* the same read from the operating point
+alterparam powered = 1
+alterparam ref_ramp = 0
+reset
+tran 5n 36u 0 20n
+wrdata wake_steady.dat v(out)
+
 echo "t_ramp = $&t_ramp" > wake.meta
-echo "t_hs = $&t_hs" >> wake.meta
-echo "t_he = $&t_he" >> wake.meta
+echo "t_wake = $&t_wake" >> wake.meta
+echo "t_early = 20e-6" >> wake.meta
 .endc
 .end

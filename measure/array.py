@@ -88,20 +88,36 @@ def last_time_outside(time, signal, band=WAKE_BAND):
     return float(time[outside[-1] + 1])
 
 
+READ_START = 4e-6
+READ_END = 14e-6
+
+
+def read_drift(time, out, t_first):
+    """Change of out across the HCG conversion window of a read started t_first after time zero."""
+    return value_at(time, out, t_first + READ_END) - value_at(time, out, t_first + READ_START)
+
+
 def wake_bench(folder):
     meta = read_meta(os.path.join(folder, "wake.meta"))
-    t_ramp, t_hs, t_he = need(meta, "t_ramp", "t_hs", "t_he")
-    time, idle = read_table(os.path.join(folder, "wake_idle.dat"))
+    t_ramp, t_wake, t_early = need(meta, "t_ramp", "t_wake", "t_early")
+    time, first = read_table(os.path.join(folder, "wake_first.dat"))
+    t_read = t_ramp + t_wake
+    idle = time <= t_read
     results = []
     wake = 0.0
     for name, label in WAKE_SIGNALS:
-        settled = last_time_outside(time, column(idle, name)) - t_ramp
+        settled = last_time_outside(time[idle], column(first, name)[idle]) - t_ramp
         wake = max(wake, settled)
-        results.append((f"wake_{label}_us", settled * 1e6, f"{label} within 1% of its final value, from supply-up"))
-    time_r, read = read_table(os.path.join(folder, "wake_read.dat"))
-    out = column(read, "v(out)")
-    drift = value_at(time_r, out, t_he) - value_at(time_r, out, t_hs)
+        results.append((f"wake_{label}_us", settled * 1e6, f"{label} within 1% of its value at the stated wake time, from supply-up"))
+    at_wake = read_drift(time, column(first, "v(out)"), t_read)
+    time_e, early = read_table(os.path.join(folder, "wake_early.dat"))
+    time_s, steady = read_table(os.path.join(folder, "wake_steady.dat"))
+    early_drift = read_drift(time_e, column(early, "v(out)"), t_ramp + t_early)
+    steady_drift = read_drift(time_s, column(steady, "v(out)"), t_ramp + t_early)
     return [
         ("wake_us", wake * 1e6, "every bias line, the sink and the OTA current within 1% of final, from supply-up"),
-        ("first_read_drift_mv", drift * 1e3, "out across the HCG conversion window of a dark read 20 us after supply-up"),
+        ("wake_read_drift_mv", at_wake * 1e3, "out across the HCG conversion window of a dark read at the stated wake time"),
+        ("steady_read_drift_mv", steady_drift * 1e3, "the same read from the operating point"),
+        ("wake_read_error_mv", (at_wake - steady_drift) * 1e3, "first read at the stated wake time less the steady-state read"),
+        ("early_read_drift_mv", early_drift * 1e3, "the same read 20 us after supply-up"),
     ] + results

@@ -75,7 +75,7 @@ C {lab_pin.sym} 3020 -630 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 2980 -600 0 0 {name=l38 lab=vpm}
 C {lab_pin.sym} 3020 -570 0 1 {name=l39 lab=mpsx}
 C {lab_pin.sym} 3020 -600 0 1 {name=l40 lab=vdd}
-T {MPS: four fingers of the master, 4.0 uA into MBS} 3060 -560 0 0 0.2 0.2 {}
+T {MPS: five fingers of the master, 5.0 uA into the four of MBS, so each sink carries 1.25 times the tail finger's current for a faster column line} 3060 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -400 0 0 {name=MPSC l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -430 0 1 {name=l41 lab=mpsx}
 C {lab_pin.sym} 2980 -400 0 0 {name=l42 lab=vpc}
