@@ -12,6 +12,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIG := signoff/column.toml
 CROSSINGS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_bcs ff_wcs
 CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability headroom
+# reference current into the bias block, for settling and power
+IREF_POINTS := 0.8u,1u,1.2u
 # bench:corner of every curve that the datasheet plots
 CURVES := settle:ss_hot stability:tt hcg_linearity:tt lcg_linearity:tt lcg_linearity:ss_cold column:tt
 TYP_RUN := build/signoff/column.sim.column/spec/column/tt
@@ -52,13 +54,18 @@ test:
 
 # every bench at every corner of the specification, recorded in runs/corners/, then each
 # block's shortest bench and the column, settle, stability and headroom benches at the crossings of the
-# ranges, recorded in runs/crossings/; failures are recorded too and fail the target at the end
+# ranges, recorded in runs/crossings/, and settling and power against the reference current in
+# runs/corners/; failures are recorded too and fail the target at the end
 corners: netlist layout
 	@mkdir -p runs/corners runs/crossings
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench > runs/corners/$$bench.txt 2>&1 || status=1; \
 	  cp build/signoff/column.sim.$$bench/spec/table.md runs/corners/$$bench.md; \
 	done; \
+	signoff sim $(CONFIG) settle --samples 0 --at iref=$(IREF_POINTS) > runs/corners/settle_iref.txt 2>&1 || status=1; \
+	cp build/signoff/column.sim.settle/spec/table.md runs/corners/settle_iref.md; \
+	signoff sim $(CONFIG) column --corner tt --samples 0 --at iref=$(IREF_POINTS) > runs/corners/power_iref.txt 2>&1 || status=1; \
+	cp build/signoff/column.sim.column/spec/table.md runs/corners/power_iref.md; \
 	for curve in $(CURVES); do \
 	  $(PYTHON) -m measure.curves --target corners $${curve%%:*} $${curve##*:} || status=1; \
 	done; \

@@ -63,17 +63,20 @@ def test_streak_missing_and_garbled_input_fails(tmp_path):
 
 
 def _wake_run(folder, sink_tau=30e-6, vbs_tau=10e-6):
-    time = np.linspace(0, 400e-6, 4001)
-    (folder / "wake.meta").write_text("t_ramp = 1e-06\nt_hs = 2.5e-05\nt_he = 3.5e-05\n")
-    columns = {}
+    time = np.linspace(0, 317e-6, 3171)
+    (folder / "wake.meta").write_text("t_ramp = 1e-06\nt_wake = 3e-04\nt_early = 2e-05\n")
+    columns = {"v(out)": 1.3 + 50.0 * time}
     for line in array.LINES:
         tau = vbs_tau if line == "vbs" else 1e-6
         columns[f"v(xa.{line})"] = 1.0 - np.exp(-time / tau)
     columns["i(v.xa.vsense_pix)"] = 3e-6 * (1.0 - np.exp(-time / sink_tau))
     columns["i(v.xa.vsense_col)"] = 5e-6 * (1.0 - np.exp(-time / 1e-6))
-    _table(folder / "wake_idle.dat", time, columns)
-    read_time = np.linspace(0, 40e-6, 4001)
-    _table(folder / "wake_read.dat", read_time, {"v(out)": 1.3 + 100.0 * read_time})
+    # the read disturbs the currents after the stated wake time
+    columns["i(v.xa.vsense_pix)"][time > 302e-6] *= 2.0
+    _table(folder / "wake_first.dat", time, columns)
+    read_time = np.linspace(0, 36e-6, 3601)
+    _table(folder / "wake_early.dat", read_time, {"v(out)": 1.3 + 100.0 * read_time})
+    _table(folder / "wake_steady.dat", read_time, {"v(out)": 1.3 - 0.5 * read_time})
 
 
 @pytest.mark.parametrize("sink_tau, vbs_tau, slowest", [(30e-6, 10e-6, 30e-6), (10e-6, 30e-6, 30e-6)])
@@ -82,14 +85,19 @@ def test_wake_picks_the_slowest_in_both_orders(tmp_path, sink_tau, vbs_tau, slow
     result = {name: value for name, value, _ in array.wake_bench(str(tmp_path))}
     # within 1% after tau ln(100), less the 1 us ramp, on a 0.1 us grid
     assert result["wake_us"] == pytest.approx(slowest * np.log(100) * 1e6 - 1.0, abs=0.11)
-    assert result["first_read_drift_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert result["early_read_drift_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert result["steady_read_drift_mv"] == pytest.approx(-0.005, rel=1e-6)
+    # 50 V/s across the 10 us window
+    assert result["wake_read_drift_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert result["wake_read_error_mv"] == pytest.approx(0.505, rel=1e-6)
 
 
 def test_wake_never_settled_and_missing_input_fail(tmp_path):
     _wake_run(tmp_path, sink_tau=1e-3)
     with pytest.raises(MeasureError):
         array.wake_bench(str(tmp_path))
-    _wake_run(tmp_path)
-    (tmp_path / "wake_read.dat").unlink()
-    with pytest.raises(MeasureError):
-        array.wake_bench(str(tmp_path))
+    for name in ("wake_first.dat", "wake_early.dat", "wake_steady.dat", "wake.meta"):
+        _wake_run(tmp_path)
+        (tmp_path / name).unlink()
+        with pytest.raises(MeasureError):
+            array.wake_bench(str(tmp_path))
