@@ -5,7 +5,7 @@ wake: power-up of the array's bias, and the first dark HCG read at the stated wa
 
 * supply ramp, then one dark HCG read as in the column bench, t_first after supply-up
 .param t_ramp=1u
-.param t_wake=300u
+.param t_wake=400u
 .param t_first={t_wake}
 .param t0={t_ramp+t_first}
 .param t_rst={t0+2u} t_hs={t0+4u} t_he={t0+14u}
