@@ -87,7 +87,7 @@ C {lab_pin.sym} 3020 -230 0 1 {name=l45 lab=vbd}
 C {lab_pin.sym} 2980 -200 0 0 {name=l46 lab=vbd}
 C {lab_pin.sym} 3020 -170 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 3020 -200 0 1 {name=l48 lab=vss}
-T {MBS: quiet diode for vbs at the tail finger's density, apart from the disturbed vbt line} 3060 -160 0 0 0.2 0.2 {}
+T {MBS: quiet diode for vbs, apart from the disturbed vbt line, at 1.25 uA a finger from MPS} 3060 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3000 0 0 0 {name=RF w=0.5e-6 l=106u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -30 0 1 {name=l49 lab=vbd}
 C {lab_pin.sym} 3000 30 0 1 {name=l50 lab=vbs}
