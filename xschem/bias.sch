@@ -70,12 +70,12 @@ C {lab_pin.sym} 2020 -170 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 2020 -200 0 1 {name=l36 lab=vss}
 T {MBT: 24 fingers of the 2u/2u tail finger at 1.0 uA, so M9 carries 5.0 uA; 24 uA gives about 0.6 mS against 18 pF of tails} 2060 -160 0 0 0.2 0.2 {}
 T {Sink bottom gate vbs} 3000 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -600 0 0 {name=MPS l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -600 0 0 {name=MPS l=2u w=10u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 2980 -600 0 0 {name=l38 lab=vpm}
 C {lab_pin.sym} 3020 -570 0 1 {name=l39 lab=mpsx}
 C {lab_pin.sym} 3020 -600 0 1 {name=l40 lab=vdd}
-T {MPS: four fingers of the master, 4.0 uA into MBS} 3060 -560 0 0 0.2 0.2 {}
+T {MPS: five fingers of the master, 5.0 uA into the four of MBS, so each sink carries 1.25 times the tail finger's current for a faster column line} 3060 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -400 0 0 {name=MPSC l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -430 0 1 {name=l41 lab=mpsx}
 C {lab_pin.sym} 2980 -400 0 0 {name=l42 lab=vpc}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 3020 -230 0 1 {name=l45 lab=vbd}
 C {lab_pin.sym} 2980 -200 0 0 {name=l46 lab=vbd}
 C {lab_pin.sym} 3020 -170 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 3020 -200 0 1 {name=l48 lab=vss}
-T {MBS: quiet diode for vbs at the tail finger's density, apart from the disturbed vbt line} 3060 -160 0 0 0.2 0.2 {}
+T {MBS: quiet diode for vbs, apart from the disturbed vbt line, at 1.25 uA a finger from MPS} 3060 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3000 0 0 0 {name=RF w=0.5e-6 l=106u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -30 0 1 {name=l49 lab=vbd}
 C {lab_pin.sym} 3000 30 0 1 {name=l50 lab=vbs}
