@@ -92,7 +92,7 @@ if colv[k] < goal
   tran 2n 5.6u 0 10n
   set wr_singlescale
   set wr_vecnames
-  wrdata lcg_linearity.dat v(col_0) v(out_0) i(vpix_0) v(col_1) v(out_1) i(vpix_1) v(col_2) v(out_2) i(vpix_2) v(col_3) v(out_3) i(vpix_3) v(col_4) v(out_4) i(vpix_4) v(col_5) v(out_5) i(vpix_5) v(col_6) v(out_6) i(vpix_6) v(col_7) v(out_7) i(vpix_7) v(col_8) v(out_8) i(vpix_8) v(col_9) v(out_9) i(vpix_9) v(col_10) v(out_10) i(vpix_10) v(col_11) v(out_11) i(vpix_11) v(col_12) v(out_12) i(vpix_12) v(col_13) v(out_13) i(vpix_13)
+  wrdata lcg_linearity.dat v(col_0) v(out_0) i(v.x0.vsense_pix) v(col_1) v(out_1) i(v.x1.vsense_pix) v(col_2) v(out_2) i(v.x2.vsense_pix) v(col_3) v(out_3) i(v.x3.vsense_pix) v(col_4) v(out_4) i(v.x4.vsense_pix) v(col_5) v(out_5) i(v.x5.vsense_pix) v(col_6) v(out_6) i(v.x6.vsense_pix) v(col_7) v(out_7) i(v.x7.vsense_pix) v(col_8) v(out_8) i(v.x8.vsense_pix) v(col_9) v(out_9) i(v.x9.vsense_pix) v(col_10) v(out_10) i(v.x10.vsense_pix) v(col_11) v(out_11) i(v.x11.vsense_pix) v(col_12) v(out_12) i(v.x12.vsense_pix) v(col_13) v(out_13) i(v.x13.vsense_pix)
   echo "lanes = 14" > lcg_linearity.meta
   echo "span_lanes = 7" >> lcg_linearity.meta
   echo "t_lc = $&t_lc" >> lcg_linearity.meta

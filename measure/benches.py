@@ -118,7 +118,8 @@ def lcg_linearity_bench(folder):
     inputs, outputs, span_lanes, meta, time, waves = _linearity(folder, "lcg_linearity", _lcg_read)
     (t_lc,) = need(meta, "t_lc")
     bottom, top = span_ends(inputs, span_lanes)
-    sink = np.array([-value_at(time, column(waves, f"i(vpix_{lane})"), t_lc) for lane in range(inputs.size)])
+    # the column's own pixel current, apart from the other columns' copies in the lane
+    sink = np.array([value_at(time, column(waves, f"i(v.x{lane}.vsense_pix)"), t_lc) for lane in range(inputs.size)])
     sink_bottom, sink_top = sink[bottom], sink[top]
     if sink_top <= 0:
         raise MeasureError("no sink current at the top of the span")

@@ -387,7 +387,7 @@ def _linearity_run(folder, bench, steps, gain, clip, sinks=None, span_lanes=7):
         columns[f"v(col_{lane})"] = col
         columns[f"v(out_{lane})"] = out
         if sinks is not None:
-            columns[f"i(vpix_{lane})"] = np.full(time.size, -sinks[lane])
+            columns[f"i(v.x{lane}.vsense_pix)"] = np.full(time.size, sinks[lane])
     _write_table(folder / f"{bench}.dat", "time", time, columns)
     names = ("t_rst", "t_hs") if hcg else ("t_lc", "t_ls")
     (folder / f"{bench}.meta").write_text(
