@@ -10,6 +10,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/gr_column.spice build
 BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload headroom
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
+# benches that probe a net inside a cell of the strip by its extracted name
+STRIP_ONLY := overload
 CROSSINGS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_bcs ff_wcs
 CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability headroom
 # reference current into the bias block, for settling and power
@@ -86,11 +88,11 @@ curves: netlist layout
 	  $(PYTHON) -m measure.curves --target curves $$bench $$corner || status=1; \
 	done; exit $${status:-0}
 
-# every bench at every corner with ota and sc_net as schematics (no wire loads), recorded in
+# every bench but those of STRIP_ONLY at every corner with every cell as a schematic, recorded in
 # runs/schematic/ for the comparison with the extracted core
 schematic: netlist
 	@mkdir -p runs/schematic
-	@for bench in $(BENCHES); do \
+	@for bench in $(filter-out $(STRIP_ONLY),$(BENCHES)); do \
 	  signoff sim $(CONFIG) $$bench --schematic > runs/schematic/$$bench.txt 2>&1 || status=1; \
 	  cp build/signoff/column.sim.$$bench/spec/table.md runs/schematic/$$bench.md; \
 	done; exit $${status:-0}

@@ -39,8 +39,11 @@ xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_b out_b
 .control
 set num_threads=1
 tran 2n 20.6u 0 10n
-let plate_a = v(xa.xcol.xnet.cser_b)
-let plate_c = v(xc.xcol.xnet.cser_b)
+
+* The plate is inside the network, which the strip's extraction flattens to xnet_cser_b, so
+* this bench runs on the drawn strip only; the schematic names it xnet.cser_b.
+let plate_a = v(xa.xcol.xnet_cser_b)
+let plate_c = v(xc.xcol.xnet_cser_b)
 let t_end = t_ls2 + 50n
 set wr_singlescale
 set wr_vecnames
