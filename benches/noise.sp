@@ -1,16 +1,18 @@
-noise: HCG input-referred noise estimate from .noise of the reset and amplify configurations
+noise: HCG input-referred noise estimate of the strip in its lane, and the row noise of the shared bias
 
+.include $ROOT/spice/gr_column.spice
 .include $ROOT/benches/lane.spice
 
-* follower output resistance (ohm) and its source level (V), set below from the pixel lane
+* follower output resistance (ohm) and its source level (V), set below from the pixel alone
 .param rf=15k
 .param vsource=2.2
 
-* double-sampling interval (s), the feedback capacitor of 4 units and the wiring on inn (F);
-* cwire is the extracted wiring of ota and sc_net from inn to vss and the OTA's quiet nodes
+* charge sampled on inn, over CF, per volt of inn - col and of inn (set below from the AC run)
+.param ratio_cs=6
+.param ratio_rest=1
+
+* double-sampling interval (s)
 .param interval=2u
-.param cf=202f
-.param cwire=56f
 .csparam interval={interval}
 
 vhigh high 0 {vdd}
@@ -26,32 +28,85 @@ isink_pix col_pix 0 3u
 xload_pix col_pix 0 cparasitic C=1.2p
 iprobe_pix 0 col_pix dc 0 ac 1
 
-* readout lanes: the follower is its output resistance, made noiseless
+* Each configuration is one lane with its own bias block. Its pixel is deselected, and the follower
+* is its output resistance, made noiseless, fed into the far end of the pixel's column line.
+
+* reset: ph_rst and ph_out closed
 vsrc_rst src_rst 0 dc {vsource}
-rf_rst src_rst line_rst {rf} noisy=0
-xline_rst line_rst col_rst 0 column_line
-vsrc_amp src_amp 0 dc {vsource} ac 1
-rf_amp src_amp line_amp {rf} noisy=0
-xline_amp line_amp col_amp 0 column_line
+rf_rst src_rst xrst.xpix.line {rf} noisy=0
+xrst vdd high high low low clamp_rst vdd vpix 0 col_rst out_rst vclamp_rst lane
+vdrive_rst clamp_rst 0 dc 1.3 ac 1
 
-* reset: ph_rst and ph_out closed; vg carries the OTA gate current
-xrst col_rst high high low clamp_drive vdd 0 out_rst ota_rst x_rst y_rst open_lane
-vg_rst y_rst x_rst 0
-
-* charge on inn when ph_rst opens, over CF:
-* Cs/CF (inn - col) + (inn - ota) + Cwire/CF inn + gate charge / CF
-fq_rst 0 qg_rst vg_rst 1
-cq_rst qg_rst 0 {cf}
-rq_rst qg_rst 0 1e12 noisy=0
-e1_rst q1_rst 0 y_rst col_rst 6
-e2_rst q2_rst q1_rst y_rst ota_rst 1
-e3_rst q3_rst q2_rst y_rst 0 {cwire/cf}
-e4_rst qsum_rst q3_rst qg_rst 0 1
+* charge on inn when ph_rst opens, over CF: Cs/CF (inn - col) + (inn - ota) + Crest/CF inn
+e1_rst q1_rst 0 xrst.xcol.inn col_rst {ratio_cs}
+e2_rst q2_rst q1_rst xrst.xcol.inn xrst.xcol.ota 1
+e3_rst qsum_rst q2_rst xrst.xcol.inn 0 {ratio_rest}
 
 * amplify: ph_rst open, ph_out closed; 1e12 H holds inn at its reset level in DC
-xamp col_amp low high low clamp_drive vdd 0 out_amp ota_amp x_amp y_amp open_lane
-vg_amp y_amp x_amp 0
-lhold_amp ota_amp y_amp 1e12
+vsrc_amp src_amp 0 dc {vsource} ac 1
+rf_amp src_amp xamp.xpix.line {rf} noisy=0
+xamp vdd low high low low clamp_drive vdd vpix 0 col_amp out_amp vclamp_amp lane
+lhold_amp xamp.xcol.ota xamp.xcol.inn 1e12
+
+* amplify again, driven at vclamp, for the network's non-inverting transfer
+vsrc_ni src_ni 0 dc {vsource}
+rf_ni src_ni xni.xpix.line {rf} noisy=0
+xni vdd low high low low clamp_ni vdd vpix 0 col_ni out_ni vclamp_ni lane
+lhold_ni xni.xcol.ota xni.xcol.inn 1e12
+vdrive_ni clamp_ni 0 dc 1.3 ac 1
+
+* Both configurations again with the bias block's outputs held quiet at the column: 1 F to ground
+* on each line leaves every DC level as it is and shorts the line's noise above 1 Hz.
+vsrc_quiet src_quiet 0 dc {vsource}
+rf_rst_quiet src_quiet xrst_quiet.xpix.line {rf} noisy=0
+xrst_quiet vdd high high low low clamp_drive vdd vpix 0 col_rst_quiet out_rst_quiet vclamp_rst_quiet lane
+rf_amp_quiet src_quiet xamp_quiet.xpix.line {rf} noisy=0
+xamp_quiet vdd low high low low clamp_drive vdd vpix 0 col_amp_quiet out_amp_quiet vclamp_amp_quiet lane
+lhold_quiet xamp_quiet.xcol.ota xamp_quiet.xcol.inn 1e12
+chold_rst_vbt xrst_quiet.vbt 0 1
+chold_rst_vcn xrst_quiet.vcn 0 1
+chold_rst_vcp xrst_quiet.vcp 0 1
+chold_rst_vbs xrst_quiet.vbs 0 1
+chold_rst_vcs xrst_quiet.vcs 0 1
+chold_rst_vclamp vclamp_rst_quiet 0 1
+chold_amp_vbt xamp_quiet.vbt 0 1
+chold_amp_vcn xamp_quiet.vcn 0 1
+chold_amp_vcp xamp_quiet.vcp 0 1
+chold_amp_vbs xamp_quiet.vbs 0 1
+chold_amp_vcs xamp_quiet.vcs 0 1
+chold_amp_vclamp vclamp_amp_quiet 0 1
+e1_quiet q1_quiet 0 xrst_quiet.xcol.inn col_rst_quiet {ratio_cs}
+e2_quiet q2_quiet q1_quiet xrst_quiet.xcol.inn xrst_quiet.xcol.ota 1
+e3_quiet qsum_quiet q2_quiet xrst_quiet.xcol.inn 0 {ratio_rest}
+
+* and with vbs alone held
+rf_rst_vbs src_quiet xrst_vbs.xpix.line {rf} noisy=0
+xrst_vbs vdd high high low low clamp_drive vdd vpix 0 col_rst_vbs out_rst_vbs vclamp_rst_vbs lane
+rf_amp_vbs src_quiet xamp_vbs.xpix.line {rf} noisy=0
+xamp_vbs vdd low high low low clamp_drive vdd vpix 0 col_amp_vbs out_amp_vbs vclamp_amp_vbs lane
+lhold_vbs xamp_vbs.xcol.ota xamp_vbs.xcol.inn 1e12
+chold_rst_vbs_alone xrst_vbs.vbs 0 1
+chold_amp_vbs_alone xamp_vbs.vbs 0 1
+e1_vbs q1_vbs 0 xrst_vbs.xcol.inn col_rst_vbs {ratio_cs}
+e2_vbs q2_vbs q1_vbs xrst_vbs.xcol.inn xrst_vbs.xcol.ota 1
+e3_vbs qsum_vbs q2_vbs xrst_vbs.xcol.inn 0 {ratio_rest}
+
+* and with vclamp alone held
+rf_rst_vclamp src_quiet xrst_vclamp.xpix.line {rf} noisy=0
+xrst_vclamp vdd high high low low clamp_drive vdd vpix 0 col_rst_vclamp out_rst_vclamp vclamp_rst_vclamp lane
+rf_amp_vclamp src_quiet xamp_vclamp.xpix.line {rf} noisy=0
+xamp_vclamp vdd low high low low clamp_drive vdd vpix 0 col_amp_vclamp out_amp_vclamp vclamp_amp_vclamp lane
+lhold_vclamp xamp_vclamp.xcol.ota xamp_vclamp.xcol.inn 1e12
+chold_rst_vclamp_alone vclamp_rst_vclamp 0 1
+chold_amp_vclamp_alone vclamp_amp_vclamp 0 1
+e1_vclamp q1_vclamp 0 xrst_vclamp.xcol.inn col_rst_vclamp {ratio_cs}
+e2_vclamp q2_vclamp q1_vclamp xrst_vclamp.xcol.inn xrst_vclamp.xcol.ota 1
+e3_vclamp qsum_vclamp q2_vclamp xrst_vclamp.xcol.inn 0 {ratio_rest}
+
+* the ADC's capacitor alone, for its kT/C
+xadc_probe adc_probe 0 adc_cap
+iadc_probe 0 adc_probe dc 0 ac 1
+radc_probe adc_probe 0 1e12 noisy=0
 
 .control
 set num_threads=1
@@ -69,8 +124,31 @@ alterparam vsource = $&level
 echo "rf = $&rfollow" > noise.meta
 reset
 
+* The charge on inn is the sum over its capacitors. KCL at inn in the amplify configuration,
+* 0 = Cs/CF (inn - col) + (inn - ota) + Crest/CF inn, once driven at col and once at vclamp,
+* gives the two ratios; Crest is the wiring, the switch and the input device's gate.
 ac lin 1 10k 10k
+let inn_col = real(v(xamp.xcol.inn))
+let col_col = real(v(col_amp))
+let ota_col = real(v(xamp.xcol.ota))
+let inn_ni = real(v(xni.xcol.inn))
+let col_ni = real(v(col_ni))
+let ota_ni = real(v(xni.xcol.ota))
+let det = (inn_col - col_col) * inn_ni - (inn_ni - col_ni) * inn_col
+let cs_cf = ((ota_col - inn_col) * inn_ni - (ota_ni - inn_ni) * inn_col) / det
+let rest_cf = ((inn_col - col_col) * (ota_ni - inn_ni) - (inn_ni - col_ni) * (ota_col - inn_col)) / det
+let adc_c = 1 / (2 * pi * 10k * abs(imag(v(adc_probe))))
+echo "cs_cf = $&cs_cf" >> noise.meta
+echo "rest_cf = $&rest_cf" >> noise.meta
+echo "adc_c = $&adc_c" >> noise.meta
 wrdata noise_gain.dat v(out_amp) v(col_amp)
+alterparam ratio_cs = $&cs_cf
+alterparam ratio_rest = $&rest_cf
+reset
+
+* vclamp's transfer at the column: to the sampled charge and to out at the ADC sample
+ac lin 1 10k 10k
+wrdata noise_clamp.dat v(qsum_rst) v(vclamp_rst) v(out_ni) v(vclamp_ni)
 
 noise v(col_pix) vsrc_amp dec 20 10 1g
 setplot previous
@@ -83,6 +161,30 @@ wrdata noise_reset.dat onoise_spectrum
 noise v(out_amp) vsrc_amp dec 20 10 1g
 setplot previous
 wrdata noise_amp.dat onoise_spectrum
+
+noise v(qsum_quiet) vsrc_amp dec 20 10 1g
+setplot previous
+wrdata noise_reset_quiet.dat onoise_spectrum
+
+noise v(out_amp_quiet) vsrc_amp dec 20 10 1g
+setplot previous
+wrdata noise_amp_quiet.dat onoise_spectrum
+
+noise v(qsum_vbs) vsrc_amp dec 20 10 1g
+setplot previous
+wrdata noise_reset_vbs.dat onoise_spectrum
+
+noise v(out_amp_vbs) vsrc_amp dec 20 10 1g
+setplot previous
+wrdata noise_amp_vbs.dat onoise_spectrum
+
+noise v(qsum_vclamp) vsrc_amp dec 20 10 1g
+setplot previous
+wrdata noise_reset_vclamp.dat onoise_spectrum
+
+noise v(out_amp_vclamp) vsrc_amp dec 20 10 1g
+setplot previous
+wrdata noise_amp_vclamp.dat onoise_spectrum
 
 echo "interval = $&interval" >> noise.meta
 .endc

@@ -1,6 +1,5 @@
 """One function per bench: read what its deck wrote in a run folder and return its figures."""
 
-import math
 import os
 
 import numpy as np
@@ -10,7 +9,6 @@ from .data import MeasureError, column, mean_over, need, read_meta, read_table, 
 
 HCG_TARGET = 6.0
 LCG_TARGET = 0.6
-ADC_CAPACITANCE = 0.5e-12
 
 
 def _files(folder, bench):
@@ -169,41 +167,6 @@ def stability_bench(folder):
     return results
 
 
-def noise_bench(folder):
-    meta = read_meta(os.path.join(folder, "noise.meta"))
-    (interval,) = need(meta, "interval")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if temp is None:
-        raise MeasureError("SIGNOFF_TEMP is not set, so kT/C has no temperature")
-    try:
-        temp = float(temp)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_TEMP is not a number: {temp}") from None
-    f_reset, reset = read_table(os.path.join(folder, "noise_reset.dat"))
-    f_amp, amplify = read_table(os.path.join(folder, "noise_amp.dat"))
-    f_pix, pixel = read_table(os.path.join(folder, "noise_pixel.dat"))
-    _, gain = read_table(os.path.join(folder, "noise_gain.dat"), complex_values=True, min_rows=1)
-    hcg_gain = float(np.abs(column(gain, "v(out_amp)")[0] / column(gain, "v(col_amp)")[0]))
-    if not 3.0 < hcg_gain < 12.0:
-        raise MeasureError(f"HCG gain {hcg_gain:.3g} from the AC run is implausible")
-    reset_ms = figures.integrate_density(
-        f_reset, column(reset, "onoise_spectrum"), figures.sampled_weight(f_reset, interval))
-    amplify_ms = figures.integrate_density(
-        f_amp, column(amplify, "onoise_spectrum"), figures.sampled_weight(f_amp, interval))
-    ktc_ms = figures.ktc_mean_square(ADC_CAPACITANCE, temp)
-    pixel_ms = figures.integrate_density(
-        f_pix, column(pixel, "onoise_spectrum"), 2.0 * figures.sampled_weight(f_pix, interval))
-    total = math.sqrt(reset_ms + amplify_ms + ktc_ms) / hcg_gain
-    return [
-        ("hcg_noise_uv", total * 1e6, "estimate from .noise plus kT/C, referred to col"),
-        ("reset_sample_uv", math.sqrt(reset_ms) / hcg_gain * 1e6, "estimate, charge sampled when ph_rst opens"),
-        ("amplify_uv", math.sqrt(amplify_ms) / hcg_gain * 1e6, "estimate, amplify phase at the ADC sample"),
-        ("adc_ktc_uv", math.sqrt(ktc_ms) / hcg_gain * 1e6, "kT/C of 0.5 pF"),
-        ("pixel_noise_uv", math.sqrt(pixel_ms) * 1e6, "estimate, pixel follower alone at col, double sampled"),
-        ("noise_gain", hcg_gain, "HCG gain of the AC run that refers the noise"),
-    ]
-
-
 def _overload_read(meta, time, waves, lane):
     t_lc2, t_ls2 = need(meta, "t_lc2", "t_ls2")
     out = column(waves, f"v(out_{lane})")
@@ -322,7 +285,6 @@ BENCHES = {
     "settle": settle_bench,
     "offset": offset_bench,
     "stability": stability_bench,
-    "noise": noise_bench,
     "overload": overload_bench,
     "headroom": headroom_bench,
 }
@@ -341,6 +303,8 @@ def column_power(meta, time, waves):
 
 
 from .array import streak_bench, wake_bench  # noqa: E402
+from .noise import noise_bench  # noqa: E402
 
 BENCHES["streak"] = streak_bench
 BENCHES["wake"] = wake_bench
+BENCHES["noise"] = noise_bench
