@@ -473,65 +473,6 @@ def test_offset_bench_without_its_sample_instant_fails(tmp_path):
         benches.offset_bench(str(tmp_path))
 
 
-# noise bench on a made-up run
-
-def _noise_run(folder, gain=6.0, white=1e-7, pixel=2e-7):
-    """White densities from 10 Hz to 1 GHz; the reset and amplify spectra are at out."""
-    frequency = np.logspace(1, 9, 161)
-    for name, density in (("noise_reset", white), ("noise_amp", white), ("noise_pixel", pixel)):
-        _write_table(folder / f"{name}.dat", "frequency", frequency,
-                     {"onoise_spectrum": np.full(frequency.size, density)})
-    _write_table(folder / "noise_gain.dat", "frequency", np.array([1e4]),
-                 {"v(out_amp)": np.array([gain + 0j]), "v(col_amp)": np.array([1.0 + 0j])},
-                 complex_values=True)
-    (folder / "noise.meta").write_text("rf = 31000\ninterval = 2e-6\n")
-
-
-def _expected_noise(gain, white, pixel, temp):
-    frequency = np.logspace(1, 9, 161)
-    weight = figures.sampled_weight(frequency, 2e-6)
-    sampled = float(trapezoid(white ** 2 * weight, frequency))
-    ktc = 1.380649e-23 * (temp + 273.15) / 0.5e-12
-    readout = math.sqrt(2 * sampled + ktc) / gain
-    return readout, math.sqrt(2 * sampled * pixel ** 2 / white ** 2)
-
-
-@pytest.mark.parametrize("gain", [6.0, 4.0])
-def test_noise_bench_known_answer(tmp_path, monkeypatch, gain):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    _noise_run(tmp_path, gain=gain)
-    result = {name: value for name, value, _ in benches.noise_bench(str(tmp_path))}
-    readout, pixel = _expected_noise(gain, 1e-7, 2e-7, 27)
-    assert result["hcg_noise_uv"] == pytest.approx(readout * 1e6, rel=1e-6)
-    assert result["pixel_noise_uv"] == pytest.approx(pixel * 1e6, rel=1e-6)
-    assert result["adc_ktc_uv"] == pytest.approx(91.0 / gain, rel=0.01)
-    # about 1 GHz of 100 nV/rtHz: 3.16 mV per sample at out, 745 uV at col for gain 6
-    if gain == 6.0:
-        assert result["hcg_noise_uv"] == pytest.approx(745.5, rel=0.01)
-
-
-def test_noise_bench_needs_a_temperature_and_a_plausible_gain(tmp_path, monkeypatch):
-    _noise_run(tmp_path)
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    with pytest.raises(MeasureError):
-        benches.noise_bench(str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
-    with pytest.raises(MeasureError):
-        benches.noise_bench(str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    _noise_run(tmp_path, gain=60.0)
-    with pytest.raises(MeasureError):
-        benches.noise_bench(str(tmp_path))
-
-
-def test_noise_bench_with_a_missing_spectrum_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    _noise_run(tmp_path)
-    os.remove(tmp_path / "noise_amp.dat")
-    with pytest.raises(MeasureError):
-        benches.noise_bench(str(tmp_path))
-
-
 # headroom bench on made-up operating points
 
 def _headroom_meta(worst_lane=2, worst_device="M6"):

@@ -1,0 +1,143 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import figures  # noqa: E402
+from measure.data import MeasureError, trapezoid  # noqa: E402
+from measure.noise import noise_bench  # noqa: E402
+
+FREQUENCY = np.logspace(1, 9, 161)
+META = {"rf": 31000, "cs_cf": 6.0, "rest_cf": 0.2, "adc_c": 0.5e-12, "interval": 2e-6}
+
+
+def _table(path, name, values, complex_values=False):
+    with open(path, "w") as handle:
+        names = list(values)
+        header = [name]
+        for vector in names:
+            header += [vector, vector] if complex_values else [vector]
+        handle.write(" " + " ".join(header) + "\n")
+        scale = FREQUENCY[:1] if complex_values else FREQUENCY
+        for k in range(scale.size):
+            row = [scale[k]]
+            for vector in names:
+                value = values[vector] if complex_values else values[vector][k]
+                row += [complex(value).real, complex(value).imag] if complex_values else [value]
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def _run(folder, gain=6.0, live=1e-7, quiet=0.6e-7, vbs=0.8e-7, vclamp=0.9e-7, pixel=2e-7,
+         clamp=(6.2, 7.2), meta=None):
+    """White densities at out from 10 Hz to 1 GHz, the same in the reset and the amplify run."""
+    for suffix, density in (("", live), ("_quiet", quiet), ("_vbs", vbs), ("_vclamp", vclamp)):
+        for run in ("noise_reset", "noise_amp"):
+            _table(folder / f"{run}{suffix}.dat", "frequency", {"onoise_spectrum": np.full(FREQUENCY.size, density)})
+    _table(folder / "noise_pixel.dat", "frequency", {"onoise_spectrum": np.full(FREQUENCY.size, pixel)})
+    _table(folder / "noise_gain.dat", "frequency", {"v(out_amp)": gain, "v(col_amp)": 1.0}, complex_values=True)
+    _table(folder / "noise_clamp.dat", "frequency",
+           {"v(qsum_rst)": clamp[0], "v(vclamp_rst)": 1.0, "v(out_ni)": clamp[1], "v(vclamp_ni)": 1.0},
+           complex_values=True)
+    lines = meta if meta is not None else [f"{name} = {value}" for name, value in META.items()]
+    (folder / "noise.meta").write_text("\n".join(lines) + "\n")
+
+
+def _figures(folder):
+    return {name: value for name, value, _ in noise_bench(str(folder))}
+
+
+def _sampled(density):
+    weight = figures.sampled_weight(FREQUENCY, 2e-6)
+    return float(trapezoid(density ** 2 * weight, FREQUENCY))
+
+
+@pytest.fixture(autouse=True)
+def _warm(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
+@pytest.mark.parametrize("gain", [6.0, 4.0])
+def test_known_answer(tmp_path, gain):
+    _run(tmp_path, gain=gain)
+    result = _figures(tmp_path)
+    ktc = 1.380649e-23 * 300.15 / 0.5e-12
+    live = math.sqrt(2 * _sampled(1e-7) + ktc) / gain
+    assert result["hcg_noise_uv"] == pytest.approx(live * 1e6, rel=1e-6)
+    assert result["row_noise_uv"] == pytest.approx(math.sqrt(2 * (_sampled(1e-7) - _sampled(0.6e-7))) / gain * 1e6,
+                                                   rel=1e-6)
+    assert result["adc_ktc_uv"] == pytest.approx(91.0 / gain, rel=0.01)
+    assert result["pixel_noise_uv"] == pytest.approx(math.sqrt(2 * _sampled(2e-7)) * 1e6, rel=1e-6)
+    if gain == 6.0:
+        # about 1 GHz of 100 nV/rtHz: 3.16 mV a sample at out, 745 uV at col; 80% of it common to the row
+        assert result["hcg_noise_uv"] == pytest.approx(745.5, rel=0.01)
+        assert result["row_noise_uv"] == pytest.approx(596.2, rel=0.01)
+        assert result["row_vbs_uv"] == pytest.approx(447.2, rel=0.01)
+        assert result["row_rest_uv"] == pytest.approx(394.4, rel=0.01)
+        assert result["row_vclamp_uv"] == pytest.approx(324.9, rel=0.01)
+        assert result["clamp_reset_gain"] == pytest.approx(6.2 / 6.0, rel=1e-6)
+        assert result["clamp_amplify_gain"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_ktc_follows_the_measured_capacitor(tmp_path):
+    _run(tmp_path, live=1e-12, quiet=0.5e-12, vbs=0.5e-12, vclamp=0.5e-12,
+         meta=[f"{name} = {1e-12 if name == 'adc_c' else value}" for name, value in META.items()])
+    assert _figures(tmp_path)["adc_ktc_uv"] == pytest.approx(64.4 / 6.0, rel=0.01)
+
+
+def test_live_and_quiet_swapped_fail(tmp_path):
+    _run(tmp_path, live=0.6e-7, quiet=1e-7, vbs=0.5e-7, vclamp=0.5e-7)
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
+
+
+@pytest.mark.parametrize("held", [{"vbs": 0.5e-7, "vclamp": 0.9e-7}, {"vbs": 0.9e-7, "vclamp": 0.5e-7}])
+def test_a_line_larger_than_the_row_fails(tmp_path, held):
+    # with quiet at 0.6, a line held at 0.5 removes more than holding every line
+    _run(tmp_path, **held)
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
+
+
+def test_clamp_transfers_in_the_wrong_order_fail(tmp_path):
+    _run(tmp_path, clamp=(7.2, 6.2))
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
+
+
+@pytest.mark.parametrize("meta", [
+    ["rf = 31000", "rest_cf = 0.2", "adc_c = 5e-13", "interval = 2e-6"],
+    ["rf = 31000", "cs_cf = six", "rest_cf = 0.2", "adc_c = 5e-13", "interval = 2e-6"],
+    ["rf = 31000", "cs_cf = nan", "rest_cf = 0.2", "adc_c = 5e-13", "interval = 2e-6"],
+    ["rf = 31000", "cs_cf = 6", "rest_cf = -0.2", "adc_c = 5e-13", "interval = 2e-6"],
+    ["rf = 31000", "cs_cf = 6", "rest_cf = 0.2", "adc_c = 5e-10", "interval = 2e-6"],
+])
+def test_a_missing_or_garbled_measurement_fails(tmp_path, meta):
+    _run(tmp_path, meta=meta)
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
+
+
+def test_a_missing_spectrum_fails(tmp_path):
+    _run(tmp_path)
+    os.remove(tmp_path / "noise_amp_vbs.dat")
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
+
+
+def test_needs_a_temperature_and_a_plausible_gain(tmp_path, monkeypatch):
+    _run(tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _run(tmp_path, gain=60.0)
+    with pytest.raises(MeasureError):
+        noise_bench(str(tmp_path))
