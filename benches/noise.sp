@@ -154,6 +154,10 @@ noise v(col_pix) vsrc_amp dec 20 10 1g
 setplot previous
 wrdata noise_pixel.dat onoise_spectrum
 
+noise v(vclamp_amp) vsrc_amp dec 20 10 1g
+setplot previous
+wrdata noise_vclamp.dat onoise_spectrum
+
 noise v(qsum_rst) vsrc_amp dec 20 10 1g
 setplot previous
 wrdata noise_reset.dat onoise_spectrum

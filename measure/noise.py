@@ -80,6 +80,13 @@ def noise_bench(folder):
     pixel_ms = figures.integrate_density(
         frequency_pixel, column(pixel, "onoise_spectrum"), 2.0 * figures.sampled_weight(frequency_pixel, interval))
 
+    # vclamp's own noise at the column, double sampled, and its share of the row noise
+    frequency_clamp, clamp_noise = read_table(os.path.join(folder, "noise_vclamp.dat"))
+    clamp_ms = figures.integrate_density(
+        frequency_clamp, column(clamp_noise, "onoise_spectrum"), 2.0 * figures.sampled_weight(frequency_clamp, interval))
+    if clamp_ms <= 0:
+        raise MeasureError("vclamp carries no noise")
+
     # vclamp at the column to the reset sample and to out, at 10 kHz
     _, clamp = read_table(os.path.join(folder, "noise_clamp.dat"), complex_values=True, min_rows=1)
     clamp_reset = float(np.real(column(clamp, "v(qsum_rst)")[0] / column(clamp, "v(vclamp_rst)")[0]))
@@ -99,6 +106,8 @@ def noise_bench(folder):
         ("row_rest_uv", math.sqrt(row ** 2 - vbs ** 2) * 1e6,
          "estimate, the row noise less the vbs part, in quadrature"),
         ("row_vclamp_uv", vclamp * 1e6, "estimate, part of the row noise that holding vclamp at the column removes"),
+        ("clamp_noise_uv", math.sqrt(clamp_ms) * 1e6, "estimate, vclamp at the column, double sampled, 10 Hz to 1 GHz"),
+        ("clamp_transfer", vclamp / math.sqrt(clamp_ms), "row_vclamp_uv over clamp_noise_uv, for the spectrum of the lane's vclamp line"),
         ("pixel_noise_uv", math.sqrt(pixel_ms) * 1e6, "estimate, pixel follower alone at col, double sampled"),
         ("noise_gain", hcg_gain, "HCG gain of the AC run that refers the noise"),
         ("cs_over_cf", values["cs_cf"], "Cs/CF from KCL at inn in the amplify configuration"),

@@ -33,12 +33,13 @@ def _table(path, name, values, complex_values=False):
 
 
 def _run(folder, gain=6.0, live=1e-7, quiet=0.6e-7, vbs=0.8e-7, vclamp=0.9e-7, pixel=2e-7,
-         clamp=(6.2, 7.2), meta=None):
+         clamp=(6.2, 7.2), clamp_density=1e-8, meta=None):
     """White densities at out from 10 Hz to 1 GHz, the same in the reset and the amplify run."""
     for suffix, density in (("", live), ("_quiet", quiet), ("_vbs", vbs), ("_vclamp", vclamp)):
         for run in ("noise_reset", "noise_amp"):
             _table(folder / f"{run}{suffix}.dat", "frequency", {"onoise_spectrum": np.full(FREQUENCY.size, density)})
     _table(folder / "noise_pixel.dat", "frequency", {"onoise_spectrum": np.full(FREQUENCY.size, pixel)})
+    _table(folder / "noise_vclamp.dat", "frequency", {"onoise_spectrum": np.full(FREQUENCY.size, clamp_density)})
     _table(folder / "noise_gain.dat", "frequency", {"v(out_amp)": gain, "v(col_amp)": 1.0}, complex_values=True)
     _table(folder / "noise_clamp.dat", "frequency",
            {"v(qsum_rst)": clamp[0], "v(vclamp_rst)": 1.0, "v(out_ni)": clamp[1], "v(vclamp_ni)": 1.0},
@@ -81,6 +82,9 @@ def test_known_answer(tmp_path, gain):
         assert result["row_vclamp_uv"] == pytest.approx(324.9, rel=0.01)
         assert result["clamp_reset_gain"] == pytest.approx(6.2 / 6.0, rel=1e-6)
         assert result["clamp_amplify_gain"] == pytest.approx(1.2, rel=1e-6)
+        # 10 nV/rtHz over 1 GHz: 447 uV double sampled, so its 324.9 uV part is a transfer of 0.727
+        assert result["clamp_noise_uv"] == pytest.approx(447.2, rel=0.01)
+        assert result["clamp_transfer"] == pytest.approx(0.7265, rel=0.01)
 
 
 def test_ktc_follows_the_measured_capacitor(tmp_path):
@@ -122,9 +126,10 @@ def test_a_missing_or_garbled_measurement_fails(tmp_path, meta):
         noise_bench(str(tmp_path))
 
 
-def test_a_missing_spectrum_fails(tmp_path):
+@pytest.mark.parametrize("name", ["noise_amp_vbs", "noise_vclamp"])
+def test_a_missing_spectrum_fails(tmp_path, name):
     _run(tmp_path)
-    os.remove(tmp_path / "noise_amp_vbs.dat")
+    os.remove(tmp_path / f"{name}.dat")
     with pytest.raises(MeasureError):
         noise_bench(str(tmp_path))
 
