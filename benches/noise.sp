@@ -8,8 +8,8 @@ noise: HCG input-referred noise estimate of the strip in its lane, and the row n
 .param vsource=2.2
 
 * charge sampled on inn, over CF, per volt of inn - col and of inn (set below from the AC run)
-.param ratio_cs=6
-.param ratio_rest=1
+.param ratio_cs=0
+.param ratio_rest=0
 
 * double-sampling interval (s)
 .param interval=2u
@@ -146,8 +146,14 @@ alterparam ratio_cs = $&cs_cf
 alterparam ratio_rest = $&rest_cf
 reset
 
-* vclamp's transfer at the column: to the sampled charge and to out at the ADC sample
+* the gains that the charge sums really use, so that a lost alterparam cannot pass unseen
 ac lin 1 10k 10k
+let cs_used = @e1_rst[gain]
+let rest_used = @e3_rst[gain]
+echo "cs_used = $&cs_used" >> noise.meta
+echo "rest_used = $&rest_used" >> noise.meta
+
+* vclamp's transfer at the column: to the sampled charge and to out at the ADC sample
 wrdata noise_clamp.dat v(qsum_rst) v(vclamp_rst) v(out_ni) v(vclamp_ni)
 
 noise v(col_pix) vsrc_amp dec 20 10 1g

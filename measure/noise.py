@@ -36,6 +36,10 @@ def measured(meta):
     for name, (low, high) in LIMITS.items():
         if not low < values[name] < high:
             raise MeasureError(f"{name} = {values[name]:.4g} is outside {low:g} to {high:g}")
+    for name, used in (("cs_cf", "cs_used"), ("rest_cf", "rest_used")):
+        (gain,) = need(meta, used)
+        if not math.isclose(gain, values[name], rel_tol=1e-4, abs_tol=1e-6):
+            raise MeasureError(f"the charge sum used {gain:.6g} for {name}, measured {values[name]:.6g}")
     return values
 
 

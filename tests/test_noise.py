@@ -13,7 +13,7 @@ from measure.data import MeasureError, trapezoid  # noqa: E402
 from measure.noise import noise_bench  # noqa: E402
 
 FREQUENCY = np.logspace(1, 9, 161)
-META = {"rf": 31000, "cs_cf": 6.0, "rest_cf": 0.2, "adc_c": 0.5e-12, "interval": 2e-6}
+META = {"rf": 31000, "cs_cf": 6.0, "rest_cf": 0.2, "adc_c": 0.5e-12, "interval": 2e-6, "cs_used": 6.0, "rest_used": 0.2}
 
 
 def _table(path, name, values, complex_values=False):
@@ -119,6 +119,8 @@ def test_clamp_transfers_in_the_wrong_order_fail(tmp_path):
     ["rf = 31000", "cs_cf = nan", "rest_cf = 0.2", "adc_c = 5e-13", "interval = 2e-6"],
     ["rf = 31000", "cs_cf = 6", "rest_cf = -0.2", "adc_c = 5e-13", "interval = 2e-6"],
     ["rf = 31000", "cs_cf = 6", "rest_cf = 0.2", "adc_c = 5e-10", "interval = 2e-6"],
+    ["cs_cf = 6", "rest_cf = 0.2", "adc_c = 5e-13", "interval = 2e-6", "rest_used = 0.2"],
+    ["cs_cf = 6", "rest_cf = 0.2", "adc_c = 5e-13", "interval = 2e-6", "cs_used = 0", "rest_used = 0.2"],
 ])
 def test_a_missing_or_garbled_measurement_fails(tmp_path, meta):
     _run(tmp_path, meta=meta)
