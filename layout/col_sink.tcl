@@ -30,6 +30,7 @@ set decap_x 4.0
 set plate_x 2.0
 
 set tap_gap 0.6
+set gate_via 0.29
 
 
 load col_sink
@@ -135,6 +136,21 @@ for {set k 0} {$k <= $sink_nf} {incr k} {
 }
 set sink_top [expr {$sink_first + $sink_nf * $sink_pitch + 0.15}]
 
+# vss metal1 over the sink's gates and between them and col. Magic couples a metal2
+# edge to uncovered poly up to 8 um away, and col and tail pass within that.
+set plate_x1 [expr {$sink_centre + $sink_w / 2.0 + $gate_via - 0.33}]
+rect m1 [expr {$col_x - 0.1}] $sink_first [expr {$sink_centre - $sink_w / 2.0 - 0.13}] $sink_top
+for {set k 0} {$k < $sink_nf} {incr k} {
+    set y0 [expr {$sink_first + $k * $sink_pitch}]
+    set y1 [expr {$y0 + $sink_pitch}]
+    if {$k % 2 == 0} {
+        set y1 [expr {$y1 - 0.33}]
+    } else {
+        set y0 [expr {$y0 + 0.33}]
+    }
+    rect m1 [expr {$col_x - 0.1}] $y0 $plate_x1 $y1
+}
+
 # tap, then the cascode with col on its inner strips
 set tap1_y [expr {$sink_top + $tap_gap + 0.2}]
 tap p $tap1_y 0.6 [expr {$pitch - 0.6}] 1
@@ -187,13 +203,32 @@ proc bias_rail {name y x} {
     port_label $name m3 0 [expr {$y - $rail / 2}] 0.3 [expr {$y + $rail / 2}]
 }
 
-set gate_via 0.29
-bias_rail vbs $sink_y [expr {$sink_centre + $sink_w / 2.0 + $gate_via}]
+
+# vbs runs on metal4 over the sink's first gate, below tail and under the vss rail,
+# with a vss patch of metal3 between it and col. The charge that 159 columns couple
+# into vbs moves every sink of the array at once.
+set vbs_y [expr {$sink_first + $sink_pitch / 2.0}]
+set gate_x [expr {$sink_centre + $sink_w / 2.0 + $gate_via}]
+rect m4 0 [expr {$vbs_y - $rail / 2}] $pitch [expr {$vbs_y + $rail / 2}]
+via via1 m1 m2 $gate_x $vbs_y
+via via2 m2 m3 $gate_x $vbs_y 0.2
+via via3 m3 m4 $gate_x $vbs_y 0.2
+port_label vbs m4 0 [expr {$vbs_y - $rail / 2}] 0.3 [expr {$vbs_y + $rail / 2}]
+
+# the patch drops to the sink's first source line
+set patch_via_x [expr {$col_x - 0.7}]
+rect m3 0.3 [expr {$sink_first - 0.2}] [expr {$gate_x - 0.45}] [expr {$vbs_y + $rail / 2 + 0.3}]
+via via1 m1 m2 $patch_via_x $sink_first
+via via2 m2 m3 $patch_via_x $sink_first 0.2
+
 bias_rail vcs $vcs_y [expr {$cas_centre + $cas_w / 2.0 + $gate_via}]
 
+# the stack sits low enough for its metal4 to clear vbs
+set vss_x 1.2
 set vss_y 2.3
-place [kit_via metal1 metal7 1 1] 2.0 $vss_y
-vline m1 2.0 $tap0_y $vss_y
+set vss_stack_y 2.0
+place [kit_via metal1 metal7 1 1] $vss_x $vss_stack_y
+vline m1 $vss_x $tap0_y $vss_stack_y
 rect m7 0 [expr {$vss_y - $supply_rail / 2}] $pitch [expr {$vss_y + $supply_rail / 2}]
 port_label vss m7 0 [expr {$vss_y - $supply_rail / 2}] 0.3 [expr {$vss_y + $supply_rail / 2}]
 

@@ -5,7 +5,7 @@ drc off
 set pitch 8.0
 set cells {col_sink sc_net ota}
 set rails {vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd vss}
-set rail_layer [dict create vdd metal7 vss metal7]
+set rail_layer [dict create vdd metal7 vss metal7 vbs metal4]
 
 # where each rail of the strip is labelled in its cells: cell and the cell's own port name
 set rail_source [dict create vclamp {ota inp} vbt {ota vbt} vcn {ota vcn} vcp {ota vcp} \
