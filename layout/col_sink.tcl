@@ -138,15 +138,15 @@ set sink_top [expr {$sink_first + $sink_nf * $sink_pitch + 0.15}]
 
 # vss metal1 over the sink's gates and between them and col. Magic couples a metal2
 # edge to uncovered poly up to 8 um away, and col and tail pass within that.
-set plate_x1 [expr {$sink_centre + $sink_w / 2.0 + $gate_via - 0.33}]
-rect m1 [expr {$col_x - 0.1}] $sink_first [expr {$sink_centre - $sink_w / 2.0 - 0.13}] $sink_top
+set plate_x1 [expr {$sink_centre + $sink_w / 2.0 + $gate_via - 0.37}]
+rect m1 [expr {$col_x - 0.1}] $sink_first [expr {$sink_centre - $sink_w / 2.0 - 0.17}] $sink_top
 for {set k 0} {$k < $sink_nf} {incr k} {
     set y0 [expr {$sink_first + $k * $sink_pitch}]
     set y1 [expr {$y0 + $sink_pitch}]
     if {$k % 2 == 0} {
-        set y1 [expr {$y1 - 0.33}]
+        set y1 [expr {$y1 - 0.37}]
     } else {
-        set y0 [expr {$y0 + 0.33}]
+        set y0 [expr {$y0 + 0.37}]
     }
     rect m1 [expr {$col_x - 0.1}] $y0 $plate_x1 $y1
 }
