@@ -217,9 +217,21 @@ port_label vbs m4 0 [expr {$vbs_y - $rail / 2}] 0.3 [expr {$vbs_y + $rail / 2}]
 
 # the patch drops to the sink's first source line
 set patch_via_x [expr {$col_x - 0.7}]
-rect m3 0.3 [expr {$sink_first - 0.2}] [expr {$gate_x - 0.45}] [expr {$vbs_y + $rail / 2 + 0.3}]
+rect m3 0.15 [expr {$sink_first - 0.2}] [expr {$gate_x - 0.45}] [expr {$vbs_y + $rail / 2 + 0.3}]
 via via1 m1 m2 $patch_via_x $sink_first
 via via2 m2 m3 $patch_via_x $sink_first 0.2
+
+# vss metal2 fills the sink between col, tail and the gate's via stack, over the poly
+# that the gate plates leave open
+set screen_x [expr {$gate_x - 0.7}]
+set fill_x0 [expr {$col_x + 0.49}]
+set fill_x1 [expr {$screen_x + 0.15}]
+set tail_y0 [expr {$sink_first + $sink_pitch - 0.15}]
+rect m2 $fill_x0 [expr {$sink_first - 0.2}] $fill_x1 [expr {$tail_y0 - 0.24}]
+rect m2 $fill_x0 $sink_first [expr {$tail_x - 0.39}] $sink_top
+rect m2 [expr {$tail_x + 0.39}] $sink_first $fill_x1 $sink_top
+via via1 m1 m2 $screen_x $vbs_y
+via via2 m2 m3 $screen_x $vbs_y 0.2
 
 bias_rail vcs $vcs_y [expr {$cas_centre + $cas_w / 2.0 + $gate_via}]
 
