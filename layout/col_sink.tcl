@@ -203,7 +203,6 @@ proc bias_rail {name y x} {
     port_label $name m3 0 [expr {$y - $rail / 2}] 0.3 [expr {$y + $rail / 2}]
 }
 
-
 # vbs runs on metal4 over the sink's first gate, below tail and under the vss rail,
 # with a vss patch of metal3 between it and col. The charge that 159 columns couple
 # into vbs moves every sink of the array at once.
