@@ -12,7 +12,7 @@ col enters at the strip's top edge and out leaves at its bottom edge. The bias b
 
 ## Rails
 
-Every supply, bias, reference and phase net crosses the strip as a horizontal rail at a fixed height, drawn by the cell that uses it and running over the full pitch, from x = 0 to x = 8.0 um, so that neighbouring strips join it by abutment. Rails are on Metal3 (the bias lines vbt, vcn, vcp, vbs and vcs, vclamp and the three phases) or on TopMetal2 (vdd and vss). The vdd and vss rails that carry the OTA's and the sink's current are 3.0 um of TopMetal2, fed from both ends of the array, which keeps the drop across 160 columns under 3 mV. Each rail carries a port label at the strip's left edge.
+Every supply, bias, reference and phase net crosses the strip as a horizontal rail at a fixed height, drawn by the cell that uses it and running over the full pitch, from x = 0 to x = 8.0 um, so that neighbouring strips join it by abutment. Rails are on Metal3 (the bias lines vbt, vcn, vcp and vcs, vclamp and the three phases), on Metal4 (vbs, which crosses col over a vss patch, because every sink shares its filtered line) or on TopMetal2 (vdd and vss). The vdd and vss rails that carry the OTA's and the sink's current are 3.0 um of TopMetal2, fed from both ends of the array, which keeps the drop across 160 columns under 3 mV. Each rail carries a port label at the strip's left edge.
 
 ## Edges
 
