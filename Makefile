@@ -144,7 +144,7 @@ signoff: netlist layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/gr_column.gds build/layout/gr_column_tile.gds \
 	doc/strip.png doc/tile.png
 	@mkdir -p runs/layout
-	grep -h -E '^[a-z_]+: ([0-9.]+ x|width)' $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column)) \
+	grep -h -E '^[a-z_]+: width' $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column)) \
 	  > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
 

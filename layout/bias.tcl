@@ -284,7 +284,7 @@ set height [expr {[box height] + 2 * $oxide}]
 units internal
 property FIXED_BBOX "0 0 [magic::u2i $width] [magic::u2i $height]"
 units microns
-puts [format "bias: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+puts [format "bias: width %.2f um, height %.2f um, area %.0f um2" $width $height [expr {$width * $height}]]
 
 gds write build/layout/bias.gds
 foreach cell [concat [cellname list children bias] bias] {

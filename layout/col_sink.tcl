@@ -251,7 +251,7 @@ port_label col m2 [expr {$col_x - 0.25}] [expr {$height - 0.3}] [expr {$col_x + 
 units internal
 property FIXED_BBOX "0 0 [magic::u2i $pitch] [magic::u2i $height]"
 units microns
-puts [format "col_sink: %.2f x %.2f um, %.1f um2" $pitch $height [expr {$pitch * $height}]]
+puts [format "col_sink: width %.2f um, height %.2f um, area %.1f um2" $pitch $height [expr {$pitch * $height}]]
 
 gds write build/layout/col_sink.gds
 

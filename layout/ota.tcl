@@ -372,7 +372,7 @@ port_label out m2 3.75 [expr {$height - 0.3}] 4.25 $height
 units internal
 property FIXED_BBOX "0 0 [magic::u2i $pitch] [magic::u2i $height]"
 units microns
-puts [format "ota: %.2f x %.2f um, %.1f um2" $pitch $height [expr {$pitch * $height}]]
+puts [format "ota: width %.2f um, height %.2f um, area %.1f um2" $pitch $height [expr {$pitch * $height}]]
 
 gds write build/layout/ota.gds
 
