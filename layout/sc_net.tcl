@@ -33,12 +33,14 @@ set upper_half {s s s f s s s s s s f s s s}
 array set bottom_net {s col f ota c cser_b t cser_b d vss}
 array set top_net {s inn f inn c out t out d vss}
 
-# Vertical buses on metal3 under a metal4 vss plane, with a vss line between each two.
-# out and cser_b share their channel with no line between, and out is a narrow bus kept
-# clear of the edge line. Coupling to cser_b acts as a little more Cser, whereas every fF
-# from out to vss adds to the LCG divider.
+# Plate buses on metal3, at their places in the zone under the stack (bus_x) and along
+# the stack (lane). col runs under its own Cs plates. ota, cser_b and out run together
+# right of the plates, because they swing together in the HCG read, so their coupling
+# to each other costs nothing. inn alone keeps a metal4 vss cover and the edge line.
 set bus_x [dict create inn 1.2 col 2.6 ota 4.0 cser_b 5.4 out 6.5]
-set separators {1.9 3.3 4.7}
+set lane [dict create inn 1.2 col 3.8 ota 7.06 cser_b 6.6 out 7.52]
+set inn_cover_x1 2.0
+set col_cover_half 0.4
 
 # switch columns, and the metal4 tracks of inn, ota and out through the switch rows
 set column {1.3 3.1 4.9 6.7}
@@ -408,6 +410,7 @@ foreach name {inn ota out} {
 # vss lines of metal4 at both edges and between inn and ota
 r m4 0 0 0.6 $stack_y
 r m4 7.4 0 $pitch $stack_y
+vias 2 4 $edge_via_x1 [expr {$stack_y - 1.0}]
 r m4 [expr {$shield_x - 0.2}] $y_vss [expr {$shield_x + 0.2}] $stack_y
 
 
@@ -477,58 +480,77 @@ foreach {y_m5 y_via dir} [list $end_bottom [expr {$end_bottom - 1.0}] -1 $end_to
     r m6 0 [expr {$y_via - 0.82}] $pitch [expr {$y_via + 0.82}]
     foreach x {2.5 5.5} {
         place $via(56) $x $y_via
-        place $via(45) $x $y_via
     }
 }
 
-# the gaps: inn via of the lower block, vss shield, out via of the upper block
+# the gaps: inn via of the lower block, vss shield, out via of the upper block; the
+# shield's metal5 also ties down the col bus's metal4 cover
 proc shield {y0 y1 y_tm1} {
-    global pitch via
+    global pitch via lane
     r m5 0 $y0 $pitch $y1
     r m6 0 [expr {$y_tm1 - 0.82}] $pitch [expr {$y_tm1 + 0.82}]
     foreach x {2.0 4.0 6.0} {
         place $via(56) $x $y_tm1
-        place $via(45) $x $y_tm1
     }
+    place $via(45) [dict get $lane col] $y_tm1
 }
 # The top via sits on the plate's own column, and metal5 carries the net over to its bus.
 proc tab {net x y_via y0 y1} {
     global plate_x0 plate_x1 unit_x via
     r m6 $plate_x0 $y0 $plate_x1 $y1
-    r m5 [expr {min($x, $unit_x) - 0.35}] [expr {$y_via - 0.35}] [expr {max($x, $unit_x) + 0.35}] [expr {$y_via + 0.35}]
+    r m5 [expr {min($x, $unit_x) - 0.35}] [expr {$y_via - 0.35}] [expr {max($x + 0.2, $unit_x + 0.35)}] [expr {$y_via + 0.35}]
     vias 3 5 $x $y_via
     place $via(56) $unit_x $y_via
 }
 set y_e [expr {$gap_b - $unit_gap}]
 set y_n [expr {$y_e + 7.96}]
-tab inn [dict get $bus_x inn] [expr {$y_e + 0.7}] [expr {$y_e - 1.0}] [expr {$y_e + 1.3}]
+tab inn [dict get $lane inn] [expr {$y_e + 0.7}] [expr {$y_e - 1.0}] [expr {$y_e + 1.3}]
 shield [expr {$y_e + 1.3}] [expr {$y_n - 1.3}] [expr {$y_e + 3.98}]
-tab out [dict get $bus_x out] [expr {$y_n - 0.7}] [expr {$y_n - 1.3}] [expr {$y_n + 1.0}]
+tab out [dict get $lane out] [expr {$y_n - 0.7}] [expr {$y_n - 1.3}] [expr {$y_n + 1.0}]
 set inn_via_low [expr {$y_e + 0.7}]
 set out_via [expr {$y_n - 0.7}]
 
 set y_t [expr {$gap_a - $unit_gap}]
 set y_u [expr {$y_t + 5.64}]
 shield [expr {$y_t + 0.3}] [expr {$y_u - 1.3}] [expr {$y_t + 1.66}]
-tab inn [dict get $bus_x inn] [expr {$y_u - 0.7}] [expr {$y_u - 1.3}] [expr {$y_u + 1.0}]
+tab inn [dict get $lane inn] [expr {$y_u - 0.7}] [expr {$y_u - 1.3}] [expr {$y_u + 1.0}]
 set inn_via_high [expr {$y_u - 0.7}]
 
-# metal5 vss lines along both edges
+# vss lines of metal3, metal4 and metal5 along the left edge. The right edge has none, so
+# that the lanes of ota, cser_b and out fit; the neighbour's left lines shield them there.
 r m5 0 $stack_y 0.6 $height
-r m5 7.4 $stack_y $pitch $height
-
-# TopMetal1 shield at the right edge, between the end rows, tied down beside every unit
-set edge_shield_xc [expr {$edge_shield_x0 + 0.82}]
-r m6 $edge_shield_x0 [expr {$end_bottom - 1.82}] $pitch [expr {$end_top + 1.82}]
-foreach entry $slots {
-    lassign $entry kind y0 length
-    set yc [expr {$y0 + $length / 2.0 + $enclosure}]
-    place $via(56) $edge_shield_xc $yc
-    place $via(45) $edge_shield_xc $yc
+r m4 0 $stack_y 0.6 $height
+r m3 0 $stack_y 0.4 $height
+for {set y [expr {$stack_y + 3.0}]} {$y < $height - 3.0} {set y [expr {$y + 40.0}]} {
+    foreach k {23 34 45} {
+        place $via($k) $edge_via_x0 $y
+    }
 }
 
-# metal4 vss plane with a hole at every bus tap
-r m4 0 $stack_y $pitch $height
+# TopMetal1 shield at the right edge, between the end rows; it is tied down through the
+# TopMetal1 bars of the end rows and the gaps
+r m6 $edge_shield_x0 [expr {$end_bottom - 1.82}] $pitch [expr {$end_top + 1.82}]
+
+# inn's metal4 cover, from the zone below to its upper via
+r m4 0.6 $stack_y $inn_cover_x1 [expr {$inn_via_high + 1.0}]
+
+# col's metal4 cover wherever other plates lie over its lane: the CF units and the
+# middle of the stack. Each piece joins the left edge line.
+set x_col [dict get $lane col]
+set col_x0 [expr {$x_col - $col_cover_half}]
+set col_x1 [expr {$x_col + $col_cover_half}]
+foreach entry $slots {
+    lassign $entry kind y0 length
+    if {$kind eq "f"} {
+        set y1 [expr {$y0 + $length + 2 * $enclosure}]
+        r m4 $col_x0 [expr {$y0 - 0.3}] $col_x1 [expr {$y1 + 0.3}]
+        set ym [expr {($y0 + $y1) / 2.0}]
+        r m4 0.6 [expr {$ym - 0.5}] $col_x1 [expr {$ym + 0.5}]
+    }
+}
+r m4 $col_x0 [expr {$y_e - 0.3}] $col_x1 [expr {$y_u + 0.3}]
+
+# bus taps; a tap in a cover gets a hole around its pad
 set taps {}
 lappend taps [list inn $inn_via_low] [list inn $inn_via_high] [list out $out_via]
 proc runs {net} {
@@ -554,42 +576,45 @@ foreach net {col ota cser_b} {
 }
 foreach entry $taps {
     lassign $entry net y
-    set x [dict get $bus_x $net]
-    hole m4 $x $y 0.5
+    set x [dict get $lane $net]
+    if {$net eq "inn"} {
+        hole m4 $x $y 0.45
+    }
     r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    if {$net in {ota cser_b}} {
+        r m5 $m5_x1 [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    }
     if {$net in {col ota cser_b}} {
         vias 3 5 $x $y
     }
     lappend reach($net) $y
 }
 
-# buses, each from the zone below up to its highest tap; col goes on to the top edge
-foreach net {inn ota cser_b out} {
-    set x [dict get $bus_x $net]
-    set half [expr {$net eq "out" ? 0.1 : 0.15}]
-    r m3 [expr {$x - $half}] $stack_y [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.15}]
+# Each bus leaves its place in the zone for its lane by a metal4 jog over the bottom
+# dummy. The jogs go in this order, so that no lane starts where another bus still runs.
+set y_jog [expr {$end_bottom + 1.0}]
+foreach net {out ota cser_b col} {
+    set x0 [dict get $bus_x $net]
+    set x1 [dict get $lane $net]
+    vias 3 4 $x0 $y_jog
+    vias 3 4 $x1 $y_jog
+    r m4 [expr {$x0 - 0.2}] [expr {$y_jog - 0.2}] [expr {$x1 + 0.2}] [expr {$y_jog + 0.2}]
+    r m3 [expr {$x0 - 0.15}] $stack_y [expr {$x0 + 0.15}] [expr {$y_jog + 0.15}]
+    set start($net) [expr {$y_jog - 0.15}]
+    set y_jog [expr {$y_jog + 1.0}]
 }
-set x [dict get $bus_x col]
-set y_entry [expr {$height - 0.9}]
-r m3 [expr {$x - 0.15}] $stack_y [expr {$x + 0.15}] $y_entry
-place $via(23) $x $y_entry
-r m2 [expr {$x - 0.1}] [expr {$y_entry - 0.25}] 4.25 [expr {$y_entry + 0.25}]
-r m2 3.75 [expr {$y_entry - 0.25}] 4.25 $height
+set start(inn) $stack_y
 
-# vss separators and edge lines, tied to the plane
-foreach x $separators {
-    r m3 [expr {$x - 0.15}] $stack_y [expr {$x + 0.15}] [expr {$height - 0.3}]
+# buses, each from its jog up to its highest tap; col goes on to the top edge
+foreach net {inn ota cser_b out} {
+    set x [dict get $lane $net]
+    r m3 [expr {$x - 0.1}] $start($net) [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.15}]
 }
-r m3 0 $stack_y 0.4 $height
-r m3 7.6 $stack_y $pitch $height
-for {set y [expr {$stack_y + 3.0}]} {$y < $height - 3.0} {set y [expr {$y + 40.0}]} {
-    foreach x [concat $separators [list $edge_via_x0 $edge_via_x1]] {
-        place $via(34) $x $y
-    }
-    foreach x [list $edge_via_x0 $edge_via_x1] {
-        place $via(23) $x $y
-    }
-}
+set y_entry [expr {$height - 0.9}]
+r m3 [expr {$x_col - 0.1}] $start(col) [expr {$x_col + 0.1}] $y_entry
+place $via(23) $x_col $y_entry
+r m2 [expr {$x_col - 0.1}] [expr {$y_entry - 0.25}] 4.25 [expr {$y_entry + 0.25}]
+r m2 3.75 [expr {$y_entry - 0.25}] 4.25 $height
 
 # metal2 vss lines along both side edges
 r m2 0 0 $edge $height
