@@ -38,7 +38,7 @@ array set top_net {s inn f inn c out t out d vss}
 # right of the plates, because they swing together in the HCG read, so their coupling
 # to each other costs nothing. inn alone keeps a metal4 vss cover and the edge line.
 set bus_x [dict create inn 1.2 col 2.6 ota 4.0 cser_b 5.4 out 6.5]
-set lane [dict create inn 1.2 col 3.8 ota 7.06 cser_b 6.6 out 7.52]
+set lane [dict create inn 1.2 col 3.8 ota 6.6 cser_b 7.06 out 7.52]
 set inn_cover_x1 2.0
 set col_cover_half 0.4
 
@@ -549,6 +549,22 @@ foreach entry $slots {
     }
 }
 r m4 $col_x0 [expr {$y_e - 0.3}] $col_x1 [expr {$y_u + 0.3}]
+
+# Two vss lines of metal3 keep col's lane apart from inn's and from the lanes on the right,
+# at about 1 um from each. They start above the jogs and are tied to the covers, the
+# dummies and the gaps.
+set wall_inn 2.5
+set wall_right 5.2
+set wall_y0 [expr {$end_bottom + 5.0}]
+r m3 [expr {$wall_inn - 0.1}] $wall_y0 [expr {$wall_inn + 0.1}] [expr {$inn_via_high + 1.0}]
+r m4 $inn_cover_x1 $wall_y0 [expr {$wall_inn + 0.25}] [expr {$inn_via_high + 1.0}]
+r m3 [expr {$wall_right - 0.1}] $wall_y0 [expr {$wall_right + 0.1}] [expr {$end_top - 3.0}]
+for {set y [expr {$wall_y0 + 1.0}]} {$y < $inn_via_high} {set y [expr {$y + 40.0}]} {
+    place $via(34) $wall_inn $y
+}
+foreach y [list [expr {$end_bottom + 7.0}] [expr {$y_e + 3.98}] [expr {$y_t + 1.66}] [expr {$end_top - 5.0}]] {
+    vias 3 5 $wall_right $y
+}
 
 # bus taps; a tap in a cover gets a hole around its pad
 set taps {}
