@@ -14,7 +14,7 @@ set edge_via_x1 [expr {$pitch - 0.25}]
 # unit and trim MIM (um); the trim is the one parameter that sets the gain ratio
 set unit_w 3.6
 set unit_l 9.2
-set trim_l 11.96
+set trim_l 5.48
 set enclosure 0.6
 set unit_gap 0.6
 
@@ -40,7 +40,7 @@ array set top_net {s inn f inn c out t out d vss}
 set bus_x [dict create inn 1.2 col 2.6 ota 4.0 cser_b 5.4 out 6.5]
 set lane [dict create inn 1.2 col 3.8 ota 6.6 cser_b 7.06 out 7.52]
 set inn_cover_x1 2.0
-set col_cover_half 0.4
+set col_cover_half 0.3
 
 # switch columns, and the metal4 tracks of inn, ota and out through the switch rows
 set column {1.3 3.1 4.9 6.7}
