@@ -531,6 +531,10 @@ for {set y [expr {$stack_y + 3.0}]} {$y < $height - 3.0} {set y [expr {$y + 40.0
 # TopMetal1 bars of the end rows and the gaps
 r m6 $edge_shield_x0 [expr {$end_bottom - 1.82}] $pitch [expr {$end_top + 1.82}]
 
+# metal4 bar at the foot of the stack, which joins the shield line between inn and ota,
+# and with it the vss rail, to the edge lines
+r m4 0.6 $stack_y 3.5 [expr {$stack_y + 0.5}]
+
 # inn's metal4 cover, from the zone below to its upper via
 r m4 0.6 $stack_y $inn_cover_x1 [expr {$inn_via_high + 1.0}]
 
