@@ -36,7 +36,7 @@ array set top_net {s inn f inn c out t out d vss}
 # Plate buses on metal3, at their places in the zone under the stack (bus_x) and along
 # the stack (lane). col runs under its own Cs plates. ota, cser_b and out run together
 # right of the plates, because they swing together in the HCG read, so their coupling
-# to each other costs nothing. inn alone keeps a metal4 vss cover and the edge line.
+# to each other costs little. inn alone keeps a metal4 vss cover and the edge line.
 set bus_x [dict create inn 1.2 col 2.6 ota 4.0 cser_b 5.4 out 6.5]
 set lane [dict create inn 1.2 col 3.8 ota 6.6 cser_b 7.06 out 7.52]
 set inn_cover_x1 2.0
@@ -539,7 +539,8 @@ r m4 0.6 $stack_y 3.5 [expr {$stack_y + 0.5}]
 r m4 0.6 $stack_y $inn_cover_x1 [expr {$inn_via_high + 1.0}]
 
 # col's metal4 cover wherever other plates lie over its lane: the CF units and the
-# middle of the stack. Each piece joins the left edge line.
+# middle of the stack. The pieces under CF join the left edge line, and the middle one
+# is tied up to the gaps' metal5.
 set x_col [dict get $lane col]
 set col_x0 [expr {$x_col - $col_cover_half}]
 set col_x1 [expr {$x_col + $col_cover_half}]
