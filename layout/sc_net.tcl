@@ -663,7 +663,7 @@ select top cell
 units internal
 property FIXED_BBOX "0 0 [magic::u2i $pitch] [magic::u2i $height]"
 units microns
-puts [format "sc_net: %.2f x %.2f um, %.0f um2" $pitch $height [expr {$pitch * $height}]]
+puts [format "sc_net: width %.2f um, height %.2f um, area %.0f um2" $pitch $height [expr {$pitch * $height}]]
 
 gds write build/layout/sc_net.gds
 cd build/layout
