@@ -21,11 +21,13 @@ from PIL import Image  # noqa: E402
 
 from measure.curves import EVENT_HEADER, SEQUENCE_HEADER, read_csv, sequence_curve  # noqa: E402
 from measure.data import MeasureError  # noqa: E402
-from model.comparison import ComparisonError, parse_record  # noqa: E402
+from model.comparison import ComparisonError, corners_of, parse_record  # noqa: E402
 
 DPI = 100
 PNG_LIMIT = 100_000
-CONFIGS = ("column", "ota", "sc_net")
+CONFIGS = ("column", "gr_column", "col_sink", "bias", "ota", "sc_net")
+STRIP_CONFIGS = ("column", "gr_column")
+ARRAY_COLUMNS = 160
 LEVEL_HEADER = ["lane", "col_step_v", "out_v", "in_span", "inl_pct"]
 MODEL_HEADER = ["col_step_v", "out_v", "inl_pct"]
 SETTLE_HEADER = ["time_us", "col_v", "out_v"]
@@ -42,7 +44,8 @@ class Records:
     def path(self, *parts):
         path = os.path.join(self.runs, *parts)
         if not os.path.isfile(path):
-            raise MeasureError(f"{path}: missing, {MAKERS.get(parts[0], 'see runs/README.md')}")
+            maker = MAKERS.get("/".join(parts), MAKERS.get(parts[0], "see runs/README.md"))
+            raise MeasureError(f"{path}: missing, {maker}")
         return path
 
     def text(self, *parts):
@@ -60,6 +63,7 @@ MAKERS = {
     "mc": "run `make mc`",
     "corners": "run `make corners`",
     "layout": "run `make layout`",
+    "layout/tile_coupling.txt": "run `make pex`",
 }
 
 
@@ -162,9 +166,7 @@ def source_of(spec, netlist):
     if spec["figure"].startswith("model."):
         return "model"
     if netlist == "layout":
-        return "extracted"
-    if netlist == "schematic" and spec["config"] == "column":
-        return "extracted core"
+        return "drawn strip" if spec["config"] in STRIP_CONFIGS else "extracted"
     return netlist
 
 
@@ -203,7 +205,7 @@ def result_rows(records, specs):
                 raise MeasureError(f"{name}: no value at tt in {records.path('signoff', config + '.values.csv')}")
             source = source_of(spec, netlist)
             status = row["Status"].replace(" (stretch)", "")
-            if source in ("extracted core", "model"):
+            if source == "model":
                 status = status.replace(" on the schematic", "")
             lines.append({
                 "name": name,
@@ -240,21 +242,119 @@ def need(pairs, names, path):
     return [pairs[name] for name in names]
 
 
+LAYOUT_CELLS = ("gr_column", "gr_column_tile", "col_sink", "sc_net", "ota", "bias")
+
+
 def layout_sizes(records):
+    """{cell: (width, height, area)} and the column pitch from runs/layout/sizes.txt.
+
+    The Magic scripts print either 'CELL: width W um, height H um, area A um2' or 'CELL: W x H um, A um2'.
+    """
     path = records.path("layout", "sizes.txt")
+    text = records.text("layout", "sizes.txt")
+    long_form = re.compile(r"^(\w+): width (" + NUMBER + r") um, height (" + NUMBER + r") um, area (" + NUMBER + r") um2")
+    short_form = re.compile(r"^(\w+): (" + NUMBER + r") x (" + NUMBER + r") um, (" + NUMBER + r") um2")
     sizes = {}
-    pattern = re.compile(r"^(\w+): width (" + NUMBER + r") um, height (" + NUMBER + r") um, area (" + NUMBER + r") um2")
-    for line in records.text("layout", "sizes.txt").splitlines():
-        match = pattern.match(line)
+    for line in text.splitlines():
+        match = long_form.match(line) or short_form.match(line)
         if not match:
             raise MeasureError(f"{path}: unparsed line: {line}")
+        if match.group(1) in sizes:
+            raise MeasureError(f"{path}: {match.group(1)} twice")
         sizes[match.group(1)] = tuple(float(match.group(k)) for k in (2, 3, 4))
-    if set(sizes) != {"ota", "sc_net", "core"}:
-        raise MeasureError(f"{path}: needs ota, sc_net and core")
-    pitch = re.search(r"column pitch (" + NUMBER + r") um", records.text("layout", "sizes.txt"))
+    missing = [cell for cell in LAYOUT_CELLS if cell not in sizes]
+    if missing:
+        raise MeasureError(f"{path}: no line for {', '.join(missing)}")
+    pitch = re.search(r"^gr_column: .*, column pitch (" + NUMBER + r") um", text, re.MULTILINE)
     if not pitch:
-        raise MeasureError(f"{path}: no column pitch")
+        raise MeasureError(f"{path}: no column pitch on the gr_column line")
     return sizes, float(pitch.group(1))
+
+
+COUPLING_SOURCES = ("neighbours", "col", "out", "cser_b", "inn", "ota")
+COUPLING_NAMES = [f"{victim}_from_{source}_ff" for victim in ("inn", "out") for source in COUPLING_SOURCES]
+COUPLING_AIM_FF = 0.5
+
+
+def tile_coupling(records):
+    """The name = value lines of `python3 -m measure.coupling`, in fF."""
+    path = records.path("layout", "tile_coupling.txt")
+    figures = {}
+    for line in records.text("layout", "tile_coupling.txt").splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(\w+) = (" + NUMBER + ")", line.strip())
+        if not match:
+            raise MeasureError(f"{path}: unparsed line: {line}")
+        figures[match.group(1)] = float(match.group(2))
+    return dict(zip(COUPLING_NAMES, need(figures, COUPLING_NAMES, path)))
+
+
+def spec_corners(root=ROOT):
+    """[(name, vdd, temp)] of the specification's corners."""
+    try:
+        return corners_of(os.path.join(root, "signoff", "column.limits.toml"))
+    except ComparisonError as error:
+        raise MeasureError(str(error)) from None
+
+
+def corner_record(records, folder, bench, names, corners):
+    """{corner: {name: value}} of a signoff sim output, which must give every name at every corner."""
+    path = records.path(folder, f"{bench}.txt")
+    text = records.text(folder, f"{bench}.txt")
+    table = {}
+    for corner in corners:
+        figures = corner_figures(text, bench, corner, path)
+        table[corner] = dict(zip(names, need(figures, names, path)))
+    return table
+
+
+def largest(table, name, magnitude=False):
+    """(value, corner) of the corner where a figure is largest, or largest in magnitude."""
+    key = (lambda corner: abs(table[corner][name])) if magnitude else (lambda corner: table[corner][name])
+    corner = max(table, key=key)
+    return table[corner][name], corner
+
+
+SI = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def deck_param(path, name):
+    """Value of a '.param NAME=VALUE' line of a deck, with an SI suffix."""
+    with open(path) as handle:
+        text = handle.read()
+    match = re.search(r"^\.param " + name + r"=(" + NUMBER + r")([munp]?)\s*$", text, re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{path}: no .param {name}")
+    return float(match.group(1)) * SI[match.group(2)]
+
+
+def layout_param(path, name):
+    """Value of a 'set NAME VALUE' line of a Magic script."""
+    with open(path) as handle:
+        match = re.search(r"^set " + name + r" (" + NUMBER + r")\s*$", handle.read(), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{path}: no 'set {name}'")
+    return float(match.group(1))
+
+
+# MIM units a strip draws, and the ADC's own capacitor, which is part of the array
+MIM_UNITS = (("Cs", 24), ("CF", 4), ("Cser", 15), ("end dummies", 2), ("decoupling", 3), ("ADC capacitor", 10))
+MIM_CHIP_MM2 = 0.175
+
+
+def mim_area(root=ROOT):
+    """(um2 of a unit, um2 of MIM a column, mm2 over the array) from the unit count and the network's unit and trim."""
+    script = os.path.join(root, "layout", "sc_net.tcl")
+    width, length, trim = (layout_param(script, name) for name in ("unit_w", "unit_l", "trim_l"))
+    column = sum(count for _, count in MIM_UNITS) * width * length + width * trim
+    return width * length, column, column * ARRAY_COLUMNS * 1e-6
+
+
+def instances(path):
+    """Instance names of an xschem schematic."""
+    with open(path) as handle:
+        return set(re.findall(r"\{name=(\w+)", handle.read()))
 
 
 # plots
@@ -481,14 +581,93 @@ def markdown_table(header, rows):
     return "\n".join(lines)
 
 
+# devices of sc_net that see the full supply across a terminal pair, read from the schematic
+SC_NET_FULL_SUPPLY = (
+    ("MPI1, MNI1, MPI2, MNI2, MPI3, MNI3", "gate to source, drain to source",
+     "the inverters of ph_rst, ph_out and ph_ls swing rail to rail"),
+    ("MNP2", "gate to source", "plate reset, gate at vdd with ph_rst and source on vss"),
+    ("MNP1", "gate to source, gate to drain",
+     "gate at vdd through ph_ls_b in the HCG read while the plate reset holds its channel at vss"),
+    ("MPL", "gate to the cser_b side",
+     "off in the HCG read with its gate at vdd while the plate reset holds cser_b at vss"),
+)
+# cascodes of the bias block that drive its lowest lines, with the line each drives
+BIAS_LOW_LINES = (("MPTC", "vbt"), ("MPSC", "vbs"), ("MPCC", "vcs"))
+RATING_V = 3.3
+
+NOISE_NAMES = ["hcg_noise_uv", "reset_sample_uv", "amplify_uv", "adc_ktc_uv", "pixel_noise_uv", "row_noise_uv",
+               "row_vbs_uv", "row_rest_uv", "row_vclamp_uv", "clamp_noise_uv", "clamp_transfer"]
+POWER_NAMES = ["power_uw", "column_uw", "bias_share_uw", "vdd_drop_mv", "vss_rise_mv"]
+BIAS_NAMES = ["vbt_v", "vcn_rise_v", "vcp_drop_v", "vbs_v", "vcs_v", "itree_ua", "sink_ua", "tail_ua"]
+LINES = ("vbt", "vcn", "vcp", "vbs", "vcs", "vclamp")
+STREAK_NAMES = ["streak_hcg_uv", "streak_lcg_uv"] + [f"{kind}_{line}_{unit}" for line in LINES
+                                                      for kind, unit in (("settle", "us"), ("peak", "mv"))]
+WAKE_NAMES = ["wake_us", "wake_read_drift_mv", "steady_read_drift_mv", "wake_read_error_mv", "early_read_drift_mv"]
+
+# vclamp reaches the input at about 1.1 to 1.3 per volt in the double-sampling band, against the 0.22 of its
+# wideband noise; the reset sample's 1.14 on the extracted strip sets the requirement
+CLAMP_BAND_GAIN = 1.14
+# out's capacitance that moves the gain ratio by 0.1 %, from a trim sweep of the network
+OUT_FF_PER_PERMILLE = 1.4
+OUT_RATIO_BUDGET_PCT = 0.5
+
+
+def aim_text(value, aim):
+    if abs(value) <= aim:
+        return f"within its aim of {aim:.1f} uV"
+    return f"{abs(value) / aim - 1:.0%} over its aim of {aim:.1f} uV"
+
+
+def reliability(records, root, bias, corners):
+    """Rows of the devices at the full supply, and the bias block's sentence, from the schematics and bias_dc."""
+    sc_net = instances(os.path.join(root, "xschem", "sc_net.sch"))
+    rows = []
+    for names, pair, why in SC_NET_FULL_SUPPLY:
+        for name in names.split(", "):
+            if name not in sc_net:
+                raise MeasureError(f"xschem/sc_net.sch: no instance {name}")
+        rows.append(["sc_net", names, pair, why])
+    in_bias = instances(os.path.join(root, "xschem", "bias.sch"))
+    for name, _ in BIAS_LOW_LINES:
+        if name not in in_bias:
+            raise MeasureError(f"xschem/bias.sch: no instance {name}")
+
+    # a cascode's drain-source is at most vdd less the line it drives
+    corner, vdd, _ = max(corners, key=lambda corner: corner[1])
+    name, line = min(BIAS_LOW_LINES, key=lambda item: bias[corner][f"{item[1]}_v"])
+    level = bias[corner][f"{line}_v"]
+    across = vdd - level
+    if across < RATING_V:
+        sentence = (f"In the bias block no device sees the full supply. Every gate sits on a bias line, and the largest "
+                    f"drain-source voltage is that of the cascodes onto the lowest lines. At {corner} ({vdd:g} V) the "
+                    f"lowest line is {line} at {level:.2f} V, so {name} carries at most {across:.2f} V "
+                    f"(runs/corners/bias_dc.txt).")
+    else:
+        sentence = (f"In the bias block {name} carries up to {across:.2f} V from drain to source at {corner} "
+                    f"({vdd:g} V), with {line} at {level:.2f} V (runs/corners/bias_dc.txt), over the rating.")
+        rows.append(["bias", name, "drain to source", f"cascode onto {line}"])
+    return markdown_table(["cell", "instances", "terminals at the full supply", "when"], rows), sentence
+
+
 def write_datasheet(runs, out, root=ROOT):
     records = Records(runs)
     specs = spec_rows(root)
-    if not os.path.isfile(os.path.join(root, "doc", "core.png")):
-        raise MeasureError("doc/core.png: missing, run `make layout`")
+    for picture in ("strip.png", "tile.png"):
+        if not os.path.isfile(os.path.join(root, "doc", picture)):
+            raise MeasureError(f"doc/{picture}: missing, run `make layout`")
     results = result_rows(records, specs)
     sizes, pitch = layout_sizes(records)
+    coupling = tile_coupling(records)
+    corners = spec_corners(root)
+    corner_names = [corner for corner, _, _ in corners]
     os.makedirs(out, exist_ok=True)
+
+    # corner records
+    noise = corner_record(records, "corners", "noise", NOISE_NAMES, corner_names)
+    power = corner_record(records, "corners", "column", POWER_NAMES, corner_names)
+    bias = corner_record(records, "corners", "bias_dc", BIAS_NAMES, corner_names)
+    streak = corner_record(records, "array", "streak", STREAK_NAMES, corner_names)
+    wake = corner_record(records, "array", "wake", WAKE_NAMES, corner_names)
 
     # curves and their figures
     sequence = records.csv(SEQUENCE_HEADER, "curves", "sequence_tt.csv")
@@ -507,9 +686,7 @@ def write_datasheet(runs, out, root=ROOT):
     count = re.search(r"sigma of (\d+) samples", offset_row["Where"])
     if not count or int(count.group(1)) != samples.size:
         raise MeasureError(f"runs/mc/offset_samples.csv: {samples.size} samples, {offset_path} is not over as many")
-    noise_path = records.path("corners", "noise.txt")
-    bench_noise = corner_figures(records.text("corners", "noise.txt"), "noise", "tt", noise_path)
-    need(bench_noise, ["hcg_noise_uv", "reset_sample_uv", "amplify_uv", "adc_ktc_uv", "pixel_noise_uv"], noise_path)
+    bench_noise = noise["tt"]
     records.path("model", "comparison.md")
     model_path = records.path("model", "model.txt")
     model_figures = corner_figures(records.text("model", "model.txt"), "model", "tt", model_path)
@@ -524,22 +701,25 @@ def write_datasheet(runs, out, root=ROOT):
     settle_us = column_values.get(("hcg_settle", "ss_hot"))
     if settle_us is None:
         raise MeasureError("runs/signoff/column.values.csv: no hcg_settle at ss_hot")
+    ratio = typical(column_values, "gain_ratio")
+    if ratio is None:
+        raise MeasureError("runs/signoff/column.values.csv: no gain_ratio at tt")
 
     plots = {
         "sequence": plot_sequence(sequence, events, os.path.join(out, "sequence.png"),
-                                  "readout sequence at tt, extracted core, runs/curves/sequence_tt.csv"),
+                                  "readout sequence at tt, drawn strip, runs/curves/sequence_tt.csv"),
         "transfer": plot_transfer(model, levels, os.path.join(out, "transfer.png"),
-                                  "model: runs/model/model_*.csv; transistors on the extracted core: "
+                                  "model: runs/model/model_*.csv; transistors on the drawn strip: "
                                   "runs/curves/*_levels_*.csv"),
         "settling": plot_settling(settle, settle_us[0], os.path.join(out, "settling.png"),
-                                  "HCG full-scale step at ss_hot, extracted core, runs/curves/settle_ss_hot.csv"),
+                                  "HCG full-scale step at ss_hot, drawn strip, runs/curves/settle_ss_hot.csv"),
         "noise": plot_noise(bench_noise, model_figures, os.path.join(out, "noise.png"),
-                            "HCG noise at tt referred to col: runs/corners/noise.txt (extracted core) "
+                            "HCG noise at tt referred to col: runs/corners/noise.txt (drawn strip) "
                             "and runs/model/model.txt"),
         "loop": plot_loop(loop, margins, os.path.join(out, "loop_gain.png"),
-                          "OTA loop gain at tt, extracted core, runs/curves/loop_gain_tt.csv"),
+                          "OTA loop gain from the closed loop at tt, drawn strip, runs/curves/loop_gain_tt.csv"),
         "offset": plot_offset(samples, sigma, os.path.join(out, "offset.png"),
-                              f"HCG offset, {samples.size} mismatch samples at tt, extracted core\n"
+                              f"HCG offset, {samples.size} mismatch samples at tt, drawn strip\n"
                               "runs/mc/offset_samples.csv"),
     }
 
@@ -560,20 +740,108 @@ def write_datasheet(runs, out, root=ROOT):
         ["Row", "Limit", "Typical", "Worst", "Unit", "Where", "Status", "Source", "Record"],
         [[f"{line['about']} ({line['name']})", line["limit"], line["typical"], line["worst"], line["unit"],
           line["where"], line["status"], line["source"], line["record"]] for line in results])
-    size_table = markdown_table(
-        ["cell", "width (um)", "height (um)", "area (um2)"],
-        [[cell] + [f"{value:g}" for value in sizes[cell]] for cell in ("ota", "sc_net", "core")])
+    verdicts = markdown_table(["configuration", "verdict of `make signoff`, runs/signoff/"],
+                              [[f"signoff/{config}.toml", verdict(records, config)] for config in CONFIGS])
     noise_table = markdown_table(
         ["part", "transistors, tt (uVrms)", "model, tt (uVrms)"],
         [[label, f"{bench_noise[name]:.1f}" if name in bench_noise else "inside the two parts above",
           f"{model_figures[name]:.1f}"] for name, label in NOISE_PARTS])
-    verdicts = markdown_table(["configuration", "verdict of `make signoff`, runs/signoff/"],
-                              [[f"signoff/{config}.toml", verdict(records, config)] for config in CONFIGS])
+
+    # pins, from the bias block's levels at tt
+    tt_bias = bias["tt"]
+    tt_vdd = next(vdd for corner, vdd, _ in corners if corner == "tt")
+    line_levels = {"vbt": f"{tt_bias['vbt_v']:.2f} V", "vcn": f"vclamp + {tt_bias['vcn_rise_v']:.2f} V",
+                   "vcp": f"vdd - {tt_bias['vcp_drop_v']:.2f} V", "vbs": f"{tt_bias['vbs_v']:.2f} V",
+                   "vcs": f"{tt_bias['vcs_v']:.2f} V"}
+
+    # layout
+    strip_w, strip_h, strip_area = sizes["gr_column"]
+    size_table = markdown_table(
+        ["cell", "width (um)", "height (um)", "area (um2)"],
+        [[cell] + [f"{value:g}" for value in sizes[cell]] for cell in LAYOUT_CELLS])
+    coupling_table = markdown_table(
+        ["into", "all three neighbours' signals", "col", "out", "Cser plate (cser_b)", "inn", "ota"],
+        [[victim] + [f"{coupling[f'{victim}_from_{source}_ff']:.3g}" for source in COUPLING_SOURCES]
+         for victim in ("inn", "out")])
+    inn_coupling = coupling["inn_from_neighbours_ff"]
+    unit_area, mim_column, mim_array = mim_area(root)
+    itree = [bias[corner]["itree_ua"] for corner in corner_names]
+
+    # power and rails
+    tt_power = power["tt"]
+    share_sum = tt_power["column_uw"] + tt_power["bias_share_uw"]
+    if abs(share_sum - tt_power["power_uw"]) > 0.01 * tt_power["power_uw"]:
+        raise MeasureError(f"runs/corners/column.txt: column_uw and bias_share_uw add to {share_sum:.4g}, "
+                           f"not power_uw {tt_power['power_uw']:.4g}")
+    vdd_drop, vdd_drop_at = largest(power, "vdd_drop_mv")
+    vss_rise, vss_rise_at = largest(power, "vss_rise_mv")
+
+    # row noise and streaking against a tenth of the read noise
+    aim = bench_noise["hcg_noise_uv"] / 10
+    row_worst, row_at = largest(noise, "row_noise_uv")
+    streak_hcg, streak_hcg_at = largest(streak, "streak_hcg_uv", magnitude=True)
+    streak_lcg, streak_lcg_at = largest(streak, "streak_lcg_uv", magnitude=True)
+    line_table = markdown_table(
+        ["line", "largest step (mV)", "at", "settles within 1% (us)", "at"],
+        [[line, f"{largest(streak, f'peak_{line}_mv', magnitude=True)[0]:.3g}",
+          largest(streak, f"peak_{line}_mv", magnitude=True)[1],
+          f"{largest(streak, f'settle_{line}_us')[0]:.3g}", largest(streak, f"settle_{line}_us")[1]]
+         for line in LINES])
+
+    # wake
+    stated_us = deck_param(os.path.join(root, "benches", "wake.sp"), "t_wake") * 1e6
+    wake_worst, wake_at = largest(wake, "wake_us")
+    if wake_worst >= stated_us:
+        raise MeasureError(f"runs/array/wake.txt: wake_us {wake_worst:.4g} at {wake_at} is not within the "
+                           f"wake testbench's stated wake time of {stated_us:g} us")
+    wake_error, wake_error_at = largest(wake, "wake_read_error_mv", magnitude=True)
+    early, early_at = largest(wake, "early_read_drift_mv", magnitude=True)
+
+    # integration: room for vclamp in the row noise, and out's load
+    others = bench_noise["row_noise_uv"] ** 2 - bench_noise["row_vclamp_uv"] ** 2
+    room = np.sqrt(max(aim ** 2 - others, 0.0))
+    fifty_ff = ratio[0] * (1 + 50 / OUT_FF_PER_PERMILLE / 1000)
+    budget_ff = OUT_RATIO_BUDGET_PCT * 10 * OUT_FF_PER_PERMILLE
+
+    caveat_table, bias_caveat = reliability(records, root, bias, corners)
 
     text = TEMPLATE.format(
-        results=result_table, sizes=size_table, pitch=f"{pitch:g}", noise_table=noise_table,
+        results=result_table, verdicts=verdicts, noise_table=noise_table, sizes=size_table,
         timing=markdown_table(["step", "time (us)", "ph_rst", "ph_out", "ph_ls", "what happens"], timing),
-        verdicts=verdicts, pixel=f"{bench_noise['pixel_noise_uv']:.1f}",
+        sink=f"{tt_bias['sink_ua']:.2f}", tail=f"{tt_bias['tail_ua']:.2f}", tt_vdd=f"{tt_vdd:g}", **line_levels,
+        pitch=f"{pitch:g}", strip_height=f"{strip_h:g}", strip_area=f"{strip_area:g}",
+        tile_width=f"{sizes['gr_column_tile'][0]:g}",
+        bias_width=f"{sizes['bias'][0]:g}", bias_height=f"{sizes['bias'][1]:g}",
+        bias_area_mm2=f"{sizes['bias'][2] * 1e-6:.3f}", bias_area_share=f"{sizes['bias'][2] / ARRAY_COLUMNS:.0f}",
+        columns=ARRAY_COLUMNS, columns_less=ARRAY_COLUMNS - 1, itree=f"{bias['tt']['itree_ua']:.1f}", itree_low=f"{min(itree):.1f}",
+        itree_high=f"{max(itree):.1f}", itree_share=f"{bias['tt']['itree_ua'] / ARRAY_COLUMNS:.3f}",
+        coupling_table=coupling_table, inn_coupling=f"{inn_coupling:.3g}", coupling_aim=f"{COUPLING_AIM_FF:g}",
+        coupling_verdict="within" if inn_coupling <= COUPLING_AIM_FF else "over",
+        mim_count=sum(count for _, count in MIM_UNITS), unit_area=f"{unit_area:.2f}",
+        mim_parts=", ".join(f"{name} {count}" for name, count in MIM_UNITS),
+        mim_column=f"{mim_column:.0f}", mim_array=f"{mim_array:.2f}", mim_chip=f"{MIM_CHIP_MM2:g}",
+        mim_times=f"{mim_array / MIM_CHIP_MM2:.1f}",
+        power=f"{tt_power['power_uw']:.1f}", column_uw=f"{tt_power['column_uw']:.1f}",
+        share_uw=f"{tt_power['bias_share_uw']:.2f}", vdd_drop=f"{tt_power['vdd_drop_mv']:.2f}",
+        vss_rise=f"{tt_power['vss_rise_mv']:.2f}", vdd_drop_worst=f"{vdd_drop:.2f}", vdd_drop_at=vdd_drop_at,
+        vss_rise_worst=f"{vss_rise:.2f}", vss_rise_at=vss_rise_at,
+        hcg_noise=f"{bench_noise['hcg_noise_uv']:.1f}", aim=f"{aim:.1f}",
+        row=f"{bench_noise['row_noise_uv']:.1f}", row_aim=aim_text(bench_noise["row_noise_uv"], aim),
+        row_worst=f"{row_worst:.1f}", row_at=row_at, row_vbs=f"{bench_noise['row_vbs_uv']:.1f}",
+        row_rest=f"{bench_noise['row_rest_uv']:.1f}", row_vclamp=f"{bench_noise['row_vclamp_uv']:.1f}",
+        clamp_noise=f"{bench_noise['clamp_noise_uv']:.1f}", clamp_transfer=f"{bench_noise['clamp_transfer']:.2f}",
+        streak_hcg=f"{streak['tt']['streak_hcg_uv']:.1f}", streak_lcg=f"{streak['tt']['streak_lcg_uv']:.1f}",
+        streak_hcg_worst=f"{streak_hcg:.1f}", streak_hcg_at=streak_hcg_at, streak_hcg_aim=aim_text(streak_hcg, aim),
+        streak_lcg_worst=f"{streak_lcg:.1f}", streak_lcg_at=streak_lcg_at, streak_lcg_aim=aim_text(streak_lcg, aim),
+        line_table=line_table, stated=f"{stated_us:g}", wake_worst=f"{wake_worst:.0f}", wake_at=wake_at,
+        wake_error=f"{wake_error:.3f}", wake_error_at=wake_error_at, wake_error_col=f"{abs(wake_error) / 6 * 1e3:.0f}",
+        early=f"{early:.0f}", early_at=early_at,
+        room=f"{room:.1f}", clamp_gain=f"{CLAMP_BAND_GAIN:g}", clamp_limit=f"{room / CLAMP_BAND_GAIN:.1f}",
+        ratio=f"{ratio[0]:.4g}", out_ff=f"{OUT_FF_PER_PERMILLE:g}", fifty_ff=f"{fifty_ff:.2f}",
+        out_budget=f"{OUT_RATIO_BUDGET_PCT:g}", budget_ff=f"{budget_ff:.0f}",
+        caveat_table=caveat_table, bias_caveat=bias_caveat, rating=f"{RATING_V:g}",
+        top_vdd=f"{max(vdd for _, vdd, _ in corners):g}", mnl=f"{max(vdd for _, vdd, _ in corners) - 0.35:.2f}",
+        pixel=f"{bench_noise['pixel_noise_uv']:.1f}",
         dr=f"{model_figures['dr_db']:.1f}", full_scale=f"{model_figures['lcg_full_scale_ke']:.4g}",
         floor=f"{model_figures['hcg_floor_e']:.3g}", sigma=f"{sigma:.2f}", samples=samples.size,
         **{name: os.path.basename(path) for name, path in plots.items()})
@@ -590,7 +858,7 @@ TEMPLATE = """\
 
 growrange-column is one column of a double-sampling readout for a lateral-overflow (LOFIC) image sensor, on IHP SG13G2 with sg13_hv MOS devices and cap_cmim capacitors. One OTA and one capacitor network read both conversion gains of the pixel. At high conversion gain (HCG) the column is a switched-capacitor amplifier of gain 6.0 into the ADC's 0.5 pF sampling capacitor. At low conversion gain (LCG) the OTA only clamps that capacitor to vclamp, and a series capacitor Cser and the ADC's capacitor divide the column signal by 0.6 onto it. The two gains are 10 apart and both reads leave `out` above vclamp, so the ADC sees one polarity.
 
-Every figure below names the record it comes from and whether it was computed by the Python model, on the schematic, or with ota and sc_net extracted from their drawn layout ("extracted core", with col_sink and bias as schematics with estimated wire loads). Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
+The column is drawn as one strip, gr_column, {pitch} um wide, that abuts into an array of {columns} columns. One bias block at the array's end drives the bias lines of every column. Every figure below names the record it comes from and whether it was computed by the Python model or on the drawn strip, which is gr_column extracted flat with its wiring and every cell drawn and extracted. Each testbench lane holds the bias block, the column under test at the far end of the bias lines and in the middle of the rails, the load and current of the other {columns_less} columns, and the rails' resistance. Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
 
 ```
                                             ph_rst
@@ -602,22 +870,35 @@ Every figure below names the record it comes from and whether it was computed by
      col_sink                           |  +  (vclamp)                ph_out  |
          |                                                                    |
    col --+---/ ---+----------------------||-----------------------------------+
-          ph_ls   |          Cser 15 units and a 0.3-unit trim        ADC capacitor,
+          ph_ls   |            Cser 15 units and a trim           ADC capacitor,
                   +-- plate reset to vss (ph_rst and not ph_ls)       10 units
 ```
 
 ## Pins
 
-| pin | direction | level | use |
+The strip's ports are rails that cross it at fixed heights, apart from col at its top edge and out at its bottom edge. Neighbouring strips join every rail by abutment.
+
+| gr_column pin | direction | level | use |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | one analog supply |
-| col | input | 0.35 V to vdd - 1.3 V | pixel column line, loaded by the 3.1 uA sink inside |
-| out | output | vclamp to vclamp + 0.84 V | the ADC's sampling capacitor, which must be 10 units of the array's cap_cmim |
+| col | input, top edge | 0.35 V to vdd - 1.3 V | pixel column line, loaded by the column's own sink of {sink} uA at tt |
+| out | output, bottom edge | vclamp to vclamp + 0.84 V | the ADC's sampling capacitor, which must be 10 units of the array's cap_cmim |
 | vclamp | input | 1.30 V | OTA reference and clamp level, from the chip's reference buffer |
-| ibias | input | 1.0 uA into the pin | reference current of the bias tree |
+| vbt, vcn, vcp, vbs, vcs | input | from the bias block | bias lines shared by the array |
 | ph_rst, ph_out, ph_ls | input | vss or vdd | switch phases, high closes the switch |
 
-The ADC's capacitor is part of the LCG divider, so it must be drawn from the same MIM units as the array, which makes the cap corners cancel in the gain ratio.
+| bias pin | direction | level at tt ({tt_vdd} V) | use |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V, 0 V | the same supply as the columns |
+| ibias | input | 1.0 uA into the pin | reference current of the mirror tree |
+| vclamp | input | 1.30 V | the columns' vclamp, which the OTA replica follows so that vcn tracks it |
+| vbt | output | {vbt} | OTA tail, {tail} uA a column at tt |
+| vcn | output | {vcn} | OTA NMOS cascode |
+| vcp | output | {vcp} | OTA PMOS load and cascode |
+| vbs | output | {vbs} | sink gate, through the block's filter |
+| vcs | output | {vcs} | sink cascode |
+
+The line levels and the sink and tail currents are those of the bias_dc testbench at tt (runs/corners/bias_dc.txt), with one sink and one tail on the lines.
 
 ## Operating range
 
@@ -628,8 +909,13 @@ The ADC's capacitor is part of the LCG divider, so it must be drawn from the sam
 | column input | 0.35 V to vdd - 1.3 V, as in the pin table |
 | HCG input span | 0.14 V of column step for 0.84 V at `out` |
 | LCG input span | 1.3 V of column step |
+| first line after supply-up | {stated} us or later |
 
-The thick-oxide devices are rated for 3.3 V between any two terminals, and the top of the supply range is 3.6 V. The inverters and switches of sc_net see the full supply, so they are overstressed by 0.3 V at 3.6 V. Their lifetime there has not been simulated or checked, and a sensor that runs at the top of the range must take that as a reliability risk.
+The thick-oxide devices are rated for {rating} V between any two terminals, and the top of the supply range is {top_vdd} V. The devices below see the full supply across a pair of their terminals, so they are overstressed by up to 0.3 V at {top_vdd} V. Their lifetime there has not been simulated or checked, and a sensor that runs at the top of the range must take that as a reliability risk.
+
+{caveat_table}
+
+A switch with its gate at vdd and its body at vss also has the full supply from gate to body, but while its channel is on, its oxide carries the gate-to-channel voltage. MNL closes with its gate at vdd while col can be as low as 0.35 V, which is {mnl} V at {top_vdd} V and just within the rating. {bias_caveat}
 
 ## Readout sequence
 
@@ -641,7 +927,7 @@ The ADC samples `out` at the two sample instants. The reset level is stored on C
 
 ![readout sequence]({sequence})
 
-The picture shows the whole sequence on the extracted core at tt for two signal levels, lane a near dark and lane b near full scale.
+The picture shows the whole sequence on the drawn strip at tt for two signal levels, lane a near dark and lane b near full scale.
 
 ## Results
 
@@ -649,19 +935,19 @@ The picture shows the whole sequence on the extracted core at tt for two signal 
 
 {results}
 
-The column's configuration simulates ota and sc_net from their extracted layout and col_sink and bias as schematics ("extracted core" above). signoff's own table in runs/signoff/ calls those rows "on the schematic", because two of the four cells have no layout. "Typical" is the value at tt (for the LCG rows, tt at 3.0 V and 0 C). "Worst" and "Where" are signoff's worst over the row's corners. A row read in every mismatch sample gives its spread as typical. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink. The model's own figures beside the transistors' are in runs/model/comparison.md.
+"Drawn strip" rows come from the column's and the strip's configurations, which simulate gr_column extracted with every cell drawn. "Extracted" rows come from a block's own configuration with that block extracted. "Typical" is the value at tt (for the LCG rows, tt at 3.0 V and 0 C). "Worst" and "Where" are signoff's worst over the row's corners. A row read in every mismatch sample gives its spread as typical. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink. The model's own figures beside the transistors' are in runs/model/comparison.md.
 
 ## Transfer and linearity
 
 ![HCG and LCG transfer and INL]({transfer})
 
-The grey curves are the model's transfer and INL over the full span at tt. The markers are the levels of the hcg_linearity and lcg_linearity testbenches on the extracted core. Their INL is each level's distance from the best straight line through the levels of the required span (0.145 V at HCG, 1.32 V at LCG), in percent of that span's output, so the largest marker is the bench's inl_pct. The HCG levels past the span show where `out` reaches its top rail, and the LCG levels past the span show where the column reaches its bottom.
+The grey curves are the model's transfer and INL over the full span at tt. The markers are the levels of the hcg_linearity and lcg_linearity testbenches on the drawn strip. Their INL is each level's distance from the best straight line through the levels of the required span (0.145 V at HCG, 1.32 V at LCG), in percent of that span's output, so the largest marker is the bench's inl_pct. The HCG levels past the span show where `out` reaches its top rail, and the LCG levels past the span show where the column reaches its bottom.
 
 ## Settling
 
 ![HCG settling]({settling})
 
-A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, on the extracted core. The lower plot is the distance of `out` from its final value, and the marked time is the hcg_settle figure of the sign-off run.
+A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, on the drawn strip. The lower plot is the distance of `out` from its final value, and the marked time is the hcg_settle figure of the sign-off run.
 
 ## Noise
 
@@ -669,31 +955,77 @@ A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, 
 
 {noise_table}
 
-The transistor figures are the noise testbench's estimate at tt on the extracted core (runs/corners/noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise and the column sink, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is {pixel} uVrms at col, double sampled.
+The transistor figures are the noise testbench's estimate at tt on the drawn strip (runs/corners/noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise, the column sink and the bias block, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is {pixel} uVrms at col, double sampled.
 
 From the model at tt, the dynamic range is {dr} dB with pixel conversion gains of 160 and 10 uV/e-, from an HCG noise floor of {floor} e- to an LCG full scale of {full_scale} ke-.
+
+## Row noise and streaking
+
+The bias block and its lines are shared by every column of the array, so their noise and any disturbance on them appear on a whole row at once. We aim to keep both within a tenth of the HCG read noise, {aim} uV at tt.
+
+| figure at tt, referred to col | uV | record |
+|---|---|---|
+| HCG read noise (hcg_noise_uv) | {hcg_noise} | runs/corners/noise.txt |
+| row noise (row_noise_uv) | {row} | runs/corners/noise.txt |
+| its part from vbs (row_vbs_uv) | {row_vbs} | runs/corners/noise.txt |
+| its part from every line but vbs (row_rest_uv) | {row_rest} | runs/corners/noise.txt |
+| its part from vclamp (row_vclamp_uv) | {row_vclamp} | runs/corners/noise.txt |
+| dark column's HCG read with the other columns at full scale (streak_hcg_uv) | {streak_hcg} | runs/array/streak.txt |
+| the same at LCG (streak_lcg_uv) | {streak_lcg} | runs/array/streak.txt |
+
+Row noise is the part of hcg_noise that goes away when the bias lines and vclamp are held quiet at the column. At tt it is {row} uVrms, {row_aim}, and its worst is {row_worst} uVrms at {row_at}. Most of it is vclamp, whose own noise at the column is {clamp_noise} uVrms double sampled from 10 Hz to 1 GHz (clamp_noise_uv), of which the column passes {clamp_transfer} to the input (clamp_transfer). The testbench drives vclamp from 1 kohm, so this part belongs to the reference as much as to the column (see the integration requirements).
+
+Streaking is the shift of a dark column's read when the other {columns_less} columns of the row read full scale. Its worst is {streak_hcg_worst} uV at {streak_hcg_at} at HCG, {streak_hcg_aim}, and {streak_lcg_worst} uV at {streak_lcg_at} at LCG, {streak_lcg_aim}. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the four corners (runs/array/streak.txt).
+
+{line_table}
+
+## Power-up
+
+The vbs filter has a time constant of about 20 us, so the first line must not be read before {stated} us after supply-up, the wake testbench's stated wake time. The wake testbench ramps the supply and the reference current over 1 us. Every bias line, the sink current and the OTA current are within 1% of their level by {wake_worst} us at worst ({wake_at}, wake_us in runs/array/wake.txt). A dark HCG read at the stated wake time differs from the same read in steady state by at most {wake_error} mV at `out` ({wake_error_at}), which is about {wake_error_col} uV at col. A read 20 us after supply-up drifts by up to {early} mV ({early_at}).
 
 ## Stability
 
 ![loop gain]({loop})
 
-The OTA's loop gain by Tian's two injections at its inverting input, at tt on the extracted core, in the HCG amplify configuration and in unity-gain reset at the lightest load of the sequence (the LCG read after ph_out opens). The phase margins in the legend are the sign-off run's figures at tt.
+The OTA's loop gain at tt on the drawn strip, taken from the closed loop as v(inn) / (v(inp) - v(inn)) with the AC drive on the strip's vclamp, in the HCG amplify configuration and in unity-gain reset at the lightest load of the sequence (the LCG read after ph_out opens). This leaves out the input pair's reverse transmission and its common-mode gain, so it reads slightly optimistic, by under 2 degrees of phase margin where both methods were compared. The phase margins in the legend are the sign-off run's figures at tt.
 
 ## Offset
 
 ![offset histogram]({offset})
 
-The HCG output offset after double sampling, without trim, over {samples} fixed-seed mismatch samples at tt on the extracted core (`make mc`, runs/mc/). Its sigma is {sigma} mV.
+The HCG output offset after double sampling, without trim, over {samples} fixed-seed mismatch samples at tt on the drawn strip (`make mc`, runs/mc/). Its sigma is {sigma} mV.
+
+## Power
+
+At tt a column takes {power} uW (power_uw in runs/corners/column.txt), averaged over the readout sequence. Of that, {column_uw} uW is the column's own supply current, which is the OTA and the sink (column_uw), and {share_uw} uW is its share of the bias block, which is 1/{columns} of the block's supply current with its reference mirror (bias_share_uw). The phase drivers' CV^2 f is left out.
+
+The rails carry the array's current from both ends. At the column under test the drop is {vdd_drop} mV on vdd and the rise {vss_rise} mV on vss at tt, and at worst {vdd_drop_worst} mV ({vdd_drop_at}) and {vss_rise_worst} mV ({vss_rise_at}) (vdd_drop_mv and vss_rise_mv in runs/corners/column.txt).
 
 ## Layout
 
-![core](core.png)
+![strip](strip.png)
 
-The core is ota and sc_net from `make layout`, the network placed above the OTA. Its width is the column pitch, {pitch} um. Area and pitch gate no row.
+![tile of three strips](tile.png)
+
+A column is the strip gr_column, {pitch} um wide (the column pitch) and {strip_height} um tall, which makes {strip_area} um2. It stacks col_sink, sc_net and ota from the top. The tile gr_column_tile is three abutted strips, {tile_width} um wide, for DRC, LVS and the neighbour coupling. The bias block is a cell of its own, {bias_width} by {bias_height} um ({bias_area_mm2} mm2, {bias_area_share} um2 a column over {columns} columns), placed once at the array's end. Its supply current is {itree} uA at tt and {itree_low} to {itree_high} uA over the four corners (itree_ua in runs/corners/bias_dc.txt), which is {itree_share} uA a column. Sizes are from runs/layout/sizes.txt, and area and pitch gate no row.
 
 {sizes}
 
-The wiring between the two cells in the core is not drawn yet. The simulations join them as nets, so that wire is not in any figure above.
+The coupling into the middle strip of the tile from its two neighbours' nets is below, in fF (runs/layout/tile_coupling.txt, from the extracted tile). We aim for at most {coupling_aim} fF into inn from the neighbours' col, out and Cser plates together, and the tile gives {inn_coupling} fF, {coupling_verdict} that aim.
+
+{coupling_table}
+
+Each strip carries a vss shield of TopMetal1 along its right edge only, so two abutted strips share one shield. The leftmost strip of an array has no neighbour on its left, and the array's end cap must draw a vss TopMetal1 line along that strip's left edge over the capacitor stack.
+
+A column holds {mim_count} MIM units of {unit_area} um2 ({mim_parts}) and the trim of Cser, which is {mim_column} um2 with the ADC's capacitor. Over {columns} columns that is {mim_array} mm2, {mim_times} times the kit's recommended total of {mim_chip} mm2 a chip (rule MIM.gR).
+
+## Integration requirements
+
+**vclamp.** The reference that drives vclamp must keep its noise at the column within about {clamp_limit} uVrms in the double-sampling band. With the other lines' part of the row noise at tt, {room} uV is left for vclamp if the row noise is to stay within a tenth of the read noise, and vclamp reaches the input at about 1.1 to 1.3 per volt in that band. We take {clamp_gain}, the reset sample's figure at 10 kHz with the cells extracted, from the note "Noise testbench on the strip, and the row noise of the shared bias". The testbenches drive vclamp through 1 kohm and 225 ohm of array line, with the other columns' gates on it. The streaking figures above hold at that source impedance, so a reference with a higher impedance must be checked again.
+
+**ADC capacitor.** The ADC's sampling capacitor is part of the LCG divider. It must be 10 units of the array's own cap_cmim, so that the cap corners cancel in the gain ratio.
+
+**Load on out.** Any capacitance on `out` beyond the 10 ADC units adds to the divider and lowers the LCG gain. About {out_ff} fF moves the gain ratio by 0.1 % (the note "Cser trim of the strip-pitch network"), so 50 fF would move it from {ratio} (tt, runs/signoff/column.values.csv) to about {fifty_ff}. The ratio budget for untracked parasitics is {out_budget} %, about {budget_ff} fF, so the ADC's input wiring must stay within a few fF.
 """
 
 

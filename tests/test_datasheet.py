@@ -45,9 +45,25 @@ def test_datasheet_from_stand_in_records(runs, tmp_path):
     assert rows["model_gain"][3] == "0.15"
     assert rows["model_gain"][7] == "model"
     assert rows["dynamic_range"][3] == "109.1"
-    assert rows["hcg_settle"][7] == "extracted core"
+    assert rows["hcg_settle"][7] == "drawn strip"
+    assert rows["strip_ratio"][7] == "drawn strip"
+    assert rows["sink_settle"][7] == "extracted"
     assert rows["ota_stability"][7] == "extracted"
     assert "109.1 dB" in text
+    assert "extracted core" not in text and "core.png" not in text
+
+    # figures of the stand-in corner records
+    assert "sink of 3.95 uA at tt" in text
+    assert "30.0 uW" in text and "28.0 uW" in text and "2.00 uW" in text
+    assert "1.75 mV (ff_cold)" in text
+    assert "13.0 uVrms, 44% over its aim of 9.0 uV" in text
+    assert "-9.0 uV at ss_cold at LCG" in text
+    assert "by 220 us at worst (ss_cold" in text
+    assert "before 400 us after supply-up" in text
+    assert "400.0 uA at tt and 370.0 to 440.0 uA" in text and "2.500 uA a column" in text
+    assert "tile gives 0.2 fF, within that aim" in text
+    assert "the lowest line is vbs at 0.55 V, so MPSC carries at most 3.05 V" in text
+    assert "v(inn) / (v(inp) - v(inn))" in text and "Tian" not in text
     assert len(plots) == 6
     for plot in plots:
         assert 0 < os.path.getsize(plot) <= datasheet.PNG_LIMIT
@@ -56,6 +72,9 @@ def test_datasheet_from_stand_in_records(runs, tmp_path):
 @pytest.mark.parametrize("record", [
     "model/model.md", "model/model.txt", "model/model_hcg.csv", "model/comparison.md", "signoff/column.table.md",
     "signoff/ota.verdict.txt", "curves/settle_ss_hot.csv", "mc/offset_samples.csv", "layout/sizes.txt",
+    "signoff/gr_column.table.md", "signoff/col_sink.values.csv", "signoff/bias.verdict.txt",
+    "layout/tile_coupling.txt", "corners/noise.txt", "corners/column.txt", "corners/bias_dc.txt",
+    "array/streak.txt", "array/wake.txt",
 ])
 def test_missing_record_fails(runs, tmp_path, record):
     os.remove(runs / record)
@@ -71,7 +90,22 @@ def test_missing_record_fails(runs, tmp_path, record):
     ("curves/loop_gain_tt.csv", "\n100,", "\nhundred,"),
     ("signoff/column.values.csv", "row,where,value", "row,corner,value"),
     ("signoff/sc_net.verdict.txt", "SIGNOFF", "signed"),
-    ("layout/sizes.txt", "core: width", "core width"),
+    ("layout/sizes.txt", "gr_column: width", "gr_column width"),
+    ("layout/sizes.txt", ", column pitch 8.00 um", ""),
+    ("layout/sizes.txt", "col_sink: 8.00 x 30.00 um", "col_sink: 8.00 by 30.00 um"),
+    ("layout/tile_coupling.txt", "inn_from_neighbours_ff = 0.2", "inn_from_neighbours_ff = low"),
+    ("layout/tile_coupling.txt", "out_from_ota_ff", "out_from_vdd_ff"),
+    ("corners/noise.txt", "row_noise_uv=13.0", "row_noise_uv=high"),
+    ("corners/noise.txt", "noise ff_cold:", "noise ff_hot:"),
+    ("corners/column.txt", "bias_share_uw=2.0,", ""),
+    ("corners/column.txt", "column_uw=28.0", "column_uw=20.0"),
+    ("corners/bias_dc.txt", "itree_ua=400.0", "itree_ua="),
+    ("array/streak.txt", "streak_lcg_uv=7.0", "streak_lcg=7.0"),
+    ("array/streak.txt", "settle_vclamp_us", "settle_vref_us"),
+    ("array/wake.txt", "wake_us=220", "wake_us=450"),
+    ("array/wake.txt", "wake ss_hot:", "wake ss_hot"),
+    ("signoff/bias.values.csv", "row,where,value", "row,where,figure"),
+    ("signoff/gr_column.verdict.txt", "SIGNOFF", "signed"),
     ("curves/sequence_events_tt.csv", "LCG clamp", "LCG hold"),
 ])
 def test_garbled_record_fails(runs, tmp_path, record, old, new):
@@ -149,3 +183,46 @@ def test_corner_figures_of_a_bench_line():
 def test_level_labels_name_the_rows_supply():
     assert datasheet.level_label("lcg_levels_ss_cold_temp_0_vdd_3.0.csv") == "transistors, ss_cold at 3.0 V and 0 C"
     assert datasheet.level_label("hcg_levels_tt.csv") == "transistors, tt"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_takes_the_worst_corner_in_either_order(order):
+    table = dict(list({"tt": {"shift": 4.0}, "ss_hot": {"shift": -9.0}, "ff_cold": {"shift": 6.0}}.items())[::order])
+    assert datasheet.largest(table, "shift") == (6.0, "ff_cold")
+    assert datasheet.largest(table, "shift", magnitude=True) == (-9.0, "ss_hot")
+
+
+def test_sizes_in_both_forms_of_the_layout_scripts(tmp_path):
+    runs = tmp_path / "runs"
+    (runs / "layout").mkdir(parents=True)
+    lines = [f"{cell}: 8.00 x 10.00 um, 80.0 um2" for cell in datasheet.LAYOUT_CELLS if cell != "gr_column"]
+    lines.append("gr_column: width 8.00 um, height 661.47 um, area 5292 um2, column pitch 8.00 um")
+    (runs / "layout" / "sizes.txt").write_text("\n".join(lines) + "\n")
+    sizes, pitch = datasheet.layout_sizes(datasheet.Records(str(runs)))
+    assert sizes["gr_column"] == (8.0, 661.47, 5292.0)
+    assert sizes["bias"] == (8.0, 10.0, 80.0)
+    assert pitch == 8.0
+
+
+def test_mim_area_of_a_strip():
+    unit, column, array = datasheet.mim_area()
+    assert unit == pytest.approx(3.6 * 9.2)
+    assert column > 58 * unit
+    assert array == pytest.approx(column * 160e-6)
+    assert 0.25 < array < 0.4
+
+
+def test_deck_param_reads_the_suffix(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param t_ramp=1u\n.param t_wake=400u\n")
+    assert datasheet.deck_param(str(deck), "t_wake") == pytest.approx(400e-6)
+    with pytest.raises(MeasureError):
+        datasheet.deck_param(str(deck), "t_first")
+
+
+def test_reliability_names_only_instances_of_the_schematics():
+    for cell in ("sc_net", "bias"):
+        assert datasheet.instances(os.path.join(ROOT, "xschem", f"{cell}.sch"))
+    names = datasheet.instances(os.path.join(ROOT, "xschem", "sc_net.sch"))
+    for instances, _, _ in datasheet.SC_NET_FULL_SUPPLY:
+        assert set(instances.split(", ")) <= names
