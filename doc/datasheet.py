@@ -480,17 +480,21 @@ NOISE_PARTS = [
 ]
 
 
+# row noise is part of the total and has no model figure
+PLOTTED_NOISE = NOISE_PARTS + [("row_noise_uv", "row, in total")]
+
+
 def plot_noise(bench, model, path, title):
     figure, axis = plt.subplots(figsize=(7, 3.4))
-    positions = np.arange(len(NOISE_PARTS))
+    positions = np.arange(len(PLOTTED_NOISE))
     for shift, (label, parts, color) in zip((-0.2, 0.2), (("transistors, .noise estimate", bench, "tab:blue"),
                                                            ("model", model, "tab:orange"))):
-        heights = [parts.get(name, np.nan) for name, _ in NOISE_PARTS]
+        heights = [parts.get(name, np.nan) for name, _ in PLOTTED_NOISE]
         axis.bar(positions + shift, heights, 0.38, label=label, color=color)
         for x, height in zip(positions + shift, heights):
             if np.isfinite(height):
                 axis.text(x, height, f"{height:.0f}", ha="center", va="bottom", fontsize=7)
-    axis.set_xticks(positions, [label for _, label in NOISE_PARTS], fontsize=8)
+    axis.set_xticks(positions, [label for _, label in PLOTTED_NOISE], fontsize=8)
     axis.set_ylabel("uVrms at col")
     axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7)
@@ -618,7 +622,7 @@ def aim_text(value, aim):
     return f"{abs(value) / aim - 1:.0%} over its aim of {aim:.1f} uV"
 
 
-def reliability(records, root, bias, corners):
+def reliability(root, bias, corners):
     """Rows of the devices at the full supply, and the bias block's sentence, from the schematics and bias_dc."""
     sc_net = instances(os.path.join(root, "xschem", "sc_net.sch"))
     rows = []
@@ -803,7 +807,7 @@ def write_datasheet(runs, out, root=ROOT):
     fifty_ff = ratio[0] * (1 + 50 / OUT_FF_PER_PERMILLE / 1000)
     budget_ff = OUT_RATIO_BUDGET_PCT * 10 * OUT_FF_PER_PERMILLE
 
-    caveat_table, bias_caveat = reliability(records, root, bias, corners)
+    caveat_table, bias_caveat = reliability(root, bias, corners)
 
     text = TEMPLATE.format(
         results=result_table, verdicts=verdicts, noise_table=noise_table, sizes=size_table,
