@@ -7,7 +7,7 @@ CELLS := col_sink ota sc_net bias
 STRIP_CELLS := col_sink sc_net ota
 LAYOUT_CELLS := $(CELLS)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/gr_column.spice build/netlist/gr_column_tile.spice
-BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload headroom
+BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload headroom bias_dc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
 # benches that probe a net inside a cell of the strip by its extracted name
@@ -25,7 +25,7 @@ JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners schematic mc model model-fault signoff layout pex curves datasheet clean
+.PHONY: all netlist typ test corners schematic mc model model-fault signoff layout pex curves array datasheet clean
 
 all: netlist
 
@@ -76,6 +76,14 @@ corners: netlist layout
 	  for corner in $(CROSSINGS); do \
 	    signoff sim runs/crossings/crossings.toml $$bench --corner $$corner >> runs/crossings/$$bench.txt 2>&1 || status=1; \
 	  done; \
+	done; exit $${status:-0}
+
+# the shared bias across the array: streaking and the wake from power-up at every corner,
+# recorded in runs/array/
+array: netlist layout
+	@mkdir -p runs/array
+	@for bench in streak wake; do \
+	  signoff sim $(CONFIG) $$bench --samples 0 -j $(JOBS) > runs/array/$$bench.txt 2>&1 || status=1; \
 	done; exit $${status:-0}
 
 # only the runs that the datasheet's curves need, each at its corner, recorded in runs/curves/
