@@ -298,15 +298,40 @@ def spec_corners(root=ROOT):
         raise MeasureError(str(error)) from None
 
 
-def corner_record(records, folder, bench, names, corners):
-    """{corner: {name: value}} of a signoff sim output, which must give every name at every corner."""
+def corner_record(records, folder, bench, names, corners, failed=None):
+    """{corner: {name: value}} of a signoff sim output, which must give every name at every corner.
+
+    With failed given, a corner whose run gave no figures is left out and its message is
+    put in failed by corner, but at least one corner must have run.
+    """
     path = records.path(folder, f"{bench}.txt")
     text = records.text(folder, f"{bench}.txt")
+    if failed is not None:
+        kept = []
+        for line in text.splitlines():
+            match = re.match(r"^" + bench + r" (\w+)[^:]*: (.*)$", line.strip())
+            if match and match.group(1) in corners and not re.match(r"^\w+=", match.group(2)):
+                failed[match.group(1)] = match.group(2).split("; see ")[0]
+                continue
+            kept.append(line)
+        text = "\n".join(kept)
+        corners = [corner for corner in corners if corner not in failed]
+        if not corners:
+            raise MeasureError(f"{path}: {bench} gave figures at no corner")
     table = {}
     for corner in corners:
         figures = corner_figures(text, bench, corner, path)
         table[corner] = dict(zip(names, need(figures, names, path)))
     return table
+
+
+def streak_failure_text(failed):
+    """The sentence that names the corners where the streaking testbench gave no figure."""
+    if not failed:
+        return ""
+    parts = "; ".join(f"at {corner}, {message}" for corner, message in sorted(failed.items()))
+    return (f" The testbench gave no figure {parts}. Its worst figures are therefore taken over the other "
+            "corners, and that corner is not covered.")
 
 
 def largest(table, name, magnitude=False):
@@ -670,7 +695,8 @@ def write_datasheet(runs, out, root=ROOT):
     noise = corner_record(records, "corners", "noise", NOISE_NAMES, corner_names)
     power = corner_record(records, "corners", "column", POWER_NAMES, corner_names)
     bias = corner_record(records, "corners", "bias_dc", BIAS_NAMES, corner_names)
-    streak = corner_record(records, "array", "streak", STREAK_NAMES, corner_names)
+    streak_failed = {}
+    streak = corner_record(records, "array", "streak", STREAK_NAMES, corner_names, streak_failed)
     wake = corner_record(records, "array", "wake", WAKE_NAMES, corner_names)
 
     # curves and their figures
@@ -837,7 +863,7 @@ def write_datasheet(runs, out, root=ROOT):
         streak_hcg=f"{streak['tt']['streak_hcg_uv']:.1f}", streak_lcg=f"{streak['tt']['streak_lcg_uv']:.1f}",
         streak_hcg_worst=f"{streak_hcg:.1f}", streak_hcg_at=streak_hcg_at, streak_hcg_aim=aim_text(streak_hcg, aim),
         streak_lcg_worst=f"{streak_lcg:.1f}", streak_lcg_at=streak_lcg_at, streak_lcg_aim=aim_text(streak_lcg, aim),
-        line_table=line_table, stated=f"{stated_us:g}", wake_worst=f"{wake_worst:.0f}", wake_at=wake_at,
+        streak_failed=streak_failure_text(streak_failed), line_table=line_table, stated=f"{stated_us:g}", wake_worst=f"{wake_worst:.0f}", wake_at=wake_at,
         wake_error=f"{wake_error:.3f}", wake_error_at=wake_error_at, wake_error_col=f"{abs(wake_error) / 6 * 1e3:.0f}",
         early=f"{early:.0f}", early_at=early_at,
         room=f"{room:.1f}", clamp_gain=f"{CLAMP_BAND_GAIN:g}", clamp_limit=f"{room / CLAMP_BAND_GAIN:.1f}",
@@ -979,7 +1005,7 @@ The bias block and its lines are shared by every column of the array, so their n
 
 Row noise is the part of hcg_noise that goes away when the bias lines and vclamp are held quiet at the column. At tt it is {row} uVrms, {row_aim}, and its worst is {row_worst} uVrms at {row_at}. Most of it is vclamp, whose own noise at the column is {clamp_noise} uVrms double sampled from 10 Hz to 1 GHz (clamp_noise_uv), of which the column passes {clamp_transfer} to the input (clamp_transfer). The testbench drives vclamp from 1 kohm, so this part belongs to the reference as much as to the column (see the integration requirements).
 
-Streaking is the shift of a dark column's read when the other {columns_less} columns of the row read full scale. Its worst is {streak_hcg_worst} uV at {streak_hcg_at} at HCG, {streak_hcg_aim}, and {streak_lcg_worst} uV at {streak_lcg_at} at LCG, {streak_lcg_aim}. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the four corners (runs/array/streak.txt).
+Streaking is the shift of a dark column's read when the other {columns_less} columns of the row read full scale. Its worst is {streak_hcg_worst} uV at {streak_hcg_at} at HCG, {streak_hcg_aim}, and {streak_lcg_worst} uV at {streak_lcg_at} at LCG, {streak_lcg_aim}. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the corners (runs/array/streak.txt).{streak_failed}
 
 {line_table}
 

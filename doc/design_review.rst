@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of growrange-column was reviewed before design work by reviewers who had only the specification, the plan and the locked limits, and it was fixed for what they found. A second reading of the plan and the specification later added three cases (R1 to R3 below), which were checked against the built column. A review of the landed column later added R4 to R12. Each row names the test or run that covers it. Every run named here is part of ``signoff run signoff/column.toml`` in CI, with ota and sc_net extracted from their layout and col_sink and bias as schematics with estimated wire loads, unless the row says otherwise.
+The plan of growrange-column was reviewed before design work by reviewers who had only the specification, the plan and the locked limits, and it was fixed for what they found. A second reading of the plan and the specification later added three cases (R1 to R3 below), which were checked against the built column. A review of the landed column later added R4 to R12, and the review of the plan for a strip at the sensor's pitch with the bias shared by the array added S1 to S4 and R13 to R17. Each row names the test or run that covers it. Rows up to R12 were judged on the first core (ota and sc_net drawn, col_sink and bias schematics); from S1 on every run simulates the drawn strip and bias block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +113,48 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
      - The col_sink_dc bench now uses 31 kohm, and the sink's note and the bias filter's comment give the corrected figures.
      - ``col_sink_dc`` block bench, about 62 uV at tt. The noise bench was never affected, because it takes the follower's resistance from its own AC run.
 
+   * - S1
+     - A bright row streaks the dark columns: 159 columns step col together, couple into the shared vcs and vbs, and a line held by one column's branch recovers in 10 to 20 us, so the dark read moves by about 0.8 mV at out.
+     - serious
+     - The bias block's branches are sized for the array (15 to 30 uA each, 108 uA in all), each strip decouples vcs, vcn and vcp with one MIM unit, and the sink's bottom device has about 0.1 V of saturation margin. The drawn sink first coupled col into vbs by 0.18 fF, which made the LCG streak 0.7 mV; vbs now crosses col on Metal4 over a vss patch.
+     - ``streak`` bench (one instance carries 159 columns' currents, capacitive ones included, through current-controlled sources), runs/array/streak.txt. The HCG streak meets its aim of a tenth of hcg_noise, the LCG streak and the 0.2 us line settling do not, and both stand in signoff/pending with their attempts.
+   * - S2
+     - The first lines after power-up are read with the bias unsettled, because one column's branch currents charge the array's lines.
+     - serious
+     - Every line has an array-sized branch and settles within about 2.6 us of supply-up. vbs is filtered hard for row noise and takes about 150 to 220 us, so the array is read from a stated wake time of 400 us.
+     - ``wake`` bench, runs/array/wake.txt: wake_us at every corner, and the drift of a dark HCG read at 400 us against the same read in steady state. The cause of the first core's +2.17 mV at ss_cold was not traced and stands in signoff/pending.
+   * - S3
+     - Row noise is three to four times its aim, because the vbs filter's corner sits under the double-sampling band and vclamp's noise has no budget.
+     - serious
+     - The vbs filter is about 0.31 Mohm of rhigh into 49 pF of MIM (corner 9.6 to 19 kHz by bias_dc) and returns to the sinks' vss rail. vclamp's noise in the double-sampling band is an integration requirement in the datasheet.
+     - ``noise`` bench, row_noise_uv with its vbs and vclamp parts, runs/corners/noise.txt. The block's own lines give about 7 uV; with vclamp's 1 kohm source line the row is 14.4 uV at tt, over its aim, and stands in signoff/pending.
+   * - S4
+     - Far columns lose current to the drop on the supply rails.
+     - serious
+     - vdd and vss cross the strip as 3.0 um of TopMetal2, fed from both ends. The lane puts the column under test in the middle of the rails and at the far end of the bias lines, with the other 159 columns' current in the rails.
+     - Every bench on the lane. The column bench prints vdd_drop_mv and vss_rise_mv, at most 0.52 mV and 0.95 mV (runs/corners/column.txt), against an aim of 3 mV.
+   * - R13
+     - The first core was 29.6 um wide and could not abut: inn's feed started at one edge and out's ended at the other, and its bias tree with a 48 um filter MIM sat in every column.
+     - serious
+     - The column is one strip of 8.0 um (col_sink, sc_net and ota stacked, doc/strip.md) with rails at fixed heights and vss lines at both edges, and the bias block is drawn once for the array.
+     - ``signoff run signoff/gr_column.toml``: DRC and LVS of the strip and of a tile of three abutted strips, the LEF check and the gain ratio on the strip alone. The neighbours put 0.15 fF into inn and 1.0 fF into out (runs/layout/tile_coupling.txt), after a TopMetal1 shield at each strip's right edge cut 19 fF and 12 fF.
+   * - R14
+     - The wires between ota and sc_net were not drawn, and the long buses of a narrow stack load the OTA and the column. The first strip settled in 1.478 us at ss_hot against 1.119 us on the schematic.
+     - serious
+     - Cells abut with their crossings at fixed places, so no wire joins them, and every bench simulates the strip extracted flat. The buses lost their shields except inn's, which took ota from 154 to 53 fF and col from 282 to 126 fF to vss.
+     - hcg_settle and pm rows of ``signoff run signoff/column.toml`` on the drawn strip; doc/notes/sc_net-strip-bus-load.md.
+   * - R15
+     - Any capacitance on out beyond the ADC's 10 units is part of the LCG divider (50 fF moves the ratio to about 10.37), and the model took the ADC capacitor and vclamp as constants.
+     - minor
+     - Cser's trim is set on the strip with its wiring past the OTA. The model reads the ADC capacitor from the lane's adc_cap and vclamp from the bench, and its junction bench measures out on the whole strip. The datasheet gives out's load budget.
+     - model_gain row and runs/model/comparison.md; tests of the netlist reader in tests/test_model.py.
+   * - R16
+     - lcg_range could fail only at a rail, and near 1.79 V of span the sink had already collapsed.
+     - minor
+     - The range also stops where the sink current has fallen by 2 % from the top of the column, and range_stop_v says where.
+     - lcg_range row; tests of the range search in tests/test_measure.py.
+   * - R17
+     - The noise bench took cf, cwire, Cs/CF and the ADC's 0.5 pF as constants, and the header of the ph_ls fault claimed that the gate stops conducting in the LCG read.
+     - minor
+     - The noise bench measures the ratios at inn and the ADC capacitor in the deck. The fault's header says what it does: the PMOS joins col to the plate reset in the HCG reset, the column sits near 1.76 V and draws about 26 uA.
+     - ``noise`` bench (cs_over_cf, rest_over_cf, adc_pf) and the function_typ fault of signoff/column.toml.

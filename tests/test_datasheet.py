@@ -226,3 +226,24 @@ def test_reliability_names_only_instances_of_the_schematics():
     names = datasheet.instances(os.path.join(ROOT, "xschem", "sc_net.sch"))
     for instances, _, _ in datasheet.SC_NET_FULL_SUPPLY:
         assert set(instances.split(", ")) <= names
+
+
+def test_a_failed_streak_corner_is_named_and_left_out(runs, tmp_path):
+    text = (runs / "array" / "streak.txt").read_text().splitlines()
+    kept = [line if not line.startswith("streak ss_cold:") else
+            "streak ss_cold: the post of bench streak exited with 1: error: streak: the DC operating point failed; see x"
+            for line in text]
+    assert kept != text
+    (runs / "array" / "streak.txt").write_text("\n".join(kept) + "\n")
+    path, _ = _write(runs, tmp_path)
+    with open(path) as handle:
+        sheet = handle.read()
+    assert "no figure at ss_cold, the post of bench streak exited with 1" in sheet
+
+
+def test_streak_without_any_corner_fails(runs, tmp_path):
+    text = (runs / "array" / "streak.txt").read_text().splitlines()
+    failed = [f"{line.split(':')[0]}: error: no run" if line.startswith("streak ") else line for line in text]
+    (runs / "array" / "streak.txt").write_text("\n".join(failed) + "\n")
+    with pytest.raises(MeasureError, match="no corner"):
+        _write(runs, tmp_path)

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vbs}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
-T {M1: three fingers of the 2u/2u reference, 11% wider for 3.1 uA with the mirror loss at Vds 0.2 V} 60 140 0 0 0.2 0.2 {}
+T {M1: three fingers sized against the bias block's MBS diode, which sets 3.95 uA at tt; about 0.1 V of saturation margin at the vcs level the block sets} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C1 model=cap_cmim w=3.4e-6 l=9.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=l9 lab=vcs}
 C {lab_pin.sym} 300 130 0 1 {name=l10 lab=vss}

@@ -56,68 +56,85 @@ At typical the HCG gain is 5.980 and the LCG gain 0.5983, from the slope between
 
 ## Layout
 
-![core](doc/core.png)
+![strip](doc/strip.png)
 
-`make layout` runs one Magic script, layout/core.tcl, which draws ota and sc_net with the kit's device generators and places them as the core, the network above the OTA. The core's width is the column pitch. GDS goes to build/layout/ and is never committed, and the picture above is written by layout/picture.py from that GDS.
+The column is one strip, `gr_column`, 8.0 um wide, which is the column pitch. Its three cells are stacked along it, the sink at the top where col enters, then the capacitor stack and the switch rows of sc_net, then the OTA, with out leaving at the bottom edge. The picture shows the strip cut into six bands laid side by side, the top band on the left. Every supply, bias, reference and phase net crosses the strip as a rail at a fixed height, so that 160 strips abut into an array with no wire between them. doc/strip.md gives the floorplan: the rails and their layers, the vss lines at both side edges, the places where nets pass from one cell to the next, and the TopMetal1 shield that each strip carries at its right edge.
 
 | cell | width | height | area |
 |---|---|---|---|
-| ota | 19.48 um | 40.11 um | 781 um2 |
-| sc_net | 29.60 um | 203.09 um | 6011 um2 |
-| core, column pitch 29.60 um | 29.60 um | 244.66 um | 7242 um2 |
+| col_sink | 8.00 um | 31.58 um | 253 um2 |
+| sc_net | 8.00 um | 547.92 um | 4383 um2 |
+| ota | 8.00 um | 75.49 um | 604 um2 |
+| gr_column, one column | 8.00 um | 654.99 um | 5240 um2 |
+| gr_column_tile, three abutted strips | 24.00 um | 654.99 um | 15720 um2 |
+| bias, one for the array | 655.68 um | 191.54 um | 125589 um2 |
 
-The OTA's input pair is 16 fingers of 10u/0.5u in ABBA order with a dummy at each end, so both halves share one centroid, and the tail, d1 and d2 each have a bus of their own. The NMOS and PMOS cascodes and the mirror are drawn as mirrored pairs, inn is 4 um long beside a vss shield, and out leaves on the far side. The network's array is 4 columns by 24 rows of units, the two middle columns active inside a ring of dummies. Cs and CF sit in two point-symmetric blocks with CF in their middle rows, and Cser between them, so the three capacitors share the array's centre. Cser is 15 units and a trim MIM of 3.2 by 3.2 um in the slot of the sixteenth, which puts the gain ratio at 10.00 with the extracted load on out. inn and out reach the switches on TopMetal2 over the dummy columns, each with a vss line between it and the plates it passes, and the plate buses run under the dummy columns so that col does not couple to ota or cser_b.
+The sizes are those that `make layout` prints (runs/layout/sizes.txt). Each cell has one Magic script in layout/ that draws it with the kit's device generators: layout/col_sink.tcl, ota.tcl, sc_net.tcl and bias.tcl, and layout/gr_column.tcl, which stacks the three cells, draws the out wire past the OTA, labels the strip's ports, writes its LEF (every pin on its own metal at the edges, the rest under OBS) and draws the tile of three strips. GDS goes to build/layout/ and is never committed.
 
-From the extraction (`make pex`, build/extracted/), inn carries 56 fF of wiring to vss and the quiet OTA nodes and 3.9 fF to ota, most of it the CF units' own plate fringe, which scales CF and Cs alike. out couples 0.00 fF to inn. out carries 23 fF to vss, and the Cser plates' fringe adds 16 fF from out to cser_b. The wiring between the two cells in the core is not drawn yet. gr_column joins them as nets, so that wire is not in the simulations. The OTA's inn port sits at its lower left edge and the network's at the left end of its switch row, about 40 um apart, so that wire would add a few fF to inn and must run beside a vss shield.
+![tile](doc/tile.png)
+
+The matching of each cell is drawn in its script. The OTA's input pair is sixteen 5 um fingers a side in ABBA order stacked along the strip, with a dummy at each end whose terminals all sit on the tail, so that neither half is favoured. The capacitor stack holds Cs (24 units), CF (4) and Cser (15 units and a trim MIM of 3.6 by 5.48 um) in two point-symmetric halves around Cser, with end dummies, so the three capacitors share one centroid along the strip. Each unit is 3.6 by 9.2 um, whose area matches the first core's 5.75 um square, because the kit's MIM model scales with area. Only inn is shielded along the stack, and the other buses run bare beside it, which keeps the OTA's load and the column's low (doc/notes/sc_net-strip-bus-load.md). The sink's vbs crosses col on Metal4 over a vss patch, because a bright row that couples into vbs moves every sink together (doc/notes/col_sink-vbs-coupling.md).
+
+The tile's extraction (`make pex`, runs/layout/tile_coupling.txt) puts 0.15 fF from the neighbours' col, out and Cser plates into inn, against an aim of 0.5 fF, and 1.0 fF from each neighbour's out into out. The strip, the tile, the sink and the bias block pass DRC with zero errors and match their schematics. The leftmost strip of an array needs a vss TopMetal1 line at its left edge from the array's end cap, because each strip shields its right edge only.
 
 ## Getting started
 
-The project needs xschem, ngspice 45 with OSDI, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy and pytest (`requirements.txt`), and the sign-off command `signoff`, which checks DRC and LVS of the drawn cells, runs every bench at every corner on the extracted netlists and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. All three configurations (column, ota and sc_net) end SIGNOFF PASS.
+The project needs xschem, ngspice 45 with OSDI, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy, matplotlib, pillow and pytest (`requirements.txt`), and the sign-off command `signoff`, which checks DRC and LVS of the drawn cells, runs every bench at every corner on the extracted netlists and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off.
 
 ```
 make typ     # whole column at 3.3 V and 27 C: both outputs, both gains, the ratio and the power
-make test    # tests of the measurement code and of the model
+make test    # tests of the measurement code, the model and the datasheet generator
 ```
 
-`make typ` builds the netlists and the layout first, and draws col and out of both lanes against time, with the phases, into build/typ.png. The datasheet, doc/datasheet.md, is generated by `make datasheet` from the recorded runs and holds the pin table, the timing, every row with its source and the main curves. Other targets:
+`make typ` builds the netlists and the layout first, and draws col and out of both lanes against time, with the phases, into build/typ.png. The datasheet, doc/datasheet.md, is generated by `make datasheet` from the recorded runs. Other targets:
 
 | target | what it does |
 |---|---|
-| `make netlist` | netlists the four xschem cells into build/netlist/ |
-| `make layout` | draws ota, sc_net and the core into build/layout/, prints their sizes and writes doc/core.png |
-| `make pex` | matches both drawn cells against their schematics and writes their extracted netlists to build/extracted/ |
-| `make signoff` | `signoff run` on every configuration in signoff/: DRC, LVS, every row at every corner and the planted faults, with each configuration's tables and verdict recorded in runs/signoff/ |
-| `make corners` | every bench at every corner, recorded in runs/corners/, and the crossings of the ranges, recorded in runs/crossings/ |
-| `make schematic` | every bench at every corner with ota and sc_net as schematics, recorded in runs/schematic/ |
+| `make netlist` | netlists the four xschem cells into build/netlist/, and the strip and the tile above them |
+| `make layout` | draws every cell, the strip and the tile into build/layout/, prints their sizes into runs/layout/sizes.txt and writes doc/strip.png and doc/tile.png |
+| `make pex` | matches every drawn cell against its schematic, writes the extracted netlists to build/extracted/ and the tile's neighbour coupling to runs/layout/tile_coupling.txt |
+| `make signoff` | `signoff run` on every configuration in signoff/, with each configuration's tables and verdict recorded in runs/signoff/ |
+| `make corners` | every bench at every corner, settle and power at 0.8, 1.0 and 1.2 uA of reference, and the crossings of the ranges, recorded in runs/corners/ and runs/crossings/ |
+| `make array` | the streak and wake benches at every corner, recorded in runs/array/ |
+| `make schematic` | every bench but overload at every corner with every cell as a schematic, recorded in runs/schematic/ |
 | `make mc` | the offset bench over 300 fixed-seed mismatch samples, recorded in runs/mc/ |
 | `make curves` | only the benches that the datasheet plots, at their corners, recorded in runs/curves/ |
 | `make datasheet` | writes doc/datasheet.md and its plots from the records in runs/ |
 | `make model` | the model at every corner, recorded in runs/model/ with its curves at tt and its figures beside the transistors' records |
 | `make model-fault` | the model at tt with and without the planted Cs-on-CF fault, recorded in runs/model/fault.md |
 
-One bench at one corner is run with `signoff sim signoff/column.toml BENCH --corner tt`, and with `--schematic` it takes the schematic of every cell. Its deck, log and waveforms land in build/signoff/column.sim.BENCH/.
+One bench at one corner is run with `signoff sim signoff/column.toml BENCH --corner tt`, and with `--schematic` it takes the schematic of every cell. Its deck, log and waveforms land in build/signoff/column.sim.BENCH/. The configurations are:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/column.toml | models | every row of the specification on the strip extracted flat with its wiring and the bias block extracted, and the project's own rows; the three cells are listed too, each from its own layout, for the block benches and the model |
+| signoff/gr_column.toml | analog | DRC, LVS and LEF of the strip, DRC and LVS of the tile, and the gain ratio on the strip alone |
+| signoff/col_sink.toml | analog | the sink drawn and extracted, and HCG settling |
+| signoff/bias.toml | analog | the bias block drawn and extracted, and HCG noise |
+| signoff/ota.toml | analog | the OTA drawn and extracted, and its unity-gain phase margin |
+| signoff/sc_net.toml | analog | the network drawn and extracted, and its LCG clamp-and-divide gain |
 
 ## Blocks
 
-The four blocks are xschem leaf cells in xschem/, each device with the reason for its size beside it. `gr_column` in spice/gr_column.spice is hand-written SPICE that wires them and holds no device of its own. ota and sc_net are drawn and have no estimated wire loads, because their extracted netlists replace them. col_sink and bias stay schematics and keep theirs.
+The four blocks are xschem leaf cells in xschem/, each device with the reason for its size beside it. `gr_column` in spice/gr_column.spice is hand-written SPICE that wires col_sink, ota and sc_net and holds no device of its own. The bias block is the array's: one instance drives the bias lines of 160 columns. Every cell is drawn, so none carries an estimated wire load.
 
 | cell | content | ports |
 |---|---|---|
-| col_sink | low-voltage cascode NMOS sink, 3.1 uA | col vbs vcs vss |
-| ota | telescopic cascode, NMOS input pair 80u/0.5u, cascoded PMOS mirror load | inp inn out vbt vcn vcp vdd vss |
-| sc_net | transmission gates for ph_rst, ph_out and ph_ls with their inverters, plate reset of Cser, Cs 24, CF 4 and Cser 15 units with a 0.3-unit trim, and dummies | col inn ota out ph_rst ph_out ph_ls vdd vss |
-| bias | mirror tree from ibias, with a replica of the OTA input branch so that vcn follows vclamp, and a filtered vbs | ibias vclamp vbt vcn vcp vbs vcs vdd vss |
+| col_sink | low-voltage cascode NMOS sink, 3.95 uA at tt, and one MIM unit from vcs to vss | col vbs vcs vss |
+| ota | telescopic cascode, NMOS input pair 80u/0.5u, cascoded PMOS mirror load, and one MIM unit each from vcn to vss and from vcp to vdd | inp inn out vbt vcn vcp vdd vss |
+| sc_net | transmission gates for ph_rst, ph_out and ph_ls with their inverters, plate reset of Cser, Cs 24, CF 4 and Cser 15 units with a trim MIM, and two end dummies | col inn ota out ph_rst ph_out ph_ls vdd vss |
+| bias | reference diode and a cascoded PMOS master from ibias, one array-sized branch for each line (vbt 24 uA, vcn 15 uA with a replica so that vcn follows vclamp, vcp 17 uA, vcs 30 uA), a quiet diode for vbs and its filter of about 0.31 Mohm of rhigh into 49 pF of MIM, 108 uA in all at tt | ibias vclamp vbt vcn vcp vbs vcs vdd vss |
 
 | gr_column port | level | use |
 |---|---|---|
-| vdd, vss | 3.0 to 3.6 V, 0 V | one analog supply |
-| col | 0.35 V to vdd - 1.3 V | pixel column line, loaded by col_sink |
-| out | vclamp to vclamp + 0.84 V | ADC sampling capacitor, 10 units of the array's MIM |
-| vclamp | 1.30 V | OTA reference and clamp level |
-| ibias | 1.0 uA into the pin | reference current of the bias tree |
+| vdd, vss | 3.0 to 3.6 V, 0 V | one analog supply, 3.0 um TopMetal2 rails fed from both ends of the array |
+| col | 0.35 V to vdd - 1.3 V | pixel column line at the top edge, loaded by col_sink |
+| out | vclamp to vclamp + 0.84 V | ADC sampling capacitor at the bottom edge, 10 units of the array's MIM |
+| vclamp | 1.30 V | OTA reference and clamp level, from the chip's reference buffer |
+| vbt, vcn, vcp, vbs, vcs | from the bias block | bias lines shared by the array |
 | ph_rst, ph_out, ph_ls | vss or vdd | switch phases, high closes the switch |
 
-The ADC's capacitor must be 10 units of the same cap_cmim as the array, because the LCG gain is the ratio Cser / (Cser + C_adc + Cp_out) and only then do the cap corners cancel. The bias tree is a plain mirror from the bench current and is not self-biased, so it needs no start-up circuit.
+The bias block takes 1.0 uA into ibias and is not self-biased, so it needs no start-up circuit. Its vbs filter is slow, so the array is read from a stated wake time of 400 us after supply-up (runs/array/wake.txt: every line and current is within 1 % by 115 to 221 us, and a dark HCG read at 400 us is within 0.05 mV of steady state at every corner). The ADC's capacitor must be 10 units of the same cap_cmim as the array, because the LCG gain is the ratio Cser / (Cser + C_adc + Cp_out) and only then do the cap corners cancel. Any capacitance on out beyond those 10 units is part of the divider, about 1.4 fF for 0.1 % of the ratio, so the ADC's input wiring must stay within a few fF.
 
 ## Readout sequence
 
@@ -134,37 +151,39 @@ The ADC's capacitor must be 10 units of the same cap_cmim as the array, because 
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks. A pixel bench model (an sg13_hv_nmos follower of W/L 1.0/0.5 um with row select, on 500 ohm and 1.5 pF of column line) drives the column, phases come through 2 kohm of kit resistor with 10 ns edges, vclamp through 1 kohm, and `out` is loaded by the 10-unit ADC capacitor. Each deck writes its waveforms with `wrdata`, and `python3 -m measure BENCH` computes the figures from them. That package, in measure/, has its own tests in tests/.
+The benches in benches/ are plain ngspice decks. A pixel bench model (an sg13_hv_nmos follower of W/L 1.0/0.5 um with row select, on 500 ohm and 1.5 pF of column line) drives the column, phases come through 2 kohm of kit resistor with 10 ns edges, vclamp through 1 kohm, and `out` is loaded by the 10-unit ADC capacitor. Every lane (benches/lane.spice) holds one bias block fed through a 1:1 PMOS mirror, the column under test at the far end of the bias lines and in the middle of the rails of a 160-column array, the load of the other 159 columns on every bias line, on vclamp and on each phase line, the resistance of the Metal3 lines (225 ohm) and of the TopMetal2 rails across the array, and the other columns' supply and sink current in the rails. Each deck writes its waveforms with `wrdata`, and `python3 -m measure BENCH` computes the figures from them. That package, in measure/, has its own tests in tests/.
 
 | bench | figures | notes |
 |---|---|---|
-| column | hcg_gain, lcg_gain, gain_ratio, gain_error_pct, power_uw, hcg_droop_mv, lcg_droop_mv | full sequence with both conversion windows, two lanes at two signal levels; gains are slopes between them, so a fixed injection offset does not count as gain; the ratio is also judged in 30 fixed-seed mismatch samples |
-| noise | hcg_noise_uv, pixel_noise_uv | estimate; reset configuration as the charge sampled on inn, Cs (inn - col) + CF (inn - ota) + Cp inn over CF, amplify configuration at out, both weighted for double sampling 2 us apart, plus kT/C of 0.5 pF; the follower is its noiseless output resistance |
+| column | hcg_gain, lcg_gain, gain_ratio, gain_error_pct, power_uw, column_uw, bias_share_uw, vdd_drop_mv, vss_rise_mv, hcg_droop_mv, lcg_droop_mv | full sequence with both conversion windows, two lanes at two signal levels; gains are slopes between them, so a fixed injection offset does not count as gain; the ratio is also judged in 30 fixed-seed mismatch samples |
+| noise | hcg_noise_uv, row_noise_uv, row_vbs_uv, row_vclamp_uv, pixel_noise_uv | estimate from `.noise` on the strip as one subcircuit: the charge sampled on inn in the reset configuration, Cs/CF (inn - col) + (inn - ota) + Crest/CF inn, with both ratios measured in the deck, and the amplify configuration at out, both weighted for double sampling 2 us apart, plus kT/C of the measured ADC capacitor; row noise is what goes away when the bias lines and vclamp are held quiet at the column |
 | hcg_linearity | range_v, range_stop_v, inl_pct | seven HCG reads over a 0.145 V column span for the INL, and seven more past it to the output's rail for the range |
-| lcg_linearity | range_v, range_stop_v, inl_pct, sink_bottom_ua | seven LCG reads over a 1.32 V column span for the INL, and seven more past it to the column's bottom for the range, judged at 3.0 V and 0 C |
+| lcg_linearity | range_v, range_stop_v, inl_pct, sink_bottom_ua | seven LCG reads over a 1.32 V column span for the INL, and seven more past it for the range, which stops where the INL fails, a rail is reached or the sink current has fallen by 2 %, judged at 3.0 V and 0 C |
 | settle | step_v, settle_us | full-scale HCG step through the pixel follower |
 | offset | hcg_offset_mv | dark HCG read, 30 fixed-seed mismatch samples |
-| stability | pm_amplify_deg, pm_reset_deg | Tian's two injections at the OTA's inverting input, in the HCG amplify configuration and at the lightest unity-gain reset load (LCG read after ph_out opens) |
-| overload | plate_max_v, plate_min_v, plate_margin_v, lcg_error_pct | dark or bright LCG line, HCG read at five times full scale, then a full-scale LCG read against the same read after a dark HCG line |
+| stability | pm_amplify_deg, pm_reset_deg | loop gain from the closed loop, v(inn) / (v(inp) - v(inn)) with the AC drive on the OTA's inp alone, in the HCG amplify configuration and at the lightest unity-gain reset load (LCG read after ph_out opens); it reads 1.3 to 1.8 degrees above Tian's method (doc/notes/stability-closed-loop.md) |
+| overload | plate_max_v, plate_min_v, plate_margin_v, lcg_error_pct | dark or bright LCG line, HCG read at five times full scale, then a full-scale LCG read against the same read after a dark HCG line; it probes Cser's plate by its extracted name, so it runs on the drawn strip only |
+| headroom | ota_margin_v, sink_margin_v | smallest Vds - Vdsat of the OTA's devices with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V, Vds from inner nets and Vdsat from same-size kit replicas in the bench |
+| streak | streak_hcg_uv, streak_lcg_uv, and each line's peak and settling | one instance carries 159 bright columns' currents, capacitive ones included, through current-controlled sources while the column under test reads dark; the dark read's shift is referred to col |
+| wake | wake_us, wake_read_error_mv, early_read_drift_mv | supply and reference ramped over 1 us; the time until every line, the sink and the tail are within 1 %, and a dark HCG read at the stated wake time of 400 us against the same read in steady state |
 | model | gain_agreement_pct, dr_db, and the model's gains, offsets, INL, ranges and noise | a command bench, described under Model below |
 | hcg_read | hcg_gain, dcol_a_v, dcol_b_v | the column bench's HCG read alone, stopped after the HCG sample; the model runs it for its comparison |
-| headroom | ota_margin_v, sink_margin_v | smallest Vds - Vdsat of the OTA's devices with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V, Vds from inner nets and Vdsat from same-size kit replicas in the bench, so that it works on the extracted OTA |
 
-Power counts the vdd current of every block, the sink current (from the pixel supply) and the reference current. The phase drivers' CV^2 f is left out. The block benches in benches/blocks/ characterise one cell each and are run the same way.
+Power is the column's own supply current (the OTA, the sink's current from the pixel supply) plus 1/160 of the bias block's current, reference included; the column bench prints the two parts apart as column_uw and bias_share_uw. The phase drivers' CV^2 f is left out. The block benches in benches/blocks/ characterise one cell each and are run the same way.
 
-Three planted faults are listed. In signoff/column.toml, tests/faults/ph_ls_pmos_uninverted.patch drives the PMOS of the ph_ls gate with the uninverted phase, in the schematic and in the layout drawn from it, so that LVS still matches, and `signoff run` checks that function_typ then fails. tests/faults/cs_unit_on_cf_both_views.patch wires one unit of Cs to ota in place of col, in the schematic and in the layout's unit map alike, so that LVS still matches and gain_ratio must fail (7.66 at worst). It moves the model's HCG gain from 5.99 to 4.59, as runs/model/fault.md records. In signoff/sc_net.toml, tests/faults/cs_unit_on_cf_plate.patch marks the same Cs unit as CF in the layout alone, and LVS must fail. The column has no logic, so there is no logic fault.
+Four planted faults are listed. In signoff/column.toml, tests/faults/ph_ls_pmos_uninverted.patch drives the PMOS of the ph_ls gate with the uninverted phase, in the schematic and in the layout drawn from it, so that LVS still matches; the NMOS half still carries the LCG read, but in the HCG reset the PMOS joins col to the plate reset, so function_typ fails. tests/faults/cs_unit_on_cf_both_views.patch wires one unit of Cs to ota in place of col, in the schematic and in the layout's unit map alike, so that LVS still matches and gain_ratio must fail. It moves the model's HCG gain from 5.99 to 4.59, as runs/model/fault.md records for the first core. In signoff/sc_net.toml, tests/faults/cs_unit_on_cf_plate.patch marks the same Cs unit as CF in the layout alone, and LVS must fail. In signoff/gr_column.toml, tests/faults/strip_out_off_track.patch draws the out wire past the OTA on the wrong track, so the strip's out port is left open and LVS must fail. The column has no logic, so there is no logic fault.
 
 ## Model
 
 The model in model/ predicts both gains, their injection offsets, the nonlinearity of both modes over their whole span, the HCG noise and the dynamic range, from the same netlists and the same corner as the transistors. It is one Python module of equations, model/equations.py (numpy and scipy), each function holding one equation in its docstring. Its command bench `model` runs at every corner of the specification and takes nothing from another bench's run.
 
-At each corner the bench reads the capacitors from the netlist that signoff hands it (`$SIGNOFF_NETLIST`, with ota and sc_net extracted), values each MIM geometry found there with a small deck at the corner, and runs these decks with the corner's models (`$SIGNOFF_HEADER`):
+At each corner the bench reads the capacitors from the netlist that signoff hands it (`$SIGNOFF_NETLIST`, the strip extracted flat with its wiring, Cser's bottom plate as xnet_cser_b), reads the ADC capacitor from the lane's adc_cap and vclamp from the HCG read bench, values each MIM geometry found there with a small deck at the corner, and runs these decks with the corner's models (`$SIGNOFF_HEADER`):
 
 | deck | what the model takes from it |
 |---|---|
 | blocks/ota_open_loop.sp | DC gain at out = 1.25, 1.45, 1.70, 1.95 and 2.20 V, short-circuit gm, white noise density and 1/f corner |
 | blocks/sc_net_inject.sp | charge left on inn when ph_rst opens, and on out when ph_out opens |
-| blocks/sc_net_junction.sp | capacitance at out with ph_out open, from 1.30 to 2.30 V, which holds the switches' junctions |
+| blocks/sc_net_junction.sp | capacitance at the strip's out with ph_out open, from 1.30 to 2.30 V, which holds the switches' junctions and out's wiring past the OTA |
 | blocks/col_sink_dc.sp | the sink's noise at col through the follower, double sampled |
 | hcg_read.sp | the transistors' HCG gain and the two column steps it was taken at |
 
@@ -178,17 +197,17 @@ for a column step s and a charge q left on inn. In the LCG read the charge on ou
 
 for a column rise r. Cs, CF and Cser each hold their wiring between the same nodes. Both gains are slopes between two column steps, those of the transistors' read at HCG and ten times them at LCG, and each mode's offset is the read of a zero step. The INL comes from A(v) at HCG and from C_out(v) at LCG, and each span ends where the block bench's levels end (out at 2.20 V for the OTA, 2.30 V for the junctions). The noise is an estimate: the OTA's white noise sampled in unity-gain reset and at the end of the amplify phase, its 1/f noise weighted by double sampling 2 us apart, kT/C of the ADC's capacitor and the sink's noise, all referred to col. The dynamic range is the LCG full scale at 10 uV/e- over that HCG noise floor at 160 uV/e-, where the full scale is the ADC's 0.84 V span over the LCG gain, or the LCG span within 0.5 % INL where that is smaller.
 
-From `make model` of 2026-12-22 (runs/model/), extracted ota and sc_net, col_sink and bias schematics:
+From `make model` of 2026-12-22 (runs/model/), on the drawn strip and bias block:
 
 | corner | model HCG gain | transistors' HCG gain | model_gain | model LCG gain | model HCG noise, estimate | dr_db |
 |---|---|---|---|---|---|---|
-| tt | 5.9875 | 5.9804 | 0.12 % | 0.59832 | 95.9 uVrms | 107.4 |
-| ss_hot | 5.9882 | 5.9818 | 0.11 % | 0.59884 | 95.2 uVrms | 107.5 |
-| ss_cold | 5.9884 | 5.9821 | 0.11 % | 0.59884 | 88.5 uVrms | 108.1 |
-| ff_cold | 5.9865 | 5.9783 | 0.14 % | 0.59769 | 97.6 uVrms | 107.3 |
+| tt | 5.9922 | 5.9825 | 0.16 % | 0.59811 | 87.8 uVrms | 108.2 |
+| ss_hot | 5.9924 | 5.9838 | 0.14 % | 0.59904 | 90.1 uVrms | 107.9 |
+| ss_cold | 5.9927 | 5.9841 | 0.14 % | 0.59904 | 81.3 uVrms | 108.8 |
+| ff_cold | 5.9917 | 5.9807 | 0.18 % | 0.59699 | 87.5 uVrms | 108.2 |
 
-runs/model/comparison.md sets every figure of the model beside the transistors' recorded figure at the same corner. The LCG gain agrees to five digits, because the LCG read is a pure charge division of the same capacitors. The HCG noise totals agree within 4 %, but the parts do not compare one to one, because the noise bench's reset and amplify parts each carry the column's noise of their own sample while the model gives it as a part of its own. The model's HCG offset is the systematic injection offset (1.8 mV at tt), which the mismatch run spreads by 1.6 mV sigma.
+runs/model/comparison.md sets every figure of the model beside the transistors' recorded figure at the same corner. The LCG gain agrees to about four digits, because the LCG read is a pure charge division of the same capacitors. The noise parts do not compare one to one, because the noise bench's reset and amplify parts each carry the column's noise of their own sample while the model gives it as a part of its own, and the model's sink noise holds the bias block's vbs noise of one column's bench rather than the array's.
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met, and is empty now that the model and the datasheet are built. The settling aim of 1.2 us at ss_hot on the extracted core is not reached (1.30 us against the 1.5 us limit), because about 1 uA more in the sink or the OTA tail would be needed, and doc/notes/settling-budget.md records the attempts. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
+`signoff/pending` lists what is not met, each with its best figure and the note that records the attempts: the aims of a 6.0 um pitch, of 1.2 us settling at ss_hot (1.331 us, against the 1.5 us limit that is met) and of 1.5 us with the reference 20 % low (1.579 us), of 28 uW (31.56 uW at tt), of bias lines settling within 0.2 us of the other columns' step (vcn takes about 2.5 us), of row noise and LCG streaking within a tenth of the read noise, the streak bench's failed operating point at ss_cold, and the untraced cause of the first core's drift after power-up. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.

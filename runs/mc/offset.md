@@ -1,3 +1,3 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| HCG output offset after double sampling, untrimmed, sigma over fixed-seed mismatch samples | at most 3 | 1.6092 | mV | tt, sigma of 300 samples | 1.6092 | 1.6092 | met on the schematic |
+| HCG output offset after double sampling, untrimmed, sigma over fixed-seed mismatch samples | at most 3 | 1.5362 | mV | tt, sigma of 300 samples | 1.5362 | 1.5362 | met |
