@@ -11,12 +11,12 @@ Each figure of the model at a corner stands beside the same figure of the transi
 | hcg_gain | 5.9922 | 5.9825 | +0.16 % | column.hcg_gain |
 | lcg_gain | 0.59811 | 0.59825 | -0.02 % | column.lcg_gain |
 | gain_ratio | 10.018 | 10 | +0.18 % | column.gain_ratio |
-| hcg_offset_mv | -1.9052 | -1.429 to 6.535, sigma 1.55 |  | offset.hcg_offset_mv (mismatch) |
+| hcg_offset_mv | -1.9052 | -3.075 to 2.864, sigma 1.31 |  | offset.hcg_offset_mv (mismatch) |
 | lcg_offset_mv | 0.34499 | none recorded |  |  |
-| hcg_inl_pct | 0.0038306 | 0.0041421 | -7.52 % | hcg_linearity.inl_pct |
-| hcg_range_v | 0.15036 | 0.26171 | -42.55 % | hcg_linearity.range_v |
-| lcg_inl_pct | 0.00043881 | 0.0004986 | -11.99 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
-| lcg_range_v | 1.6697 | 1.8569 | -10.08 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
+| hcg_inl_pct | 0.0038306 | 0.0044849 | -14.59 % | hcg_linearity.inl_pct |
+| hcg_range_v | 0.15036 | 0.26143 | -42.49 % | hcg_linearity.range_v |
+| lcg_inl_pct | 0.00043881 | 0.00047897 | -8.38 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
+| lcg_range_v | 1.6697 | 1.5439 | +8.15 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
 | hcg_noise_uv | 87.812 | 88.31 | -0.56 % | noise.hcg_noise_uv |
 | reset_sample_uv | 54.777 | 72.152 | -24.08 % | noise.reset_sample_uv |
 | amplify_uv | 44.142 | 48.615 | -9.20 % | noise.amplify_uv |
@@ -36,10 +36,10 @@ Each figure of the model at a corner stands beside the same figure of the transi
 | gain_ratio | 10.004 | 9.987 | +0.17 % | column.gain_ratio |
 | hcg_offset_mv | -2.416 | mismatch run at tt only |  | offset |
 | lcg_offset_mv | 0.49036 | none recorded |  |  |
-| hcg_inl_pct | 0.0035761 | 0.003838 | -6.82 % | hcg_linearity.inl_pct |
-| hcg_range_v | 0.15044 | 0.23156 | -35.03 % | hcg_linearity.range_v |
-| lcg_inl_pct | 0.00062583 | 0.00047025 | +33.08 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
-| lcg_range_v | 1.6669 | 1.7918 | -6.97 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
+| hcg_inl_pct | 0.0035761 | 0.0041533 | -13.90 % | hcg_linearity.inl_pct |
+| hcg_range_v | 0.15044 | 0.23133 | -34.97 % | hcg_linearity.range_v |
+| lcg_inl_pct | 0.00062583 | 0.00042208 | +48.27 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
+| lcg_range_v | 1.6669 | 1.5426 | +8.06 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
 | hcg_noise_uv | 90.078 | 90.192 | -0.13 % | noise.hcg_noise_uv |
 | reset_sample_uv | 56.154 | 73.294 | -23.39 % | noise.reset_sample_uv |
 | amplify_uv | 45.446 | 50.239 | -9.54 % | noise.amplify_uv |
@@ -59,10 +59,10 @@ Each figure of the model at a corner stands beside the same figure of the transi
 | gain_ratio | 10.004 | 9.9875 | +0.17 % | column.gain_ratio |
 | hcg_offset_mv | -2.2371 | mismatch run at tt only |  | offset |
 | lcg_offset_mv | 0.42867 | none recorded |  |  |
-| hcg_inl_pct | 0.0031868 | 0.0032847 | -2.98 % | hcg_linearity.inl_pct |
-| hcg_range_v | 0.1504 | 0.23186 | -35.13 % | hcg_linearity.range_v |
-| lcg_inl_pct | 0.0005661 | 0.00047025 | +20.38 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
-| lcg_range_v | 1.667 | 1.7918 | -6.97 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
+| hcg_inl_pct | 0.0031868 | 0.0035476 | -10.17 % | hcg_linearity.inl_pct |
+| hcg_range_v | 0.1504 | 0.23169 | -35.09 % | hcg_linearity.range_v |
+| lcg_inl_pct | 0.0005661 | 0.00042208 | +34.12 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
+| lcg_range_v | 1.667 | 1.5426 | +8.06 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
 | hcg_noise_uv | 81.348 | 79.538 | +2.28 % | noise.hcg_noise_uv |
 | reset_sample_uv | 49.563 | 64.621 | -23.30 % | noise.reset_sample_uv |
 | amplify_uv | 40.112 | 44.277 | -9.41 % | noise.amplify_uv |
@@ -82,10 +82,10 @@ Each figure of the model at a corner stands beside the same figure of the transi
 | gain_ratio | 10.036 | 10.015 | +0.21 % | column.gain_ratio |
 | hcg_offset_mv | -1.4126 | mismatch run at tt only |  | offset |
 | lcg_offset_mv | 0.2772 | none recorded |  |  |
-| hcg_inl_pct | 0.0043512 | 0.0048243 | -9.81 % | hcg_linearity.inl_pct |
-| hcg_range_v | 0.15029 | 0.26204 | -42.65 % | hcg_linearity.range_v |
-| lcg_inl_pct | 0.00032137 | 0.00054665 | -41.21 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
-| lcg_range_v | 1.6729 | 1.9229 | -13.00 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
+| hcg_inl_pct | 0.0043512 | 0.0052505 | -17.13 % | hcg_linearity.inl_pct |
+| hcg_range_v | 0.15029 | 0.26178 | -42.59 % | hcg_linearity.range_v |
+| lcg_inl_pct | 0.00032137 | 0.00057391 | -44.00 % | lcg_linearity.inl_pct (temp=0 vdd=3.0) |
+| lcg_range_v | 1.6729 | 1.6548 | +1.09 % | lcg_linearity.range_v (temp=0 vdd=3.0) |
 | hcg_noise_uv | 87.515 | 88.431 | -1.04 % | noise.hcg_noise_uv |
 | reset_sample_uv | 54.935 | 72.599 | -24.33 % | noise.reset_sample_uv |
 | amplify_uv | 44.043 | 48.143 | -8.52 % | noise.amplify_uv |
