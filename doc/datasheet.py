@@ -165,7 +165,9 @@ def verdict(records, config):
 def source_of(spec, netlist):
     if spec["figure"].startswith("model."):
         return "model"
-    if netlist == "layout":
+    # signoff calls the netlists "configured" when every listed cell is taken as its
+    # configuration gives it, and every cell of these configurations has its layout
+    if netlist in ("layout", "configured"):
         return "drawn strip" if spec["config"] in STRIP_CONFIGS else "extracted"
     return netlist
 
@@ -770,7 +772,7 @@ def write_datasheet(runs, out, root=ROOT):
         ["Row", "Limit", "Typical", "Worst", "Unit", "Where", "Status", "Source", "Record"],
         [[f"{line['about']} ({line['name']})", line["limit"], line["typical"], line["worst"], line["unit"],
           line["where"], line["status"], line["source"], line["record"]] for line in results])
-    verdicts = markdown_table(["configuration", "verdict of `make signoff`, runs/signoff/"],
+    verdicts = markdown_table(["configuration", "verdict of the whole `signoff run`, runs/signoff/"],
                               [[f"signoff/{config}.toml", verdict(records, config)] for config in CONFIGS])
     noise_table = markdown_table(
         ["part", "transistors, tt (uVrms)", "model, tt (uVrms)"],

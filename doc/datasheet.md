@@ -4,7 +4,7 @@
 
 growrange-column is one column of a double-sampling readout for a lateral-overflow (LOFIC) image sensor, on IHP SG13G2 with sg13_hv MOS devices and cap_cmim capacitors. One OTA and one capacitor network read both conversion gains of the pixel. At high conversion gain (HCG) the column is a switched-capacitor amplifier of gain 6.0 into the ADC's 0.5 pF sampling capacitor. At low conversion gain (LCG) the OTA only clamps that capacitor to vclamp, and a series capacitor Cser and the ADC's capacitor divide the column signal by 0.6 onto it. The two gains are 10 apart and both reads leave `out` above vclamp, so the ADC sees one polarity.
 
-Every figure below names the record it comes from and whether it was computed by the Python model, on the schematic, or with ota and sc_net extracted from their drawn layout ("extracted core", with col_sink and bias as schematics with estimated wire loads). Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
+The column is drawn as one strip, gr_column, 8 um wide, that abuts into an array of 160 columns. One bias block at the array's end drives the bias lines of every column. Every figure below names the record it comes from and whether it was computed by the Python model or on the drawn strip, which is gr_column extracted flat with its wiring and every cell drawn and extracted. Each testbench lane holds the bias block, the column under test at the far end of the bias lines and in the middle of the rails, the load and current of the other 159 columns, and the rails' resistance. Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
 
 ```
                                             ph_rst
@@ -16,22 +16,35 @@ Every figure below names the record it comes from and whether it was computed by
      col_sink                           |  +  (vclamp)                ph_out  |
          |                                                                    |
    col --+---/ ---+----------------------||-----------------------------------+
-          ph_ls   |          Cser 15 units and a 0.3-unit trim        ADC capacitor,
+          ph_ls   |            Cser 15 units and a trim           ADC capacitor,
                   +-- plate reset to vss (ph_rst and not ph_ls)       10 units
 ```
 
 ## Pins
 
-| pin | direction | level | use |
+The strip's ports are rails that cross it at fixed heights, apart from col at its top edge and out at its bottom edge. Neighbouring strips join every rail by abutment.
+
+| gr_column pin | direction | level | use |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | one analog supply |
-| col | input | 0.35 V to vdd - 1.3 V | pixel column line, loaded by the 3.1 uA sink inside |
-| out | output | vclamp to vclamp + 0.84 V | the ADC's sampling capacitor, which must be 10 units of the array's cap_cmim |
+| col | input, top edge | 0.35 V to vdd - 1.3 V | pixel column line, loaded by the column's own sink of 3.96 uA at tt |
+| out | output, bottom edge | vclamp to vclamp + 0.84 V | the ADC's sampling capacitor, which must be 10 units of the array's cap_cmim |
 | vclamp | input | 1.30 V | OTA reference and clamp level, from the chip's reference buffer |
-| ibias | input | 1.0 uA into the pin | reference current of the bias tree |
+| vbt, vcn, vcp, vbs, vcs | input | from the bias block | bias lines shared by the array |
 | ph_rst, ph_out, ph_ls | input | vss or vdd | switch phases, high closes the switch |
 
-The ADC's capacitor is part of the LCG divider, so it must be drawn from the same MIM units as the array, which makes the cap corners cancel in the gain ratio.
+| bias pin | direction | level at tt (3.3 V) | use |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V, 0 V | the same supply as the columns |
+| ibias | input | 1.0 uA into the pin | reference current of the mirror tree |
+| vclamp | input | 1.30 V | the columns' vclamp, which the OTA replica follows so that vcn tracks it |
+| vbt | output | 0.72 V | OTA tail, 4.94 uA a column at tt |
+| vcn | output | vclamp + 0.43 V | OTA NMOS cascode |
+| vcp | output | vdd - 1.40 V | OTA PMOS load and cascode |
+| vbs | output | 0.74 V | sink gate, through the block's filter |
+| vcs | output | 1.01 V | sink cascode |
+
+The line levels and the sink and tail currents are those of the bias_dc testbench at tt (runs/corners/bias_dc.txt), with one sink and one tail on the lines.
 
 ## Operating range
 
@@ -42,8 +55,18 @@ The ADC's capacitor is part of the LCG divider, so it must be drawn from the sam
 | column input | 0.35 V to vdd - 1.3 V, as in the pin table |
 | HCG input span | 0.14 V of column step for 0.84 V at `out` |
 | LCG input span | 1.3 V of column step |
+| first line after supply-up | 400 us or later |
 
-The thick-oxide devices are rated for 3.3 V between any two terminals, and the top of the supply range is 3.6 V. The inverters and switches of sc_net see the full supply, so they are overstressed by 0.3 V at 3.6 V. Their lifetime there has not been simulated or checked, and a sensor that runs at the top of the range must take that as a reliability risk.
+The thick-oxide devices are rated for 3.3 V between any two terminals, and the top of the supply range is 3.6 V. The devices below see the full supply across a pair of their terminals, so they are overstressed by up to 0.3 V at 3.6 V. Their lifetime there has not been simulated or checked, and a sensor that runs at the top of the range must take that as a reliability risk.
+
+| cell | instances | terminals at the full supply | when |
+|---|---|---|---|
+| sc_net | MPI1, MNI1, MPI2, MNI2, MPI3, MNI3 | gate to source, drain to source | the inverters of ph_rst, ph_out and ph_ls swing rail to rail |
+| sc_net | MNP2 | gate to source | plate reset, gate at vdd with ph_rst and source on vss |
+| sc_net | MNP1 | gate to source, gate to drain | gate at vdd through ph_ls_b in the HCG read while the plate reset holds its channel at vss |
+| sc_net | MPL | gate to the cser_b side | off in the HCG read with its gate at vdd while the plate reset holds cser_b at vss |
+
+A switch with its gate at vdd and its body at vss also has the full supply from gate to body, but while its channel is on, its oxide carries the gate-to-channel voltage. MNL closes with its gate at vdd while col can be as low as 0.35 V, which is 3.25 V at 3.6 V and just within the rating. In the bias block no device sees the full supply. Every gate sits on a bias line, and the largest drain-source voltage is that of the cascodes onto the lowest lines. At ff_cold (3.6 V) the lowest line is vbt at 0.69 V, so MPTC carries at most 2.91 V (runs/corners/bias_dc.txt).
 
 ## Readout sequence
 
@@ -62,56 +85,62 @@ The ADC samples `out` at the two sample instants. The reset level is stored on C
 
 ![readout sequence](sequence.png)
 
-The picture shows the whole sequence on the extracted core at tt for two signal levels, lane a near dark and lane b near full scale.
+The picture shows the whole sequence on the drawn strip at tt for two signal levels, lane a near dark and lane b near full scale.
 
 ## Results
 
-| configuration | verdict of `make signoff`, runs/signoff/ |
+| configuration | verdict of the whole `signoff run`, runs/signoff/ |
 |---|---|
 | signoff/column.toml | SIGNOFF PASS column: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| signoff/gr_column.toml | SIGNOFF PASS gr_column: 7 passed; not applicable: rebuilt, goals |
+| signoff/col_sink.toml | SIGNOFF PASS col_sink: 5 passed; not applicable: lef, rebuilt, goals, faults |
+| signoff/bias.toml | SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults |
 | signoff/ota.toml | SIGNOFF PASS ota: 5 passed; not applicable: lef, rebuilt, goals, faults |
 | signoff/sc_net.toml | SIGNOFF PASS sc_net: 6 passed; not applicable: lef, rebuilt, goals |
 
 | Row | Limit | Typical | Worst | Unit | Where | Status | Source | Record |
 |---|---|---|---|---|---|---|---|---|
-| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function_typ) | at most 2 | 0.3265 | 0.3265 | % | tt | met | extracted core | runs/signoff/column.table.md |
-| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function) | at most 5 | 0.3265 | 0.3845 | % | ff_cold | met | extracted core | runs/signoff/column.table.md |
-| HCG gain over LCG gain, 10 within 3% (gain_ratio) | at least 9.7, at most 10.3 | 9.995 | 9.989 | V/V | ss_hot | met | extracted core | runs/signoff/column.table.md |
-| HCG input-referred noise, an estimate from .noise plus sampled kT/C (hcg_noise) | at most 250 | 97.51 | 98.93 | uVrms | ss_hot | met | extracted core | runs/signoff/column.table.md |
-| LCG input span swept at the column input (lcg_range) | at least 1.3 | 1.857 | 1.792 | V | ss_hot temp=0 vdd=3.0 | met | extracted core | runs/signoff/column.table.md |
-| LCG integral nonlinearity over the 1.3 V input, from the best straight line (lcg_inl) | at most 0.5 | 0.0004986 | 0.0005466 | % FS | ff_cold temp=0 vdd=3.0 | met | extracted core | runs/signoff/column.table.md |
-| HCG input span swept at the column input (hcg_range) | at least 0.14 | 0.2617 | 0.2316 | V | ss_hot | met | extracted core | runs/signoff/column.table.md |
-| HCG integral nonlinearity over the 0.14 V input, from the best straight line (hcg_inl) | at most 0.5 | 0.004142 | 0.004824 | % FS | ff_cold | met | extracted core | runs/signoff/column.table.md |
-| HCG output step of the settling run, full scale into the 0.5 pF sampling capacitor (hcg_step) | at least 0.84 | 0.8506 | 0.85 | V | ss_cold | met | extracted core | runs/signoff/column.table.md |
-| HCG output settling to 0.1% after the full-scale step (hcg_settle) | at most 1.5 | 1.059 | 1.3 | us | ss_hot | met | extracted core | runs/signoff/column.table.md |
-| HCG output offset after double sampling, untrimmed, sigma over fixed-seed mismatch samples (hcg_offset) | at most 3 | 1.548 | 1.548 | mV | tt, sigma of 30 samples | met | extracted core | runs/signoff/column.table.md |
-| column power over the readout sequence, current sink and bias tree included (power) | at most 40 | 31.97 | 31.97 | uW | tt | met | extracted core | runs/signoff/column.table.md |
-| OTA loop phase margin in the HCG amplify configuration with its loads (pm_amplify) | at least 60 | 101.1 | 100.3 | deg | ff_cold | met | extracted core | runs/signoff/column.table.md |
-| OTA loop phase margin in unity-gain reset, at the lightest load of the readout sequence (pm_reset) | at least 60 | 76.29 | 74.5 | deg | ff_cold | met | extracted core | runs/signoff/column.table.md |
-| HCG gain of the model, from block simulations at the same corner, against the transistors (model_gain) | at most 0.5 | 0.1188 | 0.1369 | % | ff_cold | met | model | runs/model/model.md |
-| HCG input-referred noise at typical, an estimate (hcg_noise_typ) | at most 200 | 97.51 | 97.51 | uVrms | tt | met (stretch, gates nothing) | extracted core | runs/signoff/column.table.md |
-| dynamic range from the model with pixel conversion gains of 160 and 10 uV/e- (dynamic_range) | at least 100 | 107.4 | 107.4 | dB | tt | met (stretch, gates nothing) | model | runs/model/model.md |
-| column-side plate of Cser at least 0.3 V below vdd through an HCG read of five times full scale after a dark LCG line (overload_plate) | at least 0.3 | 1.181 | 1.142 | V | ff_cold | met | extracted core | runs/signoff/column.table.md |
-| column-side plate of Cser no more than 0.3 V below vss through the overload runs, after a dark or a bright LCG line (overload_plate_low) | at least -0.3 | -0.00155 | -0.001636 | V | ff_cold | met | extracted core | runs/signoff/column.table.md |
-| full-scale LCG read after the HCG overload, against the same read after a dark HCG line (overload_lcg) | at most 1 | 9.441e-05 | 0.0003745 | % | ss_hot | met | extracted core | runs/signoff/column.table.md |
-| HCG gain over LCG gain in every one of 30 fixed-seed mismatch samples, MIM units and devices (gain_ratio_mismatch) | at least 9.7, at most 10.3 | 9.9467 to 10.01 over 30 samples | 9.947 | V/V | tt sample 3 | met | extracted core | runs/signoff/column.table.md |
-| smallest Vds - Vdsat of the OTA devices M1 to M9 with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V (ota_headroom) | at least 0.1 | 0.1499 | 0.1351 | V | ss_cold | met | extracted core | runs/signoff/column.table.md |
-| OTA alone in unity-gain feedback at the lightest load of the readout sequence, phase margin (ota_stability) | at least 60 | 79.99 | 78.61 | deg | ff_cold | met | extracted | runs/signoff/ota.table.md |
-| LCG clamp-and-divide gain of the network onto the 10-unit ADC capacitor, 0.6 within 5%, slope between column steps (sc_net_function) | at least 0.57, at most 0.63 | 0.5983 | 0.5977 | V/V | ff_cold | met | extracted | runs/signoff/sc_net.table.md |
+| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function_typ) | at most 2 | 0.2924 | 0.2924 | % | tt | met | drawn strip | runs/signoff/column.table.md |
+| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function) | at most 5 | 0.2924 | 0.4756 | % | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain over LCG gain, 10 within 3% (gain_ratio) | at least 9.7, at most 10.3 | 10 | 10.02 | V/V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG input-referred noise, an estimate from .noise plus sampled kT/C (hcg_noise) | at most 250 | 88.31 | 90.19 | uVrms | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| LCG input span swept at the column input (lcg_range) | at least 1.3 | 1.544 | 1.543 | V | ss_hot temp=0 vdd=3.0 | met | drawn strip | runs/signoff/column.table.md |
+| LCG integral nonlinearity over the 1.3 V input, from the best straight line (lcg_inl) | at most 0.5 | 0.000479 | 0.0005739 | % FS | ff_cold temp=0 vdd=3.0 | met | drawn strip | runs/signoff/column.table.md |
+| HCG input span swept at the column input (hcg_range) | at least 0.14 | 0.2614 | 0.2313 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| HCG integral nonlinearity over the 0.14 V input, from the best straight line (hcg_inl) | at most 0.5 | 0.004485 | 0.00525 | % FS | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG output step of the settling run, full scale into the 0.5 pF sampling capacitor (hcg_step) | at least 0.84 | 0.8514 | 0.8506 | V | ss_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG output settling to 0.1% after the full-scale step (hcg_settle) | at most 1.5 | 1.076 | 1.331 | us | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| HCG output offset after double sampling, untrimmed, sigma over fixed-seed mismatch samples (hcg_offset) | at most 3 | 1.308 | 1.308 | mV | tt, sigma of 30 samples | met | drawn strip | runs/signoff/column.table.md |
+| column power over the readout sequence, current sink and bias tree included (power) | at most 40 | 31.56 | 31.56 | uW | tt | met | drawn strip | runs/signoff/column.table.md |
+| OTA loop phase margin in the HCG amplify configuration with its loads (pm_amplify) | at least 60 | 101.5 | 100.8 | deg | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| OTA loop phase margin in unity-gain reset, at the lightest load of the readout sequence (pm_reset) | at least 60 | 80.04 | 78.95 | deg | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain of the model, from block simulations at the same corner, against the transistors (model_gain) | at most 0.5 | 0.1606 | 0.1838 | % | ff_cold | met | model | runs/model/model.md |
+| HCG input-referred noise at typical, an estimate (hcg_noise_typ) | at most 200 | 88.31 | 88.31 | uVrms | tt | met (stretch, gates nothing) | drawn strip | runs/signoff/column.table.md |
+| dynamic range from the model with pixel conversion gains of 160 and 10 uV/e- (dynamic_range) | at least 100 | 108.2 | 108.2 | dB | tt | met (stretch, gates nothing) | model | runs/model/model.md |
+| column-side plate of Cser at least 0.3 V below vdd through an HCG read of five times full scale after a dark LCG line (overload_plate) | at least 0.3 | 1.203 | 1.16 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| column-side plate of Cser no more than 0.3 V below vss through the overload runs, after a dark or a bright LCG line (overload_plate_low) | at least -0.3 | -0.00256 | -0.002717 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| full-scale LCG read after the HCG overload, against the same read after a dark HCG line (overload_lcg) | at most 1 | 2.626e-06 | 3.836e-06 | % | ss_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain over LCG gain in every one of 30 fixed-seed mismatch samples, MIM units and devices (gain_ratio_mismatch) | at least 9.7, at most 10.3 | 9.9787 to 10.033 over 30 samples | 10.03 | V/V | tt sample 13 | met | drawn strip | runs/signoff/column.table.md |
+| smallest Vds - Vdsat of the OTA devices M1 to M9 with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V (ota_headroom) | at least 0.1 | 0.1472 | 0.142 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain over LCG gain of the whole column with the strip drawn and extracted, 10 within 3%, slopes between two signal levels (strip_ratio) | at least 9.7, at most 10.3 | 10 | 10.02 | V/V | ff_cold | met | drawn strip | runs/signoff/gr_column.table.md |
+| HCG output settles to 0.1% after a full-scale step through the pixel follower, with the sink drawn and extracted (sink_settle) | at most 1.5 | 1.071 | 1.325 | us | ss_hot | met | extracted | runs/signoff/col_sink.table.md |
+| HCG input-referred noise of the column with the bias block drawn and extracted, an estimate from .noise plus sampled kT/C (bias_noise) | at most 250 | 88.4 | 90.28 | uVrms | ss_hot | met | extracted | runs/signoff/bias.table.md |
+| OTA alone in unity-gain feedback at the lightest load of the readout sequence, phase margin (ota_stability) | at least 60 | 81.2 | 79.89 | deg | ff_cold | met | extracted | runs/signoff/ota.table.md |
+| LCG clamp-and-divide gain of the network onto the 10-unit ADC capacitor, 0.6 within 5%, slope between column steps (sc_net_function) | at least 0.57, at most 0.63 | 0.6018 | 0.6024 | V/V | ss_cold | met | extracted | runs/signoff/sc_net.table.md |
 
-The column's configuration simulates ota and sc_net from their extracted layout and col_sink and bias as schematics ("extracted core" above). signoff's own table in runs/signoff/ calls those rows "on the schematic", because two of the four cells have no layout. "Typical" is the value at tt (for the LCG rows, tt at 3.0 V and 0 C). "Worst" and "Where" are signoff's worst over the row's corners. A row read in every mismatch sample gives its spread as typical. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink. The model's own figures beside the transistors' are in runs/model/comparison.md.
+"Drawn strip" rows come from the column's and the strip's configurations, which simulate gr_column extracted with every cell drawn. "Extracted" rows come from a block's own configuration with that block extracted. "Typical" is the value at tt (for the LCG rows, tt at 3.0 V and 0 C). "Worst" and "Where" are signoff's worst over the row's corners. A row read in every mismatch sample gives its spread as typical. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink. The model's own figures beside the transistors' are in runs/model/comparison.md.
 
 ## Transfer and linearity
 
 ![HCG and LCG transfer and INL](transfer.png)
 
-The grey curves are the model's transfer and INL over the full span at tt. The markers are the levels of the hcg_linearity and lcg_linearity testbenches on the extracted core. Their INL is each level's distance from the best straight line through the levels of the required span (0.145 V at HCG, 1.32 V at LCG), in percent of that span's output, so the largest marker is the bench's inl_pct. The HCG levels past the span show where `out` reaches its top rail, and the LCG levels past the span show where the column reaches its bottom.
+The grey curves are the model's transfer and INL over the full span at tt. The markers are the levels of the hcg_linearity and lcg_linearity testbenches on the drawn strip. Their INL is each level's distance from the best straight line through the levels of the required span (0.145 V at HCG, 1.32 V at LCG), in percent of that span's output, so the largest marker is the bench's inl_pct. The HCG levels past the span show where `out` reaches its top rail, and the LCG levels past the span show where the column reaches its bottom.
 
 ## Settling
 
 ![HCG settling](settling.png)
 
-A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, on the extracted core. The lower plot is the distance of `out` from its final value, and the marked time is the hcg_settle figure of the sign-off run.
+A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, on the drawn strip. The lower plot is the distance of `out` from its final value, and the marked time is the hcg_settle figure of the sign-off run.
 
 ## Noise
 
@@ -119,39 +148,98 @@ A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, 
 
 | part | transistors, tt (uVrms) | model, tt (uVrms) |
 |---|---|---|
-| reset sample | 77.6 | 53.2 |
-| amplify | 57.0 | 44.0 |
-| 1/f | inside the two parts above | 15.9 |
-| column sink | inside the two parts above | 62.9 |
-| ADC kT/C | 15.2 | 15.1 |
-| total | 97.5 | 95.9 |
+| reset sample | 72.2 | 54.8 |
+| amplify | 48.6 | 44.1 |
+| 1/f | inside the two parts above | 16.5 |
+| column sink | inside the two parts above | 47.5 |
+| ADC kT/C | 15.1 | 15.1 |
+| total | 88.3 | 87.8 |
 
-The transistor figures are the noise testbench's estimate at tt on the extracted core (runs/corners/noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise and the column sink, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is 71.3 uVrms at col, double sampled.
+The transistor figures are the noise testbench's estimate at tt on the drawn strip (runs/corners/noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise, the column sink and the bias block, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is 71.3 uVrms at col, double sampled.
 
-From the model at tt, the dynamic range is 107.4 dB with pixel conversion gains of 160 and 10 uV/e-, from an HCG noise floor of 0.599 e- to an LCG full scale of 140.4 ke-.
+From the model at tt, the dynamic range is 108.2 dB with pixel conversion gains of 160 and 10 uV/e-, from an HCG noise floor of 0.549 e- to an LCG full scale of 140.4 ke-.
+
+## Row noise and streaking
+
+The bias block and its lines are shared by every column of the array, so their noise and any disturbance on them appear on a whole row at once. We aim to keep both within a tenth of the HCG read noise, 8.8 uV at tt.
+
+| figure at tt, referred to col | uV | record |
+|---|---|---|
+| HCG read noise (hcg_noise_uv) | 88.3 | runs/corners/noise.txt |
+| row noise (row_noise_uv) | 14.4 | runs/corners/noise.txt |
+| its part from vbs (row_vbs_uv) | 7.0 | runs/corners/noise.txt |
+| its part from every line but vbs (row_rest_uv) | 12.6 | runs/corners/noise.txt |
+| its part from vclamp (row_vclamp_uv) | 12.3 | runs/corners/noise.txt |
+| dark column's HCG read with the other columns at full scale (streak_hcg_uv) | -7.2 | runs/array/streak.txt |
+| the same at LCG (streak_lcg_uv) | -116.3 | runs/array/streak.txt |
+
+Row noise is the part of hcg_noise that goes away when the bias lines and vclamp are held quiet at the column. At tt it is 14.4 uVrms, 63% over its aim of 8.8 uV, and its worst is 14.9 uVrms at ff_cold. Most of it is vclamp, whose own noise at the column is 54.6 uVrms double sampled from 10 Hz to 1 GHz (clamp_noise_uv), of which the column passes 0.23 to the input (clamp_transfer). The testbench drives vclamp from 1 kohm, so this part belongs to the reference as much as to the column (see the integration requirements).
+
+Streaking is the shift of a dark column's read when the other 159 columns of the row read full scale. Its worst is -8.6 uV at ff_cold at HCG, within its aim of 8.8 uV, and -116.3 uV at tt at LCG, 1217% over its aim of 8.8 uV. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the corners (runs/array/streak.txt). The testbench gave no figure at ss_cold, the post of bench streak exited with 1: error: streak: the DC operating point failed and ngspice fell back to a transient one. Its worst figures are therefore taken over the other corners, and that corner is not covered.
+
+| line | largest step (mV) | at | settles within 1% (us) | at |
+|---|---|---|---|---|
+| vbt | 10.2 | ff_cold | 0.689 | ss_hot |
+| vcn | 266 | ff_cold | 2.71 | ss_hot |
+| vcp | 16.2 | ff_cold | 2.35 | ss_hot |
+| vbs | 4.79 | ff_cold | 1.07 | ss_hot |
+| vcs | 21.2 | ss_hot | 1.73 | ss_hot |
+| vclamp | 41.7 | ff_cold | 2.01 | ss_hot |
+
+## Power-up
+
+The vbs filter has a time constant of about 20 us, so the first line must not be read before 400 us after supply-up, the wake testbench's stated wake time. The wake testbench ramps the supply and the reference current over 1 us. Every bias line, the sink current and the OTA current are within 1% of their level by 221 us at worst (ss_cold, wake_us in runs/array/wake.txt). A dark HCG read at the stated wake time differs from the same read in steady state by at most -0.043 mV at `out` (ff_cold), which is about 7 uV at col. A read 20 us after supply-up drifts by up to 1526 mV (tt).
 
 ## Stability
 
 ![loop gain](loop_gain.png)
 
-The OTA's loop gain by Tian's two injections at its inverting input, at tt on the extracted core, in the HCG amplify configuration and in unity-gain reset at the lightest load of the sequence (the LCG read after ph_out opens). The phase margins in the legend are the sign-off run's figures at tt.
+The OTA's loop gain at tt on the drawn strip, taken from the closed loop as v(inn) / (v(inp) - v(inn)) with the AC drive on the strip's vclamp, in the HCG amplify configuration and in unity-gain reset at the lightest load of the sequence (the LCG read after ph_out opens). This leaves out the input pair's reverse transmission and its common-mode gain, so it reads slightly optimistic, by under 2 degrees of phase margin where both methods were compared. The phase margins in the legend are the sign-off run's figures at tt.
 
 ## Offset
 
 ![offset histogram](offset.png)
 
-The HCG output offset after double sampling, without trim, over 300 fixed-seed mismatch samples at tt on the extracted core (`make mc`, runs/mc/). Its sigma is 1.61 mV.
+The HCG output offset after double sampling, without trim, over 300 fixed-seed mismatch samples at tt on the drawn strip (`make mc`, runs/mc/). Its sigma is 1.54 mV.
+
+## Power
+
+At tt a column takes 31.6 uW (power_uw in runs/corners/column.txt), averaged over the readout sequence. Of that, 29.3 uW is the column's own supply current, which is the OTA and the sink (column_uw), and 2.27 uW is its share of the bias block, which is 1/160 of the block's supply current with its reference mirror (bias_share_uw). The phase drivers' CV^2 f is left out.
+
+The rails carry the array's current from both ends. At the column under test the drop is 0.46 mV on vdd and the rise 0.83 mV on vss at tt, and at worst 0.52 mV (ss_hot) and 0.95 mV (ss_hot) (vdd_drop_mv and vss_rise_mv in runs/corners/column.txt).
 
 ## Layout
 
-![core](core.png)
+![strip](strip.png)
 
-The core is ota and sc_net from `make layout`, the network placed above the OTA. Its width is the column pitch, 29.6 um. Area and pitch gate no row.
+![tile of three strips](tile.png)
+
+A column is the strip gr_column, 8 um wide (the column pitch) and 654.99 um tall, which makes 5240 um2. It stacks col_sink, sc_net and ota from the top. The tile gr_column_tile is three abutted strips, 24 um wide, for DRC, LVS and the neighbour coupling. The bias block is a cell of its own, 655.68 by 191.54 um (0.126 mm2, 785 um2 a column over 160 columns), placed once at the array's end. Its supply current is 108.0 uA at tt and 106.2 to 110.2 uA over the four corners (itree_ua in runs/corners/bias_dc.txt), which is 0.675 uA a column. Sizes are from runs/layout/sizes.txt, and area and pitch gate no row.
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
-| ota | 19.48 | 40.11 | 781.3 |
-| sc_net | 29.6 | 203.09 | 6011 |
-| core | 29.6 | 244.66 | 7242 |
+| gr_column | 8 | 654.99 | 5240 |
+| gr_column_tile | 24 | 654.99 | 15720 |
+| col_sink | 8 | 31.58 | 252.6 |
+| sc_net | 8 | 547.92 | 4383 |
+| ota | 8 | 75.49 | 603.9 |
+| bias | 655.68 | 191.54 | 125589 |
 
-The wiring between the two cells in the core is not drawn yet. The simulations join them as nets, so that wire is not in any figure above.
+The coupling into the middle strip of the tile from its two neighbours' nets is below, in fF (runs/layout/tile_coupling.txt, from the extracted tile). We aim for at most 0.5 fF into inn from the neighbours' col, out and Cser plates together, and the tile gives 0.152 fF, within that aim.
+
+| into | all three neighbours' signals | col | out | Cser plate (cser_b) | inn | ota |
+|---|---|---|---|---|---|---|
+| inn | 0.152 | 0 | 0.152 | 0 | 0.0785 | 0 |
+| out | 1.02 | 0 | 1.02 | 0 | 0.152 | 0.0198 |
+
+Each strip carries a vss shield of TopMetal1 along its right edge only, so two abutted strips share one shield. The leftmost strip of an array has no neighbour on its left, and the array's end cap must draw a vss TopMetal1 line along that strip's left edge over the capacitor stack.
+
+A column holds 58 MIM units of 33.12 um2 (Cs 24, CF 4, Cser 15, end dummies 2, decoupling 3, ADC capacitor 10) and the trim of Cser, which is 1941 um2 with the ADC's capacitor. Over 160 columns that is 0.31 mm2, 1.8 times the kit's recommended total of 0.175 mm2 a chip (rule MIM.gR).
+
+## Integration requirements
+
+**vclamp.** The reference that drives vclamp must keep its noise at the column within about 4.2 uVrms in the double-sampling band. With the other lines' part of the row noise at tt, 4.8 uV is left for vclamp if the row noise is to stay within a tenth of the read noise, and vclamp reaches the input at about 1.1 to 1.3 per volt in that band. We take 1.14, the reset sample's figure at 10 kHz with the cells extracted, from the note "Noise testbench on the strip, and the row noise of the shared bias". The testbenches drive vclamp through 1 kohm and 225 ohm of array line, with the other columns' gates on it. The streaking figures above hold at that source impedance, so a reference with a higher impedance must be checked again.
+
+**ADC capacitor.** The ADC's sampling capacitor is part of the LCG divider. It must be 10 units of the array's own cap_cmim, so that the cap corners cancel in the gain ratio.
+
+**Load on out.** Any capacitance on `out` beyond the 10 ADC units adds to the divider and lowers the LCG gain. About 1.4 fF moves the gain ratio by 0.1 % (the note "Cser trim of the strip-pitch network"), so 50 fF would move it from 10 (tt, runs/signoff/column.values.csv) to about 10.36. The ratio budget for untracked parasitics is 0.5 %, about 7 fF, so the ADC's input wiring must stay within a few fF.
