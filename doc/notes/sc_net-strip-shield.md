@@ -54,3 +54,5 @@ Less load on out raised the LCG gain, so the trim MIM was shortened from 3.6 by 
 | ff_cold | 0.59227 | 10.095 | 0.59593 | 10.034 |
 
 The spread of the LCG gain over the corners fell from 0.92 % to 0.67 %, because less of the divider is wiring that does not follow the MIM's cap corner. The network alone (`signoff run signoff/sc_net.toml`, SIGNOFF PASS) gives 0.59974 (ff_cold) to 0.60313 (ss_cold), where it gave 0.59598 to 0.60081. In `signoff/column.toml`, which takes sc_net extracted alone without the strip's wiring past the OTA, the ratio at tt is 9.952 (`signoff sim signoff/column.toml column --corner tt --samples 0`).
+
+The buses were redrawn later (doc/notes/sc_net-strip-bus-load.md): the shield is now tied down through the TopMetal1 bars of the end rows and the two gaps only, and the trim became 5.48 um long.
