@@ -73,7 +73,10 @@ foreach rail $rails {
     lassign $rail_y($rail) cell low high
     set port_box($rail) [list 0 [expr {$base($cell) + $low}] 0.5 [expr {$base($cell) + $high}]]
 }
-set port_layer [dict merge [dict create col m2 out m4] $rail_layer]
+set port_layer [dict create col m2 out m4]
+foreach rail $rails {
+    dict set port_layer $rail [expr {[dict exists $rail_layer $rail] ? [dict get $rail_layer $rail] : "m3"}]
+}
 
 proc port_label {name layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -82,7 +85,7 @@ proc port_label {name layer x0 y0 x1 y1} {
 }
 
 foreach name [concat col out $rails] {
-    port_label $name [expr {[dict exists $port_layer $name] ? [dict get $port_layer $name] : "m3"}] {*}$port_box($name)
+    port_label $name [dict get $port_layer $name] {*}$port_box($name)
 }
 
 # size, GDS and LEF
@@ -108,7 +111,7 @@ for {set k 0} {$k < 3} {incr k} {
     }
 }
 foreach rail $rails {
-    port_label $rail [expr {[dict exists $port_layer $rail] ? [dict get $port_layer $rail] : "m3"}] {*}$port_box($rail)
+    port_label $rail [dict get $port_layer $rail] {*}$port_box($rail)
 }
 select top cell
 lassign [box values] x0 y0 x1 y1

@@ -5,7 +5,9 @@ import os
 import numpy as np
 
 from . import figures
+from .array import streak_bench, wake_bench
 from .data import MeasureError, column, mean_over, need, read_meta, read_table, value_at
+from .noise import noise_bench
 
 HCG_TARGET = 6.0
 LCG_TARGET = 0.6
@@ -279,16 +281,6 @@ def headroom_bench(folder):
     return results
 
 
-BENCHES = {
-    "column": column_bench,
-    "hcg_linearity": hcg_linearity_bench,
-    "lcg_linearity": lcg_linearity_bench,
-    "settle": settle_bench,
-    "offset": offset_bench,
-    "stability": stability_bench,
-    "overload": overload_bench,
-    "headroom": headroom_bench,
-}
 
 
 def column_power(meta, time, waves):
@@ -303,9 +295,16 @@ def column_power(meta, time, waves):
     return own, block / columns
 
 
-from .array import streak_bench, wake_bench  # noqa: E402
-from .noise import noise_bench  # noqa: E402
-
-BENCHES["streak"] = streak_bench
-BENCHES["wake"] = wake_bench
-BENCHES["noise"] = noise_bench
+BENCHES = {
+    "column": column_bench,
+    "hcg_linearity": hcg_linearity_bench,
+    "lcg_linearity": lcg_linearity_bench,
+    "settle": settle_bench,
+    "offset": offset_bench,
+    "stability": stability_bench,
+    "overload": overload_bench,
+    "headroom": headroom_bench,
+    "noise": noise_bench,
+    "streak": streak_bench,
+    "wake": wake_bench,
+}
