@@ -48,7 +48,7 @@ build/netlist/gr_column_tile.spice: spice/gr_column_tile.spice
 
 # whole column at 3.3 V and 27 C, and its waveforms in build/typ.png
 typ: netlist layout
-	signoff sim $(CONFIG) column --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) column --corner tt --samples 0 -j $(JOBS)
 	$(PYTHON) doc/datasheet.py --typ $(TYP_RUN) build/typ.png
 
 test:

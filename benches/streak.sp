@@ -35,6 +35,8 @@ xa fd_dark rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_dark
 * sources, and current-controlled sources draw 158 more copies of its line, phase and supply
 * currents, because ngspice can drop m on a subcircuit. The lane's own estimate of the other
 * columns' load and current is set to zero below, since these copies carry it.
+* vclamp is a port of the lane, so it is reached by the caller's net: xa.vclamp would be a
+* new node that floats, and the bright OTAs on it would read nothing.
 vfd_bright fd_bright 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-dh} {t_he+50n} {vdd-dh} {t_he+100n} {vdd-dl} {t_lc+50n} {vdd-dl} {t_lc+100n} {vdd})
 vpix_bright vpix vpix_bright 0
 xpix_bright fd_bright col_bright rs_drive vpix_bright xa.vss_col pixel
@@ -44,7 +46,7 @@ vbright_vcn xa.vcn bright_vcn 0
 vbright_vcp xa.vcp bright_vcp 0
 vbright_vbs xa.vbs bright_vbs 0
 vbright_vcs xa.vcs bright_vcs 0
-vbright_clamp xa.vclamp bright_clamp 0
+vbright_clamp vclamp_dark bright_clamp 0
 vbright_rst xa.ph_rst bright_rst 0
 vbright_out xa.ph_out bright_out 0
 vbright_ls xa.ph_ls bright_ls 0
@@ -55,14 +57,14 @@ fcopies_vcn xa.vcn 0 vbright_vcn {copies}
 fcopies_vcp xa.vcp 0 vbright_vcp {copies}
 fcopies_vbs xa.vbs 0 vbright_vbs {copies}
 fcopies_vcs xa.vcs 0 vbright_vcs {copies}
-fcopies_clamp xa.vclamp 0 vbright_clamp {copies}
+fcopies_clamp vclamp_dark 0 vbright_clamp {copies}
 fcopies_rst xa.ph_rst 0 vbright_rst {copies}
 fcopies_out xa.ph_out 0 vbright_out {copies}
 fcopies_ls xa.ph_ls 0 vbright_ls {copies}
 fcopies_vdd xa.vdd_col xa.vss_col vbright_vdd {copies}
 fcopies_sink vpix xa.vss_col vpix_bright {copies}
 
-.save v(out_dark) v(col_bright) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) v(xa.vclamp)
+.save v(out_dark) v(col_bright) v(out_bright) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) v(vclamp_dark)
 
 .control
 set num_threads=1
@@ -73,11 +75,11 @@ foreach load c_array_vbt c_array_vcn c_array_vcp c_array_vbs c_array_vcs c_array
 end
 reset
 tran 5n 30.6u 0 20n
-wrdata streak_bright.dat v(out_dark) v(col_bright) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) v(xa.vclamp)
+wrdata streak_bright.dat v(out_dark) v(col_bright) v(out_bright) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) v(vclamp_dark)
 alterparam bright = 0
 reset
 tran 5n 30.6u 0 20n
-wrdata streak_dark.dat v(out_dark) v(col_bright) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) v(xa.vclamp)
+wrdata streak_dark.dat v(out_dark) v(col_bright) v(out_bright) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) v(vclamp_dark)
 echo "t_rst = $&t_rst" > streak.meta
 echo "t_hs = $&t_hs" >> streak.meta
 echo "t_he = $&t_he" >> streak.meta

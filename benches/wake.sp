@@ -26,25 +26,28 @@ vout out_drive 0 pwl(0 {vdd*powered} {t_ramp} {vdd})
 vls ls_drive 0 0
 xa fd rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col out vclamp lane
 
-.save v(out) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col)
+.save v(out) v(col) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Every run takes the same 20 ns maximum step, because reads at different steps differ by
+* tens of microvolts that the circuit does not make.
+
 * power-up with the read at the stated wake time
 alterparam ref_ramp = 1
 reset
 let stop = t_wake + 16u
-tran 20n $&stop 0 100n uic
-wrdata wake_first.dat v(out) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col)
+tran 5n $&stop 0 20n uic
+wrdata wake_first.dat v(out) v(col) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col)
 
 * the same read 20 us after supply-up
 alterparam t_first = 20u
 reset
 tran 5n 36u 0 20n uic
-wrdata wake_early.dat v(out)
+wrdata wake_early.dat v(out) v(col)
 
 * the same read from the operating point
 alterparam powered = 1

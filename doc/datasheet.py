@@ -1077,7 +1077,9 @@ def main(argv):
                       "ph_out": np.array([event[2] for event in events]),
                       "ph_ls": np.array([event[3] for event in events]),
                       "label": [event[4] for event in events]}
-            print(f"typical run: {plot_sequence(sequence, events, png, folder)}")
+            corner = os.path.basename(os.path.normpath(folder))
+            title = f"make typ: column bench at {corner}, one run without mismatch, drawn strip extracted"
+            print(f"typical run: {plot_sequence(sequence, events, png, title)}")
             return 0
         path, plots = write_datasheet(args.runs, args.out)
     except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:

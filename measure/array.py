@@ -36,6 +36,29 @@ def line_settle_time(time, signal, start, stop):
     return float(times[last + 1] - start), peak
 
 
+# full-scale reads of the bright columns above vclamp (V), and how far a read may stray from them
+HCG_FULL_SCALE = 0.84
+LCG_FULL_SCALE = 0.78
+FULL_SCALE_TOLERANCE = 0.1
+
+# the lane's own lines are reached inside it; vclamp is its port, so the bench names it
+STREAK_SIGNALS = [(line, f"v(xa.{line})") for line in LINES] + [("vclamp", "v(vclamp_dark)")]
+
+
+def bright_reads(time, waves, t_hs, t_ls):
+    """The bright column's out above vclamp at the HCG and LCG samples, refused unless near full scale."""
+    out = column(waves, "v(out_bright)")
+    clamp = column(waves, "v(vclamp_dark)")
+    reads = []
+    for mode, instant, full in (("HCG", t_hs, HCG_FULL_SCALE), ("LCG", t_ls, LCG_FULL_SCALE)):
+        read = value_at(time, out, instant) - value_at(time, clamp, instant)
+        if abs(read / full - 1.0) > FULL_SCALE_TOLERANCE:
+            raise MeasureError(f"the bright column reads {read:.4g} V above vclamp at its {mode} sample, "
+                               f"not full scale ({full} V within {FULL_SCALE_TOLERANCE:.0%})")
+        reads.append(read)
+    return reads
+
+
 def streak_bench(folder):
     meta = read_meta(os.path.join(folder, "streak.meta"))
     t_rst, t_hs, t_he, t_lc, t_ls = need(meta, "t_rst", "t_hs", "t_he", "t_lc", "t_ls")
@@ -46,6 +69,8 @@ def streak_bench(folder):
     lcg_step = value_at(time_b, col, t_ls) - value_at(time_b, col, t_lc)
     if hcg_step < 0.1 or lcg_step < 1.0:
         raise MeasureError(f"the bright columns do not read full scale (HCG {hcg_step:.3g} V, LCG {lcg_step:.3g} V)")
+    hcg_read, lcg_read = bright_reads(time_b, bright, t_hs, t_ls)
+    out_bright = column(bright, "v(out_bright)")
 
     def shift(instant):
         return (value_at(time_b, column(bright, "v(out_dark)"), instant)
@@ -55,9 +80,13 @@ def streak_bench(folder):
         ("streak_hcg_uv", shift(t_hs) / HCG_GAIN * 1e6, "dark column's HCG read, bright row against dark row, referred to col"),
         ("streak_lcg_uv", shift(t_ls) / LCG_GAIN * 1e6, "dark column's LCG read, bright row against dark row, referred to col"),
         ("bright_hcg_step_v", hcg_step, "column step of the bright columns at HCG"),
+        ("bright_hcg_out_v", value_at(time_b, out_bright, t_hs), "the bright column's out at the HCG sample"),
+        ("bright_lcg_out_v", value_at(time_b, out_bright, t_ls), "the bright column's out at the LCG sample"),
+        ("bright_hcg_read_v", hcg_read, "the bright column's HCG read above vclamp"),
+        ("bright_lcg_read_v", lcg_read, "the bright column's LCG read above vclamp"),
     ]
-    for line in LINES + ("vclamp",):
-        signal = column(bright, f"v(xa.{line})")
+    for line, name in STREAK_SIGNALS:
+        signal = column(bright, name)
         hcg_settle, hcg_peak = line_settle_time(time_b, signal, t_rst, t_hs)
         lcg_settle, lcg_peak = line_settle_time(time_b, signal, t_he, t_lc)
         results.append((f"settle_{line}_us", max(hcg_settle, lcg_settle) * 1e6,
@@ -88,6 +117,19 @@ def last_time_outside(time, signal, band=WAKE_BAND):
     return float(time[outside[-1] + 1])
 
 
+COL_BAND = 1e-3
+
+
+def last_time_within(time, signal, band):
+    """First instant after which a waveform stays within band (absolute) of its value at the end."""
+    outside = np.nonzero(np.abs(signal - signal[-1]) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] + 1 >= time.size:
+        raise MeasureError("a waveform is still outside its band at the end of the run")
+    return float(time[outside[-1] + 1])
+
+
 READ_START = 4e-6
 READ_END = 14e-6
 
@@ -109,12 +151,20 @@ def wake_bench(folder):
         settled = last_time_outside(time[idle], column(first, name)[idle]) - t_ramp
         wake = max(wake, settled)
         results.append((f"wake_{label}_us", settled * 1e6, f"{label} within 1% of its value at the stated wake time, from supply-up"))
+    col_settled = last_time_within(time[idle], column(first, "v(col)")[idle], COL_BAND) - t_ramp
     at_wake = read_drift(time, column(first, "v(out)"), t_read)
     time_e, early = read_table(os.path.join(folder, "wake_early.dat"))
     time_s, steady = read_table(os.path.join(folder, "wake_steady.dat"))
     early_drift = read_drift(time_e, column(early, "v(out)"), t_ramp + t_early)
+    early_col_drift = read_drift(time_e, column(early, "v(col)"), t_ramp + t_early)
+    if abs(early_col_drift) < 1e-9:
+        raise MeasureError("col does not move across the early read, so the drift has no ratio to it")
     steady_drift = read_drift(time_s, column(steady, "v(out)"), t_ramp + t_early)
     return [
+        ("wake_col_us", col_settled * 1e6, "col within 1 mV of its level at the stated wake time, from supply-up"),
+        ("early_col_drift_mv", early_col_drift * 1e3, "col across the HCG conversion window of the read 20 us after supply-up"),
+        ("early_drift_over_col", early_drift / early_col_drift,
+         "out's drift over col's in that read; near -6 where the column's own settling makes the drift"),
         ("wake_us", wake * 1e6, "every bias line, the sink and the OTA current within 1% of final, from supply-up"),
         ("wake_read_drift_mv", at_wake * 1e3, "out across the HCG conversion window of a dark read at the stated wake time"),
         ("steady_read_drift_mv", steady_drift * 1e3, "the same read from the operating point"),
