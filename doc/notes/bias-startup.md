@@ -1,5 +1,7 @@
 # Start-up of the sink bias
 
+Superseded. This note is about the first core, whose column had a bias tree and vbs filter of its own. The array's shared bias block replaced it, and its wake from power-up and from standby is in bias-array-wake.md and bias-standby.md. The figures below were not rerun.
+
 The bottom gate of the sink, vbs, is a filtered copy of the reference diode voltage vbt. Nothing draws DC current from vbs, so it settles to vbt exactly, and the filter decides how soon after power-up the sink carries its 3.0 uA. The column testbenches start from the DC operating point, so start-up is judged on its own in the col_sink_startup block bench, which ramps the supply and the reference current over 1 us and asks for the sink to be settled 20 us later.
 
 ## Failure

@@ -1,5 +1,7 @@
 # Level of vcp
 
+Superseded in part. The branch sizes and currents below are the first core's per-column bias tree. The shared bias block keeps the MPA and MPB stack but feeds it from an array-sized branch (bias-line-settling.md), and its levels are printed by the bias_dc bench.
+
 vcp drives the gates of the OTA PMOS cascodes M5 and M6. The master is a diode-connected PMOS (MPB) under a PMOS in triode (MPA), both gated by vcp and fed with 0.15 uA by MSP from vbt. vdd - vcp is then the Vsg of MPB plus the drop across MPA. It was to be 1.50 V at tt and stay between 1.0 V and 1.9 V at every corner.
 
 ## Failure

@@ -1,5 +1,7 @@
 # First DRC and LVS runs of the OTA layout
 
+Superseded. This note is about the first core's layout script (layout/core.tcl), which the strip's cell scripts replaced. The OTA of the strip has its own first checks in ota-strip-first-checks.md.
+
 The first cut of the OTA layout (now the ota part of layout/core.tcl) failed both checks of `signoff run signoff/ota.toml --only drc,lvs`. Each failure is listed with its cause and fix. The same command passes on the layout as it stands.
 
 ## Dummies of the input pair

@@ -1,5 +1,7 @@
 # Schematic against the extracted core
 
+Superseded. This comparison is of the first core (ota and sc_net drawn, col_sink and bias as schematics). It was not rerun for the strip, whose every cell is drawn and extracted.
+
 Every binding row was run twice at every corner of its row on 2026-12-22, at the same commit. The extracted figures come from `signoff run signoff/column.toml` (recorded again by `make corners` in runs/corners/), with ota and sc_net from their drawn layout, extracted by Magic with capacitance and coupling. The schematic figures come from `make schematic` (runs/schematic/), which passes `--schematic` to `signoff sim`, so that ota and sc_net are their xschem netlists with no wire loads at all. col_sink and bias are schematics with estimated wire loads in both. Each figure is the worst over the corners.
 
 | row | limit | schematic | extracted | worst corner, extracted |
