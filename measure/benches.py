@@ -83,13 +83,14 @@ STOPS = {
 
 
 def _linearity(folder, bench, read):
-    """Levels of a linearity sweep: those of the required span first, then those past it."""
-    meta, time, waves = _files(folder, bench)
+    """Levels of a linearity sweep, one run of lane 0 each: those of the required span first, then those past it."""
+    meta = read_meta(os.path.join(folder, bench + ".meta"))
     lanes, span_lanes = (int(value) for value in need(meta, "lanes", "span_lanes"))
     if span_lanes < 3 or lanes < span_lanes:
         raise MeasureError(f"{span_lanes} levels in the span of {lanes}")
-    points = np.array([read(meta, time, waves, str(lane)) for lane in range(lanes)])
-    return points[:, 0], points[:, 1], span_lanes, meta, time, waves
+    runs = [read_table(os.path.join(folder, f"{bench}_{lane}.dat")) for lane in range(lanes)]
+    points = np.array([read(meta, time, waves, "0") for time, waves in runs])
+    return points[:, 0], points[:, 1], span_lanes, meta, runs
 
 
 def span_ends(inputs, span_lanes):
@@ -110,20 +111,21 @@ def _range_figures(inputs, outputs, span_lanes, mode, sink=None):
 
 
 def hcg_linearity_bench(folder):
-    inputs, outputs, span_lanes, _, _, _ = _linearity(folder, "hcg_linearity", _hcg_read)
+    inputs, outputs, span_lanes, _, _ = _linearity(folder, "hcg_linearity", _hcg_read)
     return _range_figures(inputs, outputs, span_lanes, "HCG")
 
 
 def lcg_linearity_bench(folder):
-    inputs, outputs, span_lanes, meta, time, waves = _linearity(folder, "lcg_linearity", _lcg_read)
+    inputs, outputs, span_lanes, meta, runs = _linearity(folder, "lcg_linearity", _lcg_read)
     (t_lc,) = need(meta, "t_lc")
     bottom, top = span_ends(inputs, span_lanes)
     # the column's own pixel current, apart from the other columns' copies in the lane
-    sink = np.array([value_at(time, column(waves, f"i(v.x{lane}.vsense_pix)"), t_lc) for lane in range(inputs.size)])
+    sink = np.array([value_at(time, column(waves, "i(v.x0.vsense_pix)"), t_lc) for time, waves in runs])
     sink_bottom, sink_top = sink[bottom], sink[top]
     if sink_top <= 0:
         raise MeasureError("no sink current at the top of the span")
-    col_bottom = value_at(time, column(waves, f"v(col_{bottom})"), t_lc)
+    time, waves = runs[bottom]
+    col_bottom = value_at(time, column(waves, "v(col_0)"), t_lc)
     return _range_figures(inputs, outputs, span_lanes, "LCG", sink) + [
         ("col_bottom_v", col_bottom, "column at the bottom of the span"),
         ("sink_bottom_ua", sink_bottom * 1e6, "sink current with the column at the bottom of the span"),

@@ -142,7 +142,7 @@ def level_table(inputs, outputs, span_lanes):
 
 def linearity_curve(folder, bench):
     read = benches._hcg_read if bench == "hcg_linearity" else benches._lcg_read
-    inputs, outputs, span_lanes, _, _, _ = benches._linearity(folder, bench, read)
+    inputs, outputs, span_lanes, _, _ = benches._linearity(folder, bench, read)
     return ["lane", "col_step_v", "out_v", "in_span", "inl_pct"], level_table(inputs, outputs, span_lanes)
 
 

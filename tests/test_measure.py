@@ -376,7 +376,6 @@ def _linearity_run(folder, bench, steps, gain, clip, sinks=None, span_lanes=7):
     hcg = bench == "hcg_linearity"
     t_first, t_second = (3e-6, 5e-6) if hcg else (3e-6, 5.5e-6)
     time = np.linspace(0, 6e-6, 601)
-    columns = {}
     for lane, step in enumerate(steps):
         moved = time > t_first + 0.1e-6
         if hcg:
@@ -384,11 +383,10 @@ def _linearity_run(folder, bench, steps, gain, clip, sinks=None, span_lanes=7):
         else:
             col = np.where(moved, 2.0, 2.0 - step)
         out = np.where(moved, min(1.3 + gain * step, clip), 1.3)
-        columns[f"v(col_{lane})"] = col
-        columns[f"v(out_{lane})"] = out
+        columns = {"v(col_0)": col, "v(out_0)": out}
         if sinks is not None:
-            columns[f"i(v.x{lane}.vsense_pix)"] = np.full(time.size, sinks[lane])
-    _write_table(folder / f"{bench}.dat", "time", time, columns)
+            columns["i(v.x0.vsense_pix)"] = np.full(time.size, sinks[lane])
+        _write_table(folder / f"{bench}_{lane}.dat", "time", time, columns)
     names = ("t_rst", "t_hs") if hcg else ("t_lc", "t_ls")
     (folder / f"{bench}.meta").write_text(
         f"lanes = {len(steps)}\nspan_lanes = {span_lanes}\n{names[0]} = {t_first}\n{names[1]} = {t_second}\n")
@@ -411,6 +409,13 @@ def test_hcg_linearity_bench_without_span_lanes_fails(tmp_path):
     _linearity_run(tmp_path, "hcg_linearity", HCG_STEPS, 6.0, 2.3)
     meta = (tmp_path / "hcg_linearity.meta").read_text().replace("span_lanes = 7\n", "")
     (tmp_path / "hcg_linearity.meta").write_text(meta)
+    with pytest.raises(MeasureError):
+        benches.hcg_linearity_bench(str(tmp_path))
+
+
+def test_linearity_bench_with_a_level_missing_fails(tmp_path):
+    _linearity_run(tmp_path, "hcg_linearity", HCG_STEPS, 6.0, 2.3)
+    (tmp_path / "hcg_linearity_9.dat").unlink()
     with pytest.raises(MeasureError):
         benches.hcg_linearity_bench(str(tmp_path))
 
