@@ -7,13 +7,16 @@ CELLS := col_sink ota sc_net bias
 STRIP_CELLS := col_sink sc_net ota
 LAYOUT_CELLS := $(CELLS)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/gr_column.spice build/netlist/gr_column_tile.spice
-BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload headroom bias_dc
+BENCHES := column noise row_noise hcg_linearity lcg_linearity settle offset stability overload headroom bias_dc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
 # benches that probe a net inside a cell of the strip by its extracted name
 STRIP_ONLY := overload
 CROSSINGS := ff_hot_low ss_cold_high fs_hot fs_cold sf_hot sf_cold ss_bcs ff_wcs
 CROSSING_BENCHES := col_sink_dc bias_dc ota_loop sc_net_lcg column settle stability headroom
+comma := ,
+empty :=
+space := $(empty) $(empty)
 # reference current into the bias block, for settling and power
 IREF_POINTS := 0.8u,1u,1.2u
 # bench:corner of every curve that the datasheet plots
@@ -25,7 +28,7 @@ JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners schematic mc model model-fault signoff layout pex curves array datasheet clean
+.PHONY: all netlist typ test corners crossings schematic mc model model-fault signoff layout pex curves array datasheet clean
 
 all: netlist
 
@@ -54,12 +57,11 @@ typ: netlist layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every bench at every corner of the specification, recorded in runs/corners/, then each
-# block's shortest bench and the column, settle, stability and headroom benches at the crossings of the
-# ranges, recorded in runs/crossings/, and settling and power against the reference current in
-# runs/corners/; failures are recorded too and fail the target at the end
+# every bench at every corner of the specification, recorded in runs/corners/, settling and power
+# against the reference current in runs/corners/, then the crossings; failures are recorded too and
+# fail the target at the end
 corners: netlist layout
-	@mkdir -p runs/corners runs/crossings
+	@mkdir -p runs/corners
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench > runs/corners/$$bench.txt 2>&1 || status=1; \
 	  cp build/signoff/column.sim.$$bench/spec/table.md runs/corners/$$bench.md; \
@@ -71,12 +73,24 @@ corners: netlist layout
 	for curve in $(CURVES); do \
 	  $(PYTHON) -m measure.curves --target corners $${curve%%:*} $${curve##*:} || status=1; \
 	done; \
+	$(MAKE) --no-print-directory crossings || status=1; \
+	exit $${status:-0}
+
+# each block's shortest bench and the column, settle, stability and headroom benches at the
+# crossings of the ranges, all crossings of a bench in one run of JOBS simulations, recorded in
+# runs/crossings/ with a table of their figures; failures are recorded too and fail the target
+# at the end
+crossings: netlist layout
+	@mkdir -p runs/crossings
+	@commit="$$(git rev-parse --short HEAD)"; \
+	git status --porcelain --untracked-files=no -- . ':(exclude)runs' | grep -q . && commit="$$commit with changes"; \
 	for bench in $(CROSSING_BENCHES); do \
-	  : > runs/crossings/$$bench.txt; \
-	  for corner in $(CROSSINGS); do \
-	    signoff sim runs/crossings/crossings.toml $$bench --corner $$corner >> runs/crossings/$$bench.txt 2>&1 || status=1; \
-	  done; \
-	done; exit $${status:-0}
+	  signoff sim runs/crossings/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --samples 0 -j $(JOBS) > runs/crossings/$$bench.txt 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m measure.crossings runs/crossings $(CROSSING_BENCHES) --corners $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --commit "$$commit" || status=1; \
+	exit $${status:-0}
 
 # the shared bias across the array: streaking and the wake from power-up at every corner,
 # recorded in runs/array/

@@ -1,4 +1,4 @@
-noise: HCG input-referred noise estimate of the strip in its lane, and the row noise of the shared bias
+noise: HCG input-referred noise estimate of the strip in its lane
 
 .include $ROOT/spice/gr_column.spice
 .include $ROOT/benches/lane.spice
@@ -54,54 +54,6 @@ rf_ni src_ni xni.xpix.line {rf} noisy=0
 xni vdd low high low low clamp_ni vdd vpix 0 col_ni out_ni vclamp_ni lane
 lhold_ni xni.xcol.ota xni.xcol.inn 1e12
 vdrive_ni clamp_ni 0 dc 1.3 ac 1
-
-* Both configurations again with the bias block's outputs held quiet at the column: 1 F to ground
-* on each line leaves every DC level as it is and shorts the line's noise above 1 Hz.
-vsrc_quiet src_quiet 0 dc {vsource}
-rf_rst_quiet src_quiet xrst_quiet.xpix.line {rf} noisy=0
-xrst_quiet vdd high high low low clamp_drive vdd vpix 0 col_rst_quiet out_rst_quiet vclamp_rst_quiet lane
-rf_amp_quiet src_quiet xamp_quiet.xpix.line {rf} noisy=0
-xamp_quiet vdd low high low low clamp_drive vdd vpix 0 col_amp_quiet out_amp_quiet vclamp_amp_quiet lane
-lhold_quiet xamp_quiet.xcol.ota xamp_quiet.xcol.inn 1e12
-chold_rst_vbt xrst_quiet.vbt 0 1
-chold_rst_vcn xrst_quiet.vcn 0 1
-chold_rst_vcp xrst_quiet.vcp 0 1
-chold_rst_vbs xrst_quiet.vbs 0 1
-chold_rst_vcs xrst_quiet.vcs 0 1
-chold_rst_vclamp vclamp_rst_quiet 0 1
-chold_amp_vbt xamp_quiet.vbt 0 1
-chold_amp_vcn xamp_quiet.vcn 0 1
-chold_amp_vcp xamp_quiet.vcp 0 1
-chold_amp_vbs xamp_quiet.vbs 0 1
-chold_amp_vcs xamp_quiet.vcs 0 1
-chold_amp_vclamp vclamp_amp_quiet 0 1
-e1_quiet q1_quiet 0 xrst_quiet.xcol.inn col_rst_quiet {ratio_cs}
-e2_quiet q2_quiet q1_quiet xrst_quiet.xcol.inn xrst_quiet.xcol.ota 1
-e3_quiet qsum_quiet q2_quiet xrst_quiet.xcol.inn 0 {ratio_rest}
-
-* and with vbs alone held
-rf_rst_vbs src_quiet xrst_vbs.xpix.line {rf} noisy=0
-xrst_vbs vdd high high low low clamp_drive vdd vpix 0 col_rst_vbs out_rst_vbs vclamp_rst_vbs lane
-rf_amp_vbs src_quiet xamp_vbs.xpix.line {rf} noisy=0
-xamp_vbs vdd low high low low clamp_drive vdd vpix 0 col_amp_vbs out_amp_vbs vclamp_amp_vbs lane
-lhold_vbs xamp_vbs.xcol.ota xamp_vbs.xcol.inn 1e12
-chold_rst_vbs_alone xrst_vbs.vbs 0 1
-chold_amp_vbs_alone xamp_vbs.vbs 0 1
-e1_vbs q1_vbs 0 xrst_vbs.xcol.inn col_rst_vbs {ratio_cs}
-e2_vbs q2_vbs q1_vbs xrst_vbs.xcol.inn xrst_vbs.xcol.ota 1
-e3_vbs qsum_vbs q2_vbs xrst_vbs.xcol.inn 0 {ratio_rest}
-
-* and with vclamp alone held
-rf_rst_vclamp src_quiet xrst_vclamp.xpix.line {rf} noisy=0
-xrst_vclamp vdd high high low low clamp_drive vdd vpix 0 col_rst_vclamp out_rst_vclamp vclamp_rst_vclamp lane
-rf_amp_vclamp src_quiet xamp_vclamp.xpix.line {rf} noisy=0
-xamp_vclamp vdd low high low low clamp_drive vdd vpix 0 col_amp_vclamp out_amp_vclamp vclamp_amp_vclamp lane
-lhold_vclamp xamp_vclamp.xcol.ota xamp_vclamp.xcol.inn 1e12
-chold_rst_vclamp_alone vclamp_rst_vclamp 0 1
-chold_amp_vclamp_alone vclamp_amp_vclamp 0 1
-e1_vclamp q1_vclamp 0 xrst_vclamp.xcol.inn col_rst_vclamp {ratio_cs}
-e2_vclamp q2_vclamp q1_vclamp xrst_vclamp.xcol.inn xrst_vclamp.xcol.ota 1
-e3_vclamp qsum_vclamp q2_vclamp xrst_vclamp.xcol.inn 0 {ratio_rest}
 
 * the ADC's capacitor alone, for its kT/C
 xadc_probe adc_probe 0 adc_cap
@@ -160,10 +112,6 @@ noise v(col_pix) vsrc_amp dec 20 10 1g
 setplot previous
 wrdata noise_pixel.dat onoise_spectrum
 
-noise v(vclamp_amp) vsrc_amp dec 20 10 1g
-setplot previous
-wrdata noise_vclamp.dat onoise_spectrum
-
 noise v(qsum_rst) vsrc_amp dec 20 10 1g
 setplot previous
 wrdata noise_reset.dat onoise_spectrum
@@ -171,30 +119,6 @@ wrdata noise_reset.dat onoise_spectrum
 noise v(out_amp) vsrc_amp dec 20 10 1g
 setplot previous
 wrdata noise_amp.dat onoise_spectrum
-
-noise v(qsum_quiet) vsrc_amp dec 20 10 1g
-setplot previous
-wrdata noise_reset_quiet.dat onoise_spectrum
-
-noise v(out_amp_quiet) vsrc_amp dec 20 10 1g
-setplot previous
-wrdata noise_amp_quiet.dat onoise_spectrum
-
-noise v(qsum_vbs) vsrc_amp dec 20 10 1g
-setplot previous
-wrdata noise_reset_vbs.dat onoise_spectrum
-
-noise v(out_amp_vbs) vsrc_amp dec 20 10 1g
-setplot previous
-wrdata noise_amp_vbs.dat onoise_spectrum
-
-noise v(qsum_vclamp) vsrc_amp dec 20 10 1g
-setplot previous
-wrdata noise_reset_vclamp.dat onoise_spectrum
-
-noise v(out_amp_vclamp) vsrc_amp dec 20 10 1g
-setplot previous
-wrdata noise_amp_vclamp.dat onoise_spectrum
 
 echo "interval = $&interval" >> noise.meta
 .endc

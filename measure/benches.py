@@ -7,7 +7,7 @@ import numpy as np
 from . import figures
 from .array import streak_bench, wake_bench
 from .data import MeasureError, column, mean_over, need, read_meta, read_table, value_at
-from .noise import noise_bench
+from .noise import noise_bench, row_noise_bench
 
 HCG_TARGET = 6.0
 LCG_TARGET = 0.6
@@ -305,6 +305,7 @@ BENCHES = {
     "overload": overload_bench,
     "headroom": headroom_bench,
     "noise": noise_bench,
+    "row_noise": row_noise_bench,
     "streak": streak_bench,
     "wake": wake_bench,
 }
