@@ -62,7 +62,9 @@ def write_tables(folder, benches, corners, commit):
         "# Figures at the crossings",
         "",
         f"Made by `make crossings` on commit {commit}, from BENCH.txt in this folder. "
-        "A corner with no figures is marked none, and its record holds the reason.",
+        "A corner with no figures is marked none, and its record holds the reason. "
+        "Each row below a table is judged at the crossings in place of its own corners, "
+        "so a row that the specification gives at typical alone is only a reading here.",
     ]
     missing = []
     for bench in benches:
