@@ -122,6 +122,8 @@ wrdata noise_vclamp.dat onoise_spectrum
 
 * Every configuration records the holds that its runs really had, so that a lost alter cannot
 * pass unseen.
+
+* every line live
 set held = live
 foreach lane rst amp
   foreach line vbt vcn vcp vcs vbs vclamp
