@@ -37,6 +37,8 @@ Both testbenches were run with `signoff sim signoff/column.toml BENCH --corner C
 | cs_over_cf | 5.987 | 5.987 | 5.9884 | 5.9884 |
 | rest_over_cf | 0.76886 | 0.76886 | 0.70265 | 0.70265 |
 
+At ss_cold and ff_cold the row noise testbench also gives the figures of the old deck's record in runs/corners/noise.txt to every printed digit (row_noise_uv 13.091 and 14.906), and its four corners are recorded in runs/corners/row_noise.txt.
+
 row_noise also prints read_noise_uv, the read noise of its own live lanes (88.31 at tt, 90.192 at ss_hot), which ties it to the noise testbench's hcg_noise_uv.
 
 ## Run times
@@ -49,5 +51,6 @@ The machine was shared with other simulations during every run, so the times are
 | noise, signoff/column.toml, whole command | 136 s | 103 s | | |
 | row_noise, signoff/column.toml, whole command | 228 s | 141 s | | |
 | noise, signoff/bias.toml, four corners two at a time | 81 s | 73 s | 79 s | 64 s |
+| row_noise, signoff/column.toml, four corners two at a time | 150 s | 122 s | 143 s | 102 s |
 
 The four corners of signoff/bias.toml took 162 s in all with `signoff sim signoff/bias.toml noise --samples 0 -j 2`, against about 26 minutes before. There hcg_noise_uv is 88.40 uVrms at tt and 90.28 at ss_hot, the worst.
