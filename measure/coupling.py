@@ -1,4 +1,6 @@
-"""python3 -m measure.coupling NETLIST: coupling from the neighbouring strips into the middle strip of the tile."""
+"""python3 -m measure.coupling TILE [--held HELD] [--alone STRIP]: coupling from the neighbouring
+strips into the middle strip of the tile, and inn's and out's capacitance in the middle strip
+against the strip between the end caps and the strip alone."""
 
 import re
 import sys
@@ -26,6 +28,11 @@ def farads(text):
 
 def tile_capacitors(text):
     """(node, node, farads) of every capacitor in the tile's subcircuit."""
+    return subcircuit_capacitors(text, TILE)
+
+
+def subcircuit_capacitors(text, cell):
+    """(node, node, farads) of every capacitor in one subcircuit of an extracted netlist."""
     lines, inside, closed = [], False, False
     for raw in text.splitlines():
         line = raw.strip()
@@ -33,14 +40,14 @@ def tile_capacitors(text):
             lines[-1] += " " + line[1:]
             continue
         words = line.lower().split()
-        if words[:2] == [".subckt", TILE]:
+        if words[:2] == [".subckt", cell]:
             inside = True
         elif inside and words[:1] == [".ends"]:
             inside, closed = False, True
         elif inside and words and words[0].startswith("c"):
             lines.append(line)
     if not closed:
-        raise MeasureError(f"no complete subcircuit {TILE}")
+        raise MeasureError(f"no complete subcircuit {cell}")
     found = []
     for line in lines:
         words = line.split()
@@ -84,13 +91,53 @@ def neighbour_coupling(capacitors):
     return table
 
 
+def net_totals(capacitors, nodes):
+    """{node: farads} of all capacitance at each node; a node that no capacitor reaches is an error."""
+    totals = {node: 0.0 for node in nodes}
+    seen = set()
+    for first, second, value in capacitors:
+        for node in (first, second):
+            if node in totals:
+                totals[node] += value
+                seen.add(node)
+    missing = [node for node in nodes if node not in seen]
+    if missing:
+        raise MeasureError(f"no capacitor at {', '.join(missing)}")
+    return totals
+
+
+def strip_totals(text, cell):
+    """{victim: farads} of inn and out in a strip's own extraction (gr_column or gr_column_held)."""
+    totals = net_totals(subcircuit_capacitors(text, cell), VICTIMS)
+    return {victim: totals[victim] for victim in VICTIMS}
+
+
+def middle_totals(capacitors):
+    """{victim: farads} of inn and out of the tile's middle strip."""
+    nodes = {"inn": f"x{MIDDLE}_inn", "out": f"out_{MIDDLE}"}
+    totals = net_totals(capacitors, list(nodes.values()))
+    return {victim: totals[node] for victim, node in nodes.items()}
+
+
+def _read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m measure.coupling NETLIST", file=sys.stderr)
+    usage = "usage: python3 -m measure.coupling TILE [--held HELD] [--alone STRIP]"
+    others = {"--held": ("held", "gr_column_held"), "--alone": ("alone", "gr_column")}
+    if not argv or len(argv) % 2 != 1 or any(flag not in others for flag in argv[1::2]):
+        print(usage, file=sys.stderr)
         return 2
     try:
-        with open(argv[0]) as handle:
-            table = neighbour_coupling(tile_capacitors(handle.read()))
+        capacitors = tile_capacitors(_read(argv[0]))
+        table = neighbour_coupling(capacitors)
+        middle = middle_totals(capacitors)
+        compared = []
+        for flag, path in zip(argv[1::2], argv[2::2]):
+            name, cell = others[flag]
+            compared.append((name, strip_totals(_read(path), cell)))
     except (OSError, MeasureError) as error:
         print(f"error: coupling: {error}", file=sys.stderr)
         return 1
@@ -99,6 +146,11 @@ def main(argv):
         print(f"{victim}_from_neighbours_ff = {total * 1e15:.4g}")
         for aggressor in AGGRESSORS:
             print(f"{victim}_from_{aggressor}_ff = {table[(victim, aggressor)] * 1e15:.4g}")
+    for victim in VICTIMS:
+        print(f"{victim}_middle_ff = {middle[victim] * 1e15:.5g}")
+        for name, totals in compared:
+            print(f"{victim}_{name}_ff = {totals[victim] * 1e15:.5g}")
+            print(f"{victim}_{name}_less_middle_ff = {(totals[victim] - middle[victim]) * 1e15:.4g}")
     return 0
 
 
