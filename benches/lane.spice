@@ -115,7 +115,7 @@ xvss_rail vss vss_col Rparasitic R={r_rail}
 vsense_col vdd_col vdd_cut 0
 farray_vdd vdd_col vss_col vsense_col {columns_other}
 farray_sink vpix vss_col vsense_pix {columns_other}
-xcol col out vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd_cut vss_col gr_column
+xcol col out vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd_cut vss_col gr_column_held
 xadc out vss adc_cap
 .ends
 

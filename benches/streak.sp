@@ -48,7 +48,7 @@ vbright_clamp xa.vclamp bright_clamp 0
 vbright_rst xa.ph_rst bright_rst 0
 vbright_out xa.ph_out bright_out 0
 vbright_ls xa.ph_ls bright_ls 0
-xbright col_bright out_bright bright_clamp bright_vbt bright_vcn bright_vcp bright_vbs bright_vcs bright_rst bright_out bright_ls bright_vdd xa.vss_col gr_column
+xbright col_bright out_bright bright_clamp bright_vbt bright_vcn bright_vcp bright_vbs bright_vcs bright_rst bright_out bright_ls bright_vdd xa.vss_col gr_column_held
 xadc_bright out_bright 0 adc_cap
 fcopies_vbt xa.vbt 0 vbright_vbt {copies}
 fcopies_vcn xa.vcn 0 vbright_vcn {copies}

@@ -14,7 +14,7 @@ set edge_via_x1 [expr {$pitch - 0.25}]
 # unit and trim MIM (um); the trim is the one parameter that sets the gain ratio
 set unit_w 3.6
 set unit_l 9.2
-set trim_l 5.48
+set trim_l 10.8
 set enclosure 0.6
 set unit_gap 0.6
 

@@ -220,10 +220,10 @@ C {lab_pin.sym} 2500 630 0 1 {name=l140 lab=cser_b}
 C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=CSER15 model=cap_cmim w=3.6e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 1 {name=l141 lab=out}
 C {lab_pin.sym} 2600 630 0 1 {name=l142 lab=cser_b}
-C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CSERT model=cap_cmim w=3.6e-6 l=5.48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CSERT model=cap_cmim w=3.6e-6 l=10.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 570 0 1 {name=l169 lab=out}
 C {lab_pin.sym} 2700 630 0 1 {name=l170 lab=cser_b}
-T {CSERT: trim of about 0.6 units above the Cser units, 3.6 um wide like a unit; its length (trim_l in the layout) sets the gain ratio and carries the load of the out bus} 2600 680 0 0 0.2 0.2 {}
+T {CSERT: trim of about 1.2 units above the Cser units, 3.6 um wide like a unit; its length (trim_l in the layout) sets the gain ratio and carries the load of the out bus} 2600 680 0 0 0.2 0.2 {}
 T {dummies: both plates on vss, one at each end of the stack} 1200 810 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CD1 model=cap_cmim w=3.6e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l147 lab=vss}
