@@ -6,7 +6,8 @@ export PDK := ihp-sg13g2
 CELLS := col_sink ota sc_net bias
 STRIP_CELLS := col_sink sc_net ota
 LAYOUT_CELLS := $(CELLS)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/gr_column.spice build/netlist/gr_column_tile.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/gr_column.spice build/netlist/gr_column_tile.spice \
+	build/netlist/gr_column_held.spice build/netlist/gr_column_tile_held.spice build/netlist/gr_array.spice
 BENCHES := column noise hcg_linearity lcg_linearity settle offset stability overload headroom bias_dc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/column.toml
@@ -25,7 +26,8 @@ JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners schematic mc model model-fault signoff layout pex curves array datasheet clean
+.PHONY: all netlist typ test corners schematic mc model model-fault signoff layout array-layout pex curves array \
+	datasheet clean
 
 all: netlist
 
@@ -42,9 +44,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/netlist/gr_column.spice: spice/gr_column.spice $(STRIP_CELLS:%=build/netlist/%.spice)
 	cat $^ > $@
 
+build/netlist/gr_column_held.spice: spice/gr_column_held.spice $(STRIP_CELLS:%=build/netlist/%.spice)
+	cat $^ > $@
+
 build/netlist/gr_column_tile.spice: spice/gr_column_tile.spice
 	@mkdir -p $(@D)
 	cp $< $@
+
+build/netlist/gr_column_tile_held.spice: spice/gr_column_tile_held.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+build/netlist/gr_array.spice: spice/gr_array.spice build/netlist/gr_column.spice build/netlist/bias.spice
+	cat $^ > $@
 
 # whole column at 3.3 V and 27 C, and its waveforms in build/typ.png
 typ: netlist layout
@@ -146,13 +158,15 @@ signoff: netlist layout
 	  $(PYTHON) -m measure.curves --target signoff signoff $$name build/signoff.$$name.txt || status=1; \
 	done; exit $${status:-0}
 
-# every drawn cell, the strip of three and the tile of three strips, with their sizes and
-# pictures; Magic reads no input, so that a script error cannot hang make, and a script
-# that stops early writes no GDS
+# every drawn cell, the strip of three, the tile of three strips, the end caps with the strip
+# and the tile held between them, and the array, with their sizes and pictures; Magic reads no
+# input, so that a script error cannot hang make, and a script that stops early writes no GDS
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/gr_column.gds build/layout/gr_column_tile.gds \
-	doc/strip.png doc/tile.png
+	build/layout/gr_column_held.gds build/layout/gr_column_tile_held.gds build/layout/gr_array.gds \
+	doc/strip.png doc/tile.png doc/array_end.png
 	@mkdir -p runs/layout
-	grep -h -E '^[a-z_]+: width' $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column)) \
+	grep -h -E '^[a-z_]+: width' \
+	  $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column gr_column_held gr_array)) \
 	  > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
 
@@ -167,21 +181,42 @@ build/layout/gr_column.gds: $(STRIP_CELLS:%=build/layout/%.gds)
 build/layout/gr_column_tile.gds: build/layout/gr_column.gds
 	test -s $@
 
+# the caps' script also draws the strip between them
+build/layout/gr_column_held.gds: build/layout/gr_column.gds
+build/layout/gr_cap_left.gds build/layout/gr_cap_right.gds build/layout/gr_column_tile_held.gds: \
+	build/layout/gr_column_held.gds
+	test -s $@
+
 doc/strip.png: build/layout/gr_column.gds layout/picture.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd fold=6 -r layout/picture.py
 
 doc/tile.png: build/layout/gr_column_tile.gds layout/picture.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd fold=6 -r layout/picture.py
 
-# layout against schematic for every drawn cell, and the extracted netlists in build/extracted/
+# the array's left end: the bias block, the end cap and the first strips
+build/layout/gr_array.gds: build/layout/gr_column_held.gds build/layout/bias.gds
+doc/array_end.png: build/layout/gr_array.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd clip=0,0,250,700 -r layout/picture.py
+
+# DRC, LVS and LEF of the whole array, recorded in runs/layout/gr_array.txt; they take about
+# 8 minutes, so the array's configuration is kept out of signoff/, which CI runs whole
+array-layout: netlist layout
+	@{ signoff run runs/layout/gr_array.toml --only drc,lvs,lef -j $(JOBS) 2>&1; echo $$? > build/array-layout.rc; } \
+	  | tee runs/layout/gr_array.txt
+	@[ "$$(cat build/array-layout.rc)" = 0 ]
+
+# layout against schematic for every drawn cell but the array, the extracted netlists in
+# build/extracted/, and in runs/layout/tile_coupling.txt the tile's neighbour coupling with
+# inn's and out's load in the strip between the end caps and alone against the tile's middle
 pex: layout netlist
 	signoff extract signoff/ota.toml ota
 	signoff extract signoff/sc_net.toml sc_net
 	signoff extract signoff/col_sink.toml col_sink
 	signoff extract signoff/bias.toml bias
-	signoff extract signoff/gr_column.toml gr_column gr_column_tile
+	signoff extract signoff/gr_column.toml gr_column gr_column_tile gr_column_held gr_column_tile_held
 	@mkdir -p runs/layout
-	$(PYTHON) -m measure.coupling build/extracted/gr_column_tile.spice | tee runs/layout/tile_coupling.txt
+	$(PYTHON) -m measure.coupling build/extracted/gr_column_tile.spice --held build/extracted/gr_column_held.spice \
+	  --alone build/extracted/gr_column.spice | tee runs/layout/tile_coupling.txt
 
 # the datasheet from the records in runs/ alone
 datasheet:

@@ -10,6 +10,12 @@ if not os.path.isfile(layers):
 layout = pya.Layout()
 layout.read(gds)
 top = layout.top_cell()
+
+# a part of the cell alone, as x0,y0,x1,y1 in um
+if "clip" in globals():
+    x0, y0, x1, y1 = (float(value) for value in clip.split(","))
+    window = pya.DBox(x0, y0, x1, y1).to_itype(layout.dbu)
+    top = layout.cell(layout.clip(top.cell_index(), window))
 bounds = top.bbox()
 
 # A strip is too tall for one picture, so it is cut into bands laid side by side,
