@@ -199,7 +199,8 @@ doc/array_end.png: build/layout/gr_array.gds layout/picture.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd clip=0,0,250,700 -r layout/picture.py
 
 # DRC, LVS and LEF of the whole array, recorded in runs/layout/gr_array.txt; they take about
-# 8 minutes, so the array's configuration is kept out of signoff/, which CI runs whole
+# 5 minutes on two cores and 8 on one, so the array's configuration is kept out of signoff/,
+# which CI runs whole
 array-layout: netlist layout
 	@{ signoff run runs/layout/gr_array.toml --only drc,lvs,lef -j $(JOBS) 2>&1; echo $$? > build/array-layout.rc; } \
 	  | tee runs/layout/gr_array.txt

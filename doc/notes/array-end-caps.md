@@ -19,4 +19,4 @@ From `make layout netlist`, `signoff extract signoff/gr_column.toml gr_column gr
 | inn, total | 144.08 fF | 150.13 fF | 150.29 fF | 150.11 fF | 150.30 fF |
 | out, total | 86.67 fF | 105.76 fF | 105.60 fF | 105.99 fF | 105.37 fF |
 
-The LCG clamp-and-divide read of the bench lcg_edge (`signoff sim signoff/gr_column.toml lcg_edge --corner tt`, extracted) puts the edge strips beside the caps at -0.063 % (left) and -0.020 % (right) of the tile's middle strip, against an aim of 0.2 %. Without caps the tile's outer strips read +0.17 % and +1.09 %, and the strip alone +1.27 %. Every strip of that bench reads the same step, so out's 0.5 fF to each neighbour's out is no load there, which favours the middle strip by about 0.04 %.
+The LCG clamp-and-divide read of the bench lcg_edge (`signoff sim signoff/gr_column.toml lcg_edge`, extracted, all four corners) puts the edge strips beside the caps at -0.058 % to -0.069 % (left) and -0.018 % to -0.022 % (right) of the tile's middle strip, against an aim of 0.2 %, both worst at ff_cold. At tt, without caps, the tile's outer strips read +0.17 % and +1.09 %, the strip between the caps -0.083 % and the strip alone +1.27 %. Every strip of that bench reads the same step, so out's 0.5 fF to each neighbour's out is no load there, which favours the middle strip by about 0.04 %.
