@@ -54,7 +54,7 @@ foreach name {ibias vclamp vbt vcn vcp vbs vcs vdd vss} {
     set bus_y($name) [expr {($by0 + $by1) / 2}]
 }
 load bias
-lassign [property FIXED_BBOX] _ _ bias_w bias_h
+lassign [property FIXED_BBOX] _ _ _ bias_h
 
 # The block is turned a quarter counter-clockwise, so its buses run up the array's end
 # with their labelled ends at the bottom, and its NMOS row faces the cap.
