@@ -22,14 +22,14 @@ xref_rst drive_rst inp_rst 0 ref_line
 
 * HCG amplify: ph_rst open, ph_out closed, ph_ls open; 1e12 H holds inn at its reset level in DC
 xpix_amp high col_amp high vpix 0 pixel
-xamp col_amp out_amp inp_amp vbt vcn vcp vbs vcs low high low vdd 0 gr_column
+xamp col_amp out_amp inp_amp vbt vcn vcp vbs vcs low high low vdd 0 gr_column_held
 xadc_amp out_amp 0 adc_cap
 lhold_amp xamp.ota xamp.inn 1e12
 
 * unity-gain reset at its lightest load: LCG read after ph_out opens; 1e12 H holds the
 * floating out at its clamp level in DC, because the off switch alone leaves the operating point singular
 xpix_rst high col_rst high vpix 0 pixel
-xrst col_rst out_rst inp_rst vbt vcn vcp vbs vcs high low high vdd 0 gr_column
+xrst col_rst out_rst inp_rst vbt vcn vcp vbs vcs high low high vdd 0 gr_column_held
 xadc_rst out_rst 0 adc_cap
 lhold_rst out_rst vclamp_bias 1e12
 

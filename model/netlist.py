@@ -110,17 +110,25 @@ def _wires(lines):
     return found
 
 
+# flat strips, in the order the model takes them
+STRIPS = ("gr_column_held", "gr_column")
+
+
 def _network(text):
     """Lines of the network and of the OTA, and the node pairs of Cs, CF and Cser.
 
-    The strip extracted as one flat gr_column holds every MIM itself, with the network's
-    inner net cser_b renamed by its instance (xnet_cser_b) and the OTA's out being ota.
-    Otherwise the MIMs are in sc_net and the OTA's wiring in ota.
+    The strip extracted as one flat cell (gr_column_held, the strip between the array's end
+    caps, or gr_column alone) holds every MIM itself, with the network's inner net cser_b
+    renamed by its instance (xnet_cser_b) and the OTA's out being ota. Otherwise the MIMs are
+    in sc_net and the OTA's wiring in ota.
     """
-    try:
-        _, lines = subcircuit(text, "gr_column")
-    except ModelError:
-        lines = []
+    lines = []
+    for strip in STRIPS:
+        try:
+            _, lines = subcircuit(text, strip)
+            break
+        except ModelError:
+            continue
     mims = _mims(lines)
     if not mims:
         _, lines = subcircuit(text, "sc_net")

@@ -281,3 +281,15 @@ def test_flicker_noise_follows_its_corner():
     low = equations.flicker_noise(CAPS, flat_ota(70.0), 2e-6)
     ota = Ota(levels=(1.25, 1.7, 2.2), gains_db=(70.0,) * 3, gm=80e-6, white_density=20e-9, flicker_corner=100e3)
     assert equations.flicker_noise(CAPS, ota, 2e-6) == pytest.approx(2 * low, rel=1e-9)
+
+
+def test_netlist_reads_the_held_strip_before_the_lone_one():
+    strip = read_case("model_strip.spice")
+    held = strip.replace(".subckt gr_column ", ".subckt gr_column_held ").replace(".ends gr_column", ".ends gr_column_held")
+    # the lone strip beside it has a tenth more Cs, which the model must not take
+    lone = strip.replace("X1 inn col cap_cmim l=5.75u w=5.75u", "X1 inn col cap_cmim l=5.75u w=5.75u\nX99 inn col cap_cmim l=5.75u w=5.75u")
+    both = lone + "\n" + held
+    from_held = netlist.read_capacitors(held, MIM, LANE)
+    assert netlist.read_capacitors(both, MIM, LANE).cs == pytest.approx(from_held.cs)
+    assert netlist.read_capacitors(lone, MIM, LANE).cs > from_held.cs
+

@@ -21,7 +21,7 @@ rcol col_drive col 500
 
 * out set by the source, no ADC capacitor
 vout out 0 dc 1.3 ac 1
-xdut col out vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd 0 gr_column
+xdut col out vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd 0 gr_column_held
 
 .control
 set num_threads=1
