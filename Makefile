@@ -29,7 +29,7 @@ JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := QT_QPA_PLATFORM=offscreen KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -z -nc -rx
 
-.PHONY: all netlist typ test corners crossings schematic mc model model-fault signoff layout array-layout pex curves \
+.PHONY: all netlist typ test corners crossings schematic mc model model-fault signoff layout cells array-layout pex curves \
 	array datasheet clean
 
 all: netlist
@@ -175,14 +175,17 @@ signoff: netlist layout
 # every drawn cell, the strip of three, the tile of three strips, the end caps with the strip
 # and the tile held between them, and the array, with their sizes and pictures; Magic reads no
 # input, so that a script error cannot hang make, and a script that stops early writes no GDS
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/gr_column.gds build/layout/gr_column_tile.gds \
-	build/layout/gr_column_held.gds build/layout/gr_column_tile_held.gds build/layout/gr_array.gds \
-	doc/strip.png doc/tile.png doc/array_end.png
+layout: cells build/layout/gr_array.gds doc/array_end.png
 	@mkdir -p runs/layout
 	grep -h -E '^[a-z_]+: width' \
 	  $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column gr_column_held gr_array)) \
 	  > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
+
+# every cell but the array of 160 strips, which takes about two minutes to draw; the planted
+# faults rebuild only these
+cells: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/gr_column.gds build/layout/gr_column_tile.gds \
+	build/layout/gr_column_held.gds build/layout/gr_column_tile_held.gds doc/strip.png doc/tile.png
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
