@@ -35,10 +35,10 @@ vfd_b fd_b 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-dh_b} {t_he+50n} {v
 * bias block's and the reference mirror's, which the array shares
 vdd_a vdd_a 0 {vdd}
 vpix_a vpix_a 0 {vdd}
-xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd_a vpix_a 0 col_a out_a vclamp_a lane
+xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd_a vpix_a 0 col_a out_a vclamp_a vdd_a lane
 vdd_b vdd_b 0 {vdd}
 vpix_b vpix_b 0 {vdd}
-xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd_b vpix_b 0 col_b out_b vclamp_b lane
+xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd_b vpix_b 0 col_b out_b vclamp_b vdd_b lane
 
 .save v(col_a) v(out_a) v(col_b) v(out_b) v(vclamp_b) i(v.xa.vsense_col) i(v.xa.vsense_pix) i(v.xa.vsense_bias) i(v.xa.vsense_ref)
 .save v(xa.vdd_col) v(xa.vss_col)

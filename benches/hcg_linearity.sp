@@ -40,20 +40,20 @@ vfd_10 fd_10 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-drop*8/6})
 vfd_11 fd_11 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-drop*9/6})
 vfd_12 fd_12 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-drop*10/6})
 vfd_13 fd_13 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-drop*20/6})
-x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 lane
-x1 fd_1 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_1 out_1 vclamp_1 lane
-x2 fd_2 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_2 out_2 vclamp_2 lane
-x3 fd_3 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_3 out_3 vclamp_3 lane
-x4 fd_4 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_4 out_4 vclamp_4 lane
-x5 fd_5 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_5 out_5 vclamp_5 lane
-x6 fd_6 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_6 out_6 vclamp_6 lane
-x7 fd_7 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_7 out_7 vclamp_7 lane
-x8 fd_8 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_8 out_8 vclamp_8 lane
-x9 fd_9 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_9 out_9 vclamp_9 lane
-x10 fd_10 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_10 out_10 vclamp_10 lane
-x11 fd_11 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_11 out_11 vclamp_11 lane
-x12 fd_12 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_12 out_12 vclamp_12 lane
-x13 fd_13 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_13 out_13 vclamp_13 lane
+x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 vdd lane
+x1 fd_1 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_1 out_1 vclamp_1 vdd lane
+x2 fd_2 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_2 out_2 vclamp_2 vdd lane
+x3 fd_3 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_3 out_3 vclamp_3 vdd lane
+x4 fd_4 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_4 out_4 vclamp_4 vdd lane
+x5 fd_5 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_5 out_5 vclamp_5 vdd lane
+x6 fd_6 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_6 out_6 vclamp_6 vdd lane
+x7 fd_7 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_7 out_7 vclamp_7 vdd lane
+x8 fd_8 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_8 out_8 vclamp_8 vdd lane
+x9 fd_9 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_9 out_9 vclamp_9 vdd lane
+x10 fd_10 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_10 out_10 vclamp_10 vdd lane
+x11 fd_11 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_11 out_11 vclamp_11 vdd lane
+x12 fd_12 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_12 out_12 vclamp_12 vdd lane
+x13 fd_13 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_13 out_13 vclamp_13 vdd lane
 
 .control
 set num_threads=1

@@ -27,10 +27,10 @@ vfd_b fd_b 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-dh_b})
 
 vdd_a vdd_a 0 {vdd}
 vpix_a vpix_a 0 {vdd}
-xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd_a vpix_a 0 col_a out_a vclamp_a lane
+xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd_a vpix_a 0 col_a out_a vclamp_a vdd_a lane
 vdd_b vdd_b 0 {vdd}
 vpix_b vpix_b 0 {vdd}
-xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd_b vpix_b 0 col_b out_b vclamp_b lane
+xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd_b vpix_b 0 col_b out_b vclamp_b vdd_b lane
 
 .save v(col_a) v(out_a) v(col_b) v(out_b)
 

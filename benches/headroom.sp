@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vclamp clamp_drive 0 1.3
 xref clamp_drive vclamp 0 ref_line
 iref vdd ibias 1u
-xbias ibias vclamp vbt vcn vcp vbs vcs vdd 0 bias
+xbias ibias vdd vclamp vbt vcn vcp vbs vcs vdd 0 bias
 
 * Vds - Vdsat without @ probes on the device under test, because an extracted netlist renumbers
 * its devices. Vds comes from the inner nets (d1 d2 x p1 p2 tail must keep their names), and

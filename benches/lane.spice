@@ -81,7 +81,7 @@ cfar far ground {c/4}
 
 * one readout lane: pixel, column at the worst place of the array, ADC capacitor, phase and
 * reference lines, the bias block at the array's end, and the other columns' load and current
-.subckt lane fd_drive rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix vss col out vclamp
+.subckt lane fd_drive rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix vss col out vclamp en
 xfd fd_drive fd vss phase_line
 vsense_pix vpix vpix_col 0
 xpix fd col rs vpix_col vss_col pixel
@@ -102,7 +102,7 @@ xref_diode ref_gate ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 xref_copy ibias ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 
 vsense_bias vdd vdd_bias 0
-xbias ibias vclamp_end vbt_end vcn_end vcp_end vbs_end vcs_end vdd_bias vss bias
+xbias ibias en vclamp_end vbt_end vcn_end vcp_end vbs_end vcs_end vdd_bias vss bias
 xvbt_line vbt_end vbt vss array_line r={r_line} c={c_array_vbt}
 xvcn_line vcn_end vcn vss array_line r={r_line} c={c_array_vcn}
 xvcp_line vcp_end vcp vdd array_line r={r_line} c={c_array_vcp}
@@ -130,6 +130,6 @@ iref vdd ibias {iref}
 xsink col vbs vcs vss col_sink
 xota vclamp x ota vbt vcn vcp vdd vss ota
 xnet col y ota out ph_rst ph_out ph_ls vdd vss sc_net
-xbias ibias vclamp vbt vcn vcp vbs vcs vdd vss bias
+xbias ibias vdd vclamp vbt vcn vcp vbs vcs vdd vss bias
 xadc out vss adc_cap
 .ends

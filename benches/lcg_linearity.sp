@@ -41,33 +41,33 @@ vfd_11 fd_11 0 pwl(0 {vdd-drop*9/6} {t_lc+50n} {vdd-drop*9/6} {t_lc+100n} {vdd})
 vfd_12 fd_12 0 pwl(0 {vdd-drop*10/6} {t_lc+50n} {vdd-drop*10/6} {t_lc+100n} {vdd})
 vfd_13 fd_13 0 pwl(0 0.1 {t_lc+50n} 0.1 {t_lc+100n} {vdd})
 vpix_0 vpix_0 0 {vdd}
-x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_0 0 col_0 out_0 vclamp_0 lane
+x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_0 0 col_0 out_0 vclamp_0 vdd lane
 vpix_1 vpix_1 0 {vdd}
-x1 fd_1 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_1 0 col_1 out_1 vclamp_1 lane
+x1 fd_1 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_1 0 col_1 out_1 vclamp_1 vdd lane
 vpix_2 vpix_2 0 {vdd}
-x2 fd_2 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_2 0 col_2 out_2 vclamp_2 lane
+x2 fd_2 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_2 0 col_2 out_2 vclamp_2 vdd lane
 vpix_3 vpix_3 0 {vdd}
-x3 fd_3 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_3 0 col_3 out_3 vclamp_3 lane
+x3 fd_3 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_3 0 col_3 out_3 vclamp_3 vdd lane
 vpix_4 vpix_4 0 {vdd}
-x4 fd_4 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_4 0 col_4 out_4 vclamp_4 lane
+x4 fd_4 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_4 0 col_4 out_4 vclamp_4 vdd lane
 vpix_5 vpix_5 0 {vdd}
-x5 fd_5 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_5 0 col_5 out_5 vclamp_5 lane
+x5 fd_5 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_5 0 col_5 out_5 vclamp_5 vdd lane
 vpix_6 vpix_6 0 {vdd}
-x6 fd_6 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_6 0 col_6 out_6 vclamp_6 lane
+x6 fd_6 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_6 0 col_6 out_6 vclamp_6 vdd lane
 vpix_7 vpix_7 0 {vdd}
-x7 fd_7 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_7 0 col_7 out_7 vclamp_7 lane
+x7 fd_7 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_7 0 col_7 out_7 vclamp_7 vdd lane
 vpix_8 vpix_8 0 {vdd}
-x8 fd_8 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_8 0 col_8 out_8 vclamp_8 lane
+x8 fd_8 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_8 0 col_8 out_8 vclamp_8 vdd lane
 vpix_9 vpix_9 0 {vdd}
-x9 fd_9 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_9 0 col_9 out_9 vclamp_9 lane
+x9 fd_9 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_9 0 col_9 out_9 vclamp_9 vdd lane
 vpix_10 vpix_10 0 {vdd}
-x10 fd_10 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_10 0 col_10 out_10 vclamp_10 lane
+x10 fd_10 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_10 0 col_10 out_10 vclamp_10 vdd lane
 vpix_11 vpix_11 0 {vdd}
-x11 fd_11 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_11 0 col_11 out_11 vclamp_11 lane
+x11 fd_11 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_11 0 col_11 out_11 vclamp_11 vdd lane
 vpix_12 vpix_12 0 {vdd}
-x12 fd_12 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_12 0 col_12 out_12 vclamp_12 lane
+x12 fd_12 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_12 0 col_12 out_12 vclamp_12 vdd lane
 vpix_13 vpix_13 0 {vdd}
-x13 fd_13 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_13 0 col_13 out_13 vclamp_13 lane
+x13 fd_13 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_13 0 col_13 out_13 vclamp_13 vdd lane
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ iprobe_pix 0 col_pix dc 0 ac 1
 * reset: ph_rst and ph_out closed
 vsrc_rst src_rst 0 dc {vsource}
 rf_rst src_rst xrst.xpix.line {rf} noisy=0
-xrst vdd high high low low clamp_rst vdd vpix 0 col_rst out_rst vclamp_rst lane
+xrst vdd high high low low clamp_rst vdd vpix 0 col_rst out_rst vclamp_rst vdd lane
 vdrive_rst clamp_rst 0 dc 1.3 ac 1
 
 * charge on inn when ph_rst opens, over CF: Cs/CF (inn - col) + (inn - ota) + Crest/CF inn
@@ -45,13 +45,13 @@ e3_rst qsum_rst q2_rst xrst.xcol.inn 0 {ratio_rest}
 * amplify: ph_rst open, ph_out closed; 1e12 H holds inn at its reset level in DC
 vsrc_amp src_amp 0 dc {vsource} ac 1
 rf_amp src_amp xamp.xpix.line {rf} noisy=0
-xamp vdd low high low low clamp_drive vdd vpix 0 col_amp out_amp vclamp_amp lane
+xamp vdd low high low low clamp_drive vdd vpix 0 col_amp out_amp vclamp_amp vdd lane
 lhold_amp xamp.xcol.ota xamp.xcol.inn 1e12
 
 * amplify again, driven at vclamp, for the network's non-inverting transfer
 vsrc_ni src_ni 0 dc {vsource}
 rf_ni src_ni xni.xpix.line {rf} noisy=0
-xni vdd low high low low clamp_ni vdd vpix 0 col_ni out_ni vclamp_ni lane
+xni vdd low high low low clamp_ni vdd vpix 0 col_ni out_ni vclamp_ni vdd lane
 lhold_ni xni.xcol.ota xni.xcol.inn 1e12
 vdrive_ni clamp_ni 0 dc 1.3 ac 1
 
@@ -59,9 +59,9 @@ vdrive_ni clamp_ni 0 dc 1.3 ac 1
 * on each line leaves every DC level as it is and shorts the line's noise above 1 Hz.
 vsrc_quiet src_quiet 0 dc {vsource}
 rf_rst_quiet src_quiet xrst_quiet.xpix.line {rf} noisy=0
-xrst_quiet vdd high high low low clamp_drive vdd vpix 0 col_rst_quiet out_rst_quiet vclamp_rst_quiet lane
+xrst_quiet vdd high high low low clamp_drive vdd vpix 0 col_rst_quiet out_rst_quiet vclamp_rst_quiet vdd lane
 rf_amp_quiet src_quiet xamp_quiet.xpix.line {rf} noisy=0
-xamp_quiet vdd low high low low clamp_drive vdd vpix 0 col_amp_quiet out_amp_quiet vclamp_amp_quiet lane
+xamp_quiet vdd low high low low clamp_drive vdd vpix 0 col_amp_quiet out_amp_quiet vclamp_amp_quiet vdd lane
 lhold_quiet xamp_quiet.xcol.ota xamp_quiet.xcol.inn 1e12
 chold_rst_vbt xrst_quiet.vbt 0 1
 chold_rst_vcn xrst_quiet.vcn 0 1
@@ -81,9 +81,9 @@ e3_quiet qsum_quiet q2_quiet xrst_quiet.xcol.inn 0 {ratio_rest}
 
 * and with vbs alone held
 rf_rst_vbs src_quiet xrst_vbs.xpix.line {rf} noisy=0
-xrst_vbs vdd high high low low clamp_drive vdd vpix 0 col_rst_vbs out_rst_vbs vclamp_rst_vbs lane
+xrst_vbs vdd high high low low clamp_drive vdd vpix 0 col_rst_vbs out_rst_vbs vclamp_rst_vbs vdd lane
 rf_amp_vbs src_quiet xamp_vbs.xpix.line {rf} noisy=0
-xamp_vbs vdd low high low low clamp_drive vdd vpix 0 col_amp_vbs out_amp_vbs vclamp_amp_vbs lane
+xamp_vbs vdd low high low low clamp_drive vdd vpix 0 col_amp_vbs out_amp_vbs vclamp_amp_vbs vdd lane
 lhold_vbs xamp_vbs.xcol.ota xamp_vbs.xcol.inn 1e12
 chold_rst_vbs_alone xrst_vbs.vbs 0 1
 chold_amp_vbs_alone xamp_vbs.vbs 0 1
@@ -93,9 +93,9 @@ e3_vbs qsum_vbs q2_vbs xrst_vbs.xcol.inn 0 {ratio_rest}
 
 * and with vclamp alone held
 rf_rst_vclamp src_quiet xrst_vclamp.xpix.line {rf} noisy=0
-xrst_vclamp vdd high high low low clamp_drive vdd vpix 0 col_rst_vclamp out_rst_vclamp vclamp_rst_vclamp lane
+xrst_vclamp vdd high high low low clamp_drive vdd vpix 0 col_rst_vclamp out_rst_vclamp vclamp_rst_vclamp vdd lane
 rf_amp_vclamp src_quiet xamp_vclamp.xpix.line {rf} noisy=0
-xamp_vclamp vdd low high low low clamp_drive vdd vpix 0 col_amp_vclamp out_amp_vclamp vclamp_amp_vclamp lane
+xamp_vclamp vdd low high low low clamp_drive vdd vpix 0 col_amp_vclamp out_amp_vclamp vclamp_amp_vclamp vdd lane
 lhold_vclamp xamp_vclamp.xcol.ota xamp_vclamp.xcol.inn 1e12
 chold_rst_vclamp_alone vclamp_rst_vclamp 0 1
 chold_amp_vclamp_alone vclamp_amp_vclamp 0 1

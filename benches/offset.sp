@@ -16,7 +16,7 @@ vclamp clamp_drive 0 1.3
 vdd vdd 0 {vdd}
 vpix vpix 0 {vdd}
 vfd_0 fd_0 0 {vdd}
-x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 lane
+x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 vdd lane
 
 .control
 set num_threads=1

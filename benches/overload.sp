@@ -32,9 +32,9 @@ vfd_b fd_b 0 pwl(0 {vdd} {t_he+50n} {vdd} {t_he+100n} {vdd-dl} {t_lc2+50n} {vdd-
 
 vdd vdd 0 {vdd}
 vpix vpix 0 {vdd}
-xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_a out_a vclamp_a lane
-xc fd_c rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_c out_c vclamp_c lane
-xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_b out_b vclamp_b lane
+xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_a out_a vclamp_a vdd lane
+xc fd_c rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_c out_c vclamp_c vdd lane
+xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_b out_b vclamp_b vdd lane
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ vpix vpix 0 {vdd}
 
 * transfer edge of 50 ns
 vfd_0 fd_0 0 pwl(0 {vdd} {t_step} {vdd} {t_step+50n} {vdd-drop})
-x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 lane
+x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 vdd lane
 
 .control
 set num_threads=1

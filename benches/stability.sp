@@ -9,7 +9,7 @@ vclamp clamp_drive 0 1.3
 vdd vdd 0 {vdd}
 vpix vpix 0 {vdd}
 iref vdd ibias 1u
-xbias ibias vclamp_bias vbt vcn vcp vbs vcs vdd 0 bias
+xbias ibias vdd vclamp_bias vbt vcn vcp vbs vcs vdd 0 bias
 xref clamp_drive vclamp_bias 0 ref_line
 
 * The loop cannot be broken inside the extracted strip, so each OTA's inp (the strip's vclamp)

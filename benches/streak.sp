@@ -29,7 +29,7 @@ vpix vpix 0 {vdd}
 
 * column under test, dark
 vfd_dark fd_dark 0 {vdd}
-xa fd_dark rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_dark out_dark vclamp_dark lane
+xa fd_dark rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_dark out_dark vclamp_dark vdd lane
 
 * One bright column stands for the other 159. It sits on the lane's lines through sense
 * sources, and current-controlled sources draw 158 more copies of its line, phase and supply

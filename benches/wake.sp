@@ -24,7 +24,7 @@ vclamp clamp_drive 0 pwl(0 {1.3*powered} {t_ramp} 1.3)
 vrst rst_drive 0 pwl(0 {vdd*powered} {t_ramp} {vdd} {t_rst} {vdd} {t_rst+10n} 0)
 vout out_drive 0 pwl(0 {vdd*powered} {t_ramp} {vdd})
 vls ls_drive 0 0
-xa fd rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col out vclamp lane
+xa fd rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col out vclamp vdd lane
 
 .save v(out) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col)
 

@@ -14,6 +14,9 @@ L 4 80 -120 80 120 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=ibias dir=inout}
 L 4 -100 -100 -80 -100 {}
 T {ibias} -75 -106 0 0 0.2 0.2 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=en dir=inout}
+L 4 -100 -80 -80 -80 {}
+T {en} -75 -86 0 0 0.2 0.2 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vclamp dir=inout}
 L 4 -100 -60 -80 -60 {}
 T {vclamp} -75 -66 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ Iref vdd ibias dc 1u ac 1 pwl(0 0 1u 1u)
 Vclampsrc clampsrc 0 dc 1.30 pwl(0 0 1u 1.30)
 Rclamp clampsrc vclamp 1k
 
-Xbias ibias vclamp vbt vcn vcp vbs vcs vdd_tree 0 bias
+Xbias ibias vdd vclamp vbt vcn vcp vbs vcs vdd_tree 0 bias
 
 * loads: the OTA tail, one sink
 Xtail taild vbt 0 0 sg13_hv_nmos w=10u l=2u ng=5
@@ -18,16 +18,16 @@ Xsink col vbs vcs 0 col_sink
 * Each line's branch current is read in a copy of the block whose line is held away from its
 * diode, so that the cascoded copy's whole current flows into the holding source.
 Iref_vbt vdd ibias_vbt dc 1u pwl(0 0 1u 1u)
-Xbias_vbt ibias_vbt vclamp held_vbt vcn_vbt vcp_vbt vbs_vbt vcs_vbt vdd 0 bias
+Xbias_vbt ibias_vbt vdd vclamp held_vbt vcn_vbt vcp_vbt vbs_vbt vcs_vbt vdd 0 bias
 Vheld_vbt held_vbt 0 0.2
 Iref_vcn vdd ibias_vcn dc 1u pwl(0 0 1u 1u)
-Xbias_vcn ibias_vcn vclamp vbt_vcn held_vcn vcp_vcn vbs_vcn vcs_vcn vdd 0 bias
+Xbias_vcn ibias_vcn vdd vclamp vbt_vcn held_vcn vcp_vcn vbs_vcn vcs_vcn vdd 0 bias
 Vheld_vcn held_vcn 0 0.2
 Iref_vcs vdd ibias_vcs dc 1u pwl(0 0 1u 1u)
-Xbias_vcs ibias_vcs vclamp vbt_vcs vcn_vcs vcp_vcs vbs_vcs held_vcs vdd 0 bias
+Xbias_vcs ibias_vcs vdd vclamp vbt_vcs vcn_vcs vcp_vcs vbs_vcs held_vcs vdd 0 bias
 Vheld_vcs held_vcs 0 0.2
 Iref_vcp vdd ibias_vcp dc 1u pwl(0 0 1u 1u)
-Xbias_vcp ibias_vcp vclamp vbt_vcp vcn_vcp held_vcp vbs_vcp vcs_vcp vdd 0 bias
+Xbias_vcp ibias_vcp vdd vclamp vbt_vcp vcn_vcp held_vcp vbs_vcp vcs_vcp vdd 0 bias
 Vheld_vcp vdd held_vcp 0.2
 
 .options method=gear reltol=1e-4

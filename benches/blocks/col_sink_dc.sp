@@ -6,7 +6,7 @@ Iref vdd ibias 1u
 Vclampsrc clampsrc 0 1.30
 Rclamp clampsrc vclamp 1k
 
-Xbias ibias vclamp vbt vcn vcp vbs vcs vdd 0 bias
+Xbias ibias vdd vclamp vbt vcn vcp vbs vcs vdd 0 bias
 
 * OTA tail copy so vbt is loaded as in the column
 Xtail taild vbt 0 0 sg13_hv_nmos w=10u l=2u ng=5

@@ -13,7 +13,7 @@ rph_out off_drive ph_out 2k
 iref vdd ibias 1u
 vclamp clamp_drive 0 1.3
 rclamp clamp_drive vclamp 1k
-xbias ibias vclamp vbt vcn vcp vbs vcs vdd 0 bias
+xbias ibias vdd vclamp vbt vcn vcp vbs vcs vdd 0 bias
 
 * column at the top of its range through 500 ohm
 vcol col_drive 0 {vdd-1.3}
