@@ -8,9 +8,9 @@ load bias
 # devices in row order: name, w per finger, l, fingers, drain, gate, source (um)
 # Each mirror's master sits beside its copies in the same row and orientation.
 set nmos_row {
-    MREF  2.0 4.0  4 ibias ibias vss
-    MNV   2.0 4.0  2 vpc   ibias vss
-    MNM   1.9 4.0  8 vpm   ibias vss
+    MREF  2.0 4.0  4 ref   ref   vss
+    MNV   2.0 4.0  2 vpc   ref   vss
+    MNM   1.9 4.0  8 vpm   ref   vss
     MBS   2.0 2.0  4 vbd   vbd   vss
     MBT   2.0 2.0 24 vbt   vbt   vss
     MNP   2.0 2.0 15 vcp   vbt   vss
@@ -21,6 +21,18 @@ set nmos_row {
     MX    5.25 4.0 2 cnm   vcn   tr
     MCS2 20.0 2.0 20 vcs   vcs   csm
     MCS1  7.5 4.0  2 csm   vcs   vss
+    MIN1  1.0 0.6  1 standby en  vss
+    MIN2  1.0 0.6  1 active standby vss
+    MCUT  2.0 0.6  1 ibias active ref
+    MREFOFF 1.0 0.6 1 ref  standby vss
+    MBTOFF 1.0 0.6 1 vbt   standby vss
+    MCNOFF 1.0 0.6 1 vcn   standby vss
+    MCSOFF 1.0 0.6 1 vcs   standby vss
+    MBDOFF 1.0 0.6 1 vbd   standby vss
+    MHOLD1 8.0 0.6 2 vbd   en    mid
+    MHOLD2 8.0 0.6 2 mid   en    vbr
+    MBYP  4.0 0.6  2 vbr   kick  vbs
+    MCLAMP 1.0 0.6 1 kick  vss   vss
 }
 set pmos_row {
     MPV   1.0 20.0 1 vpc   vpc   vdd
@@ -36,14 +48,23 @@ set pmos_row {
     MPCC  2.0 2.0 30 vcs   vpc   mpcx
     MPA   5.5 4.0  2 pa    vcp   vdd
     MPB   9.0 4.0  4 vcp   vcp   pa
+    MIP1  2.0 0.5  1 standby en  vdd
+    MIP2  2.0 0.5  1 active standby vdd
+    MPMOFF 1.0 0.5 1 vpm   active vdd
+    MCPOFF 1.0 0.5 1 vcp   active vdd
+    MGUARD 1.0 0.5 1 mid   active vdd
 }
-set nets {vss ibias vpc vpm vbd vbs vbt vcp tr dr vclamp vdd vcn cnm vcs csm pm mpsx mptx mpnx mpcx pa}
+set nets {vss ibias vpc vpm vbd vbs vbt vcp tr dr vclamp vdd vcn cnm vcs csm pm mpsx mptx mpnx mpcx pa standby active ref mid vbr kick}
 
-# filter: rhigh and a 6 x 6 array of 30 um MIMs
+# filter: rhigh and a 6 x 6 array of 30 um MIMs; the wake bypass's timing: six bars of the
+# same rhigh beside it and two 60 um MIMs over the PMOS row
 set res_w 0.5
 set res_l 106.0
 set mim_w 30.0
 set mim_n 6
+set kick_bars 6
+set bar_pitch 2.5
+set kick_w 60.0
 
 # spacings (um)
 set device_gap 2.0
@@ -118,6 +139,9 @@ foreach net $nets {
     incr k
 }
 set bus_top [expr {$bus_bottom + $k * $bus_pitch}]
+# en runs under vss, so that every bus above keeps its place and en's pin sits beside ibias's
+set bus_y(en) [expr {$bus_bottom - $bus_pitch}]
+lappend nets en
 set well_bottom [expr {$bus_top + 1.0}]
 set pmos_y [expr {$well_bottom + $ring_half + $tap_gap + $pmos_w / 2.0 + 0.2}]
 set well_top [expr {$pmos_y + $pmos_w / 2.0 + 0.6 + $tap_gap + $ring_half}]
@@ -192,8 +216,8 @@ set res [magic::gencell_makecell sg13g2::rhigh w $res_w l $res_l bar 0 guard 0 d
 box values 0 0 0 0
 getcell $res child 0 0 parent $res_x $res_y
 
-# Magic writes no nSD (7/0) for an rhigh and EXTBlock (111/0) only from a mask hint, so the
-# hint is set here and the nSD rectangle comes from a read-only GDS cell written below.
+# Magic writes no nSD (7/0) for an rhigh, and EXTBlock (111/0) only from one mask hint a cell,
+# so both rectangles come from a read-only GDS cell written below and placed on every bar.
 set marker_x [expr {$res_w / 2.0 + 0.18}]
 set marker_y [expr {$res_l / 2.0 + 0.61}]
 proc gds_record {type data} {
@@ -209,11 +233,13 @@ append gds [gds_record [binary format S 0x0206] "nsd\0"]
 append gds [gds_record [binary format S 0x0305] [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]]
 append gds [gds_record [binary format S 0x0502] $stamp]
 append gds [gds_record [binary format S 0x0606] "rhigh_nsd\0"]
-append gds [gds_record [binary format S 0x0800] ""]
-append gds [gds_record [binary format S 0x0D02] [binary format S 7]]
-append gds [gds_record [binary format S 0x0E02] [binary format S 0]]
-append gds [gds_record [binary format S 0x1003] [binary format I10 [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0]]]
-append gds [gds_record [binary format S 0x1100] ""]
+foreach layer {7 111} {
+    append gds [gds_record [binary format S 0x0800] ""]
+    append gds [gds_record [binary format S 0x0D02] [binary format S $layer]]
+    append gds [gds_record [binary format S 0x0E02] [binary format S 0]]
+    append gds [gds_record [binary format S 0x1003] [binary format I10 [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0]]]
+    append gds [gds_record [binary format S 0x1100] ""]
+}
 append gds [gds_record [binary format S 0x0700] ""]
 append gds [gds_record [binary format S 0x0400] ""]
 set handle [open build/layout/rhigh_nsd.gds wb]
@@ -225,12 +251,32 @@ gds readonly false
 load bias
 box values 0 0 0 0
 getcell rhigh_nsd child 0 0 parent $res_x $res_y
-rect m2 [expr {$res_x - 0.15}] $bus_y(vbd) [expr {$res_x + 0.15}] [expr {$res_y - $res_end}]
-via via2 m2 m3 $res_x $bus_y(vbd)
+rect m2 [expr {$res_x - 0.15}] $bus_y(vbr) [expr {$res_x + 0.15}] [expr {$res_y - $res_end}]
+via via2 m2 m3 $res_x $bus_y(vbr)
 set return_x [expr {$res_x + 1.5}]
 rect m2 [expr {$res_x - 0.15}] [expr {$res_y + $res_end - 0.15}] [expr {$return_x + 0.15}] [expr {$res_y + $res_end + 0.15}]
 rect m2 [expr {$return_x - 0.15}] $bus_y(vbs) [expr {$return_x + 0.15}] [expr {$res_y + $res_end + 0.15}]
 via via2 m2 m3 $return_x $bus_y(vbs)
+
+# RKICK: bars joined end to end in turn at the top and the bottom, from kick to vss
+set bar_x {}
+for {set k 0} {$k < $kick_bars} {incr k} {
+    lappend bar_x [expr {$return_x + 3.0 + $k * $bar_pitch}]
+}
+foreach x $bar_x {
+    box values 0 0 0 0
+    getcell $res child 0 0 parent $x $res_y
+    box values 0 0 0 0
+    getcell rhigh_nsd child 0 0 parent $x $res_y
+}
+for {set k 0} {$k < $kick_bars - 1} {incr k} {
+    set y [expr {$k % 2 == 0 ? $res_y + $res_end : $res_y - $res_end}]
+    rect m2 [expr {[lindex $bar_x $k] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $bar_x $k+1] + 0.15}] [expr {$y + 0.15}]
+}
+foreach {x net} [list [lindex $bar_x 0] kick [lindex $bar_x end] vss] {
+    rect m2 [expr {$x - 0.15}] $bus_y($net) [expr {$x + 0.15}] [expr {$res_y - $res_end}]
+    via via2 m2 m3 $x $bus_y($net)
+}
 
 # MIM array: its bottom plates join on metal5 to vss, its top plates on TopMetal1 to vbs,
 # each through a via stack beside the array, clear of its metal5
@@ -239,7 +285,7 @@ load $mim
 select top cell
 lassign [box values] mim_x0 mim_y0 mim_x1 mim_y1
 load bias
-set mim_left [expr {$return_x + 12.0}]
+set mim_left [expr {[lindex $bar_x end] + 12.0}]
 box values 0 0 0 0
 getcell $mim child ${mim_x0}um ${mim_y0}um parent ${mim_left}um 0um
 set top_stack [magic::gencell_makecell sg13g2::via metalbot metal3 metaltop metal6 nxcuts 2 nycuts 2]
@@ -254,12 +300,38 @@ set right [expr {$mim_left + $mim_x1 - $mim_x0}]
 rect metal6 [expr {$vbs_x - 1.0}] [expr {$bus_y(vbs) - 1.0}] [expr {$right - 2.0}] [expr {$bus_y(vbs) + 1.0}]
 rect metal5 [expr {$vss_x - 0.5}] [expr {$bus_y(vss) - 0.5}] [expr {$right - 0.1}] [expr {$bus_y(vss) + 0.5}]
 
+# CKICK over the PMOS row's left end: its bottom plate reaches en on metal5 and its top plate
+# kick on TopMetal1, both from stacks on the buses beside MPV's gate, where no metal4 runs
+set kick_mim [magic::gencell_makecell sg13g2::cap_cmim w $kick_w l $kick_w nx 2 ny 1]
+load $kick_mim
+select top cell
+lassign [box values] kick_x0 kick_y0 kick_x1 kick_y1
+load bias
+set kick_left 4.0
+set kick_bottom [expr {$well_top + 6.0}]
+box values 0 0 0 0
+getcell $kick_mim child ${kick_x0}um ${kick_y0}um parent ${kick_left}um ${kick_bottom}um
+set en_x 7.0
+set kick_x 16.0
+box values 0 0 0 0
+getcell $bottom_stack child 0 0 parent $en_x $bus_y(en)
+box values 0 0 0 0
+getcell $top_stack child 0 0 parent $kick_x $bus_y(kick)
+rect metal5 [expr {$en_x - 0.5}] [expr {$bus_y(en) - 0.5}] [expr {$en_x + 0.5}] [expr {$kick_bottom + 3.0}]
+rect metal6 [expr {$kick_x - 1.0}] [expr {$bus_y(kick) - 1.0}] [expr {$kick_x + 1.0}] [expr {$kick_bottom + 10.0}]
+
+# the generator leaves the two MIMs apart: bottom plates joined along their lower edge, top
+# plates by the TopMetal1 feed carried across both
+set kick_right [expr {$kick_left + $kick_x1 - $kick_x0}]
+rect metal5 $kick_left $kick_bottom $kick_right [expr {$kick_bottom + 0.5}]
+rect metal6 [expr {$kick_x - 1.0}] [expr {$kick_bottom + 4.0}] [expr {$kick_right - 10.0}] [expr {$kick_bottom + 10.0}]
+
 # buses, with the ports at their left ends
 set bus_left [expr {$ring_left - 2.0}]
 foreach net $nets {
     rect m3 $bus_left [expr {$bus_y($net) - $bus_w / 2}] [expr {$vss_x + 0.5}] [expr {$bus_y($net) + $bus_w / 2}]
 }
-foreach name {ibias vclamp vbt vcn vcp vbs vcs vdd vss} {
+foreach name {ibias en vclamp vbt vcn vcp vbs vcs vdd vss} {
     port_label $name m3 $bus_left [expr {$bus_y($name) - $bus_w / 2}] [expr {$bus_left + 0.3}] [expr {$bus_y($name) + $bus_w / 2}]
 }
 
@@ -272,11 +344,6 @@ set shift_x [expr {$oxide - $shift_x}]
 set shift_y [expr {$oxide - $shift_y}]
 select area
 move to ${oxide}um ${oxide}um
-units internal
-property MASKHINTS_EXTBLOCK [join [lmap value [list \
-    [expr {$res_x - $marker_x + $shift_x}] [expr {$res_y - $marker_y + $shift_y}] \
-    [expr {$res_x + $marker_x + $shift_x}] [expr {$res_y + $marker_y + $shift_y}]] {magic::u2i $value}]]
-units microns
 select clear
 select top cell
 set width [expr {[box width] + 2 * $oxide}]

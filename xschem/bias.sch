@@ -291,10 +291,13 @@ C {lab_pin.sym} 8980 0 0 0 {name=l314 lab=kick}
 C {lab_pin.sym} 9020 30 0 1 {name=l315 lab=vbs}
 C {lab_pin.sym} 9020 0 0 1 {name=l316 lab=vss}
 T {MBYP: shorts RF while kick decays after en rises; off with kick at vss} 9060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 9000 200 0 0 {name=CKICK model=cap_cmim w=85u l=85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9000 200 0 0 {name=CKICK1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 9000 170 0 1 {name=l317 lab=kick}
 C {lab_pin.sym} 9000 230 0 1 {name=l318 lab=en}
-T {CKICK: about 11 pF, en rising lifts kick to about vdd} 9060 240 0 0 0.2 0.2 {}
+T {CKICK: two MIMs of 60u x 60u, the kit's largest is 75u, about 11 pF; en rising lifts kick to about vdd} 9060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 9120 200 0 0 {name=CKICK2 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 9120 170 0 1 {name=l417 lab=kick}
+C {lab_pin.sym} 9120 230 0 1 {name=l418 lab=en}
 T {RKICK: six bars drawn as RF, about 1.9 Mohm, so kick decays with about 20 us} 9060 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 9000 400 0 0 {name=RKICK1 w=0.5e-6 l=106u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 9000 370 0 1 {name=l319 lab=kick}
