@@ -54,7 +54,9 @@ set pmos_row {
     MCPOFF 1.0 0.5 1 vcp   active vdd
     MGUARD 1.0 0.5 1 mid   active vdd
 }
-set nets {vss ibias vpc vpm vbd vbs vbt vcp tr dr vclamp vdd vcn cnm vcs csm pm mpsx mptx mpnx mpcx pa standby active ref mid vbr kick}
+# kick falls by volts through the wake, so its bus sits beside active, which a gate drives,
+# and far from vbr and ref
+set nets {vss ibias vpc vpm vbd vbs vbt vcp tr dr vclamp vdd vcn cnm vcs csm pm mpsx mptx mpnx mpcx pa vbr mid ref standby active kick}
 
 # filter: rhigh and a 6 x 6 array of 30 um MIMs; the wake bypass's timing: six bars of the
 # same rhigh beside it and two 60 um MIMs over the PMOS row

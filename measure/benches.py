@@ -8,6 +8,7 @@ from . import figures
 from .array import streak_bench, wake_bench
 from .data import MeasureError, column, mean_over, need, read_meta, read_table, value_at
 from .noise import noise_bench
+from .standby import standby_bench
 
 HCG_TARGET = 6.0
 LCG_TARGET = 0.6
@@ -307,4 +308,5 @@ BENCHES = {
     "noise": noise_bench,
     "streak": streak_bench,
     "wake": wake_bench,
+    "standby": standby_bench,
 }
