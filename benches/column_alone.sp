@@ -3,7 +3,7 @@ column_alone: the column bench with the strip alone in both lanes, not between i
 * This lane is the benches' lane with the strip alone where it holds the strip between the
 * array's end caps. ngspice keeps the first definition of a subcircuit and ignores the lane
 * of lane.spice below, so the two must be kept alike.
-.subckt lane fd_drive rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix vss col out vclamp
+.subckt lane fd_drive rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix vss col out vclamp en
 xfd fd_drive fd vss phase_line
 vsense_pix vpix vpix_col 0
 xpix fd col rs vpix_col vss_col pixel
@@ -24,7 +24,7 @@ xref_diode ref_gate ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 xref_copy ibias ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=8u ng=1 m=1
 
 vsense_bias vdd vdd_bias 0
-xbias ibias vclamp_end vbt_end vcn_end vcp_end vbs_end vcs_end vdd_bias vss bias
+xbias ibias en vclamp_end vbt_end vcn_end vcp_end vbs_end vcs_end vdd_bias vss bias
 xvbt_line vbt_end vbt vss array_line r={r_line} c={c_array_vbt}
 xvcn_line vcn_end vcn vss array_line r={r_line} c={c_array_vcn}
 xvcp_line vcp_end vcp vdd array_line r={r_line} c={c_array_vcp}
@@ -76,10 +76,10 @@ vfd_b fd_b 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-dh_b} {t_he+50n} {v
 * bias block's and the reference mirror's, which the array shares
 vdd_a vdd_a 0 {vdd}
 vpix_a vpix_a 0 {vdd}
-xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd_a vpix_a 0 col_a out_a vclamp_a lane
+xa fd_a rst_drive out_drive ls_drive rs_drive clamp_drive vdd_a vpix_a 0 col_a out_a vclamp_a vdd_a lane
 vdd_b vdd_b 0 {vdd}
 vpix_b vpix_b 0 {vdd}
-xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd_b vpix_b 0 col_b out_b vclamp_b lane
+xb fd_b rst_drive out_drive ls_drive rs_drive clamp_drive vdd_b vpix_b 0 col_b out_b vclamp_b vdd_b lane
 
 .save v(col_a) v(out_a) v(col_b) v(out_b) v(vclamp_b) i(v.xa.vsense_col) i(v.xa.vsense_pix) i(v.xa.vsense_bias) i(v.xa.vsense_ref)
 .save v(xa.vdd_col) v(xa.vss_col)

@@ -29,7 +29,7 @@ vpix vpix 0 {vdd}
 * a rail. Fourteen lanes in one matrix took about 8 minutes a corner, one lane at a time 30 s.
 .param level=0
 vfd_0 fd_0 0 pwl(0 {vdd} {t_rst+50n} {vdd} {t_rst+100n} {vdd-drop*level/6})
-x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 lane
+x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix 0 col_0 out_0 vclamp_0 vdd lane
 
 .control
 set num_threads=1

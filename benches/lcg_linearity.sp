@@ -31,7 +31,7 @@ vdd vdd 0 {vdd}
 .param fd_level={bottom ? 0.1 : vdd-drop*level/6}
 vfd_0 fd_0 0 pwl(0 {fd_level} {t_lc+50n} {fd_level} {t_lc+100n} {vdd})
 vpix_0 vpix_0 0 {vdd}
-x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_0 0 col_0 out_0 vclamp_0 lane
+x0 fd_0 rst_drive out_drive ls_drive rs_drive clamp_drive vdd vpix_0 0 col_0 out_0 vclamp_0 vdd lane
 
 .control
 set num_threads=1

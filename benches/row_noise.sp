@@ -34,7 +34,7 @@ iprobe_pix 0 col_pix dc 0 ac 1
 * reset: ph_rst and ph_out closed
 vsrc_rst src_rst 0 dc {vsource}
 rf_rst src_rst xrst.xpix.line {rf} noisy=0
-xrst vdd high high low low clamp_drive vdd vpix 0 col_rst out_rst vclamp_rst lane
+xrst vdd high high low low clamp_drive vdd vpix 0 col_rst out_rst vclamp_rst vdd lane
 e1_rst q1_rst 0 xrst.xcol.inn col_rst {ratio_cs}
 e2_rst q2_rst q1_rst xrst.xcol.inn xrst.xcol.ota 1
 e3_rst qsum_rst q2_rst xrst.xcol.inn 0 {ratio_rest}
@@ -42,13 +42,13 @@ e3_rst qsum_rst q2_rst xrst.xcol.inn 0 {ratio_rest}
 * amplify: ph_rst open, ph_out closed; 1e12 H holds inn at its reset level in DC
 vsrc_amp src_amp 0 dc {vsource} ac 1
 rf_amp src_amp xamp.xpix.line {rf} noisy=0
-xamp vdd low high low low clamp_drive vdd vpix 0 col_amp out_amp vclamp_amp lane
+xamp vdd low high low low clamp_drive vdd vpix 0 col_amp out_amp vclamp_amp vdd lane
 lhold_amp xamp.xcol.ota xamp.xcol.inn 1e12
 
 * amplify driven at vclamp, for the ratios of the charge sum
 vsrc_ni src_ni 0 dc {vsource}
 rf_ni src_ni xni.xpix.line {rf} noisy=0
-xni vdd low high low low clamp_ni vdd vpix 0 col_ni out_ni vclamp_ni lane
+xni vdd low high low low clamp_ni vdd vpix 0 col_ni out_ni vclamp_ni vdd lane
 lhold_ni xni.xcol.ota xni.xcol.inn 1e12
 vdrive_ni clamp_ni 0 dc 1.3 ac 1
 

@@ -71,7 +71,7 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
      - pm_reset was 62.1 deg at ff_cold with a unity crossing near 13 MHz, and extraction adds capacitance on the OTA's nodes.
      - serious
      - The reset gate was not the cause (4 and 10 times wider gave 62.9 and 63.7 deg). The mirror pole (16 MHz) and the NMOS cascode sources were. The mirror is now 2u/2u and the NMOS cascodes 15u/1.5u.
-     - pm_reset row of the ``stability`` bench, 74.5 deg at ff_cold extracted, and the stability runs at the crossings in runs/crossings/ (75.1 deg or more). ota_stability in signoff/ota.toml, 78.6 deg at ff_cold.
+     - pm_reset row of the ``stability`` bench at every corner, and ota_stability in signoff/ota.toml. The first core's figures (74.5 deg at ff_cold, 75.1 deg or more at the crossings) were superseded by the strip. On the drawn strip the stability runs at the eight crossings give pm_reset of 78.7 deg or more, worst at ss_bcs (``make crossings``, runs/crossings/stability.txt).
    * - R5
      - The OTA's output PMOS cascode M6 left saturation near out = 2.25 V at ss_hot, 83 mV from the edge at 2.17 V, while vdd - p2 was about 0.58 V.
      - serious
@@ -91,7 +91,7 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
      - The corners do not reach the crossings of the ranges, where a skewed or mixed corner can break a block.
      - minor
      - None needed so far.
-     - ``make corners`` runs each block's shortest bench and the column, settle, stability and headroom benches at eight crossings, recorded in runs/crossings/ with their failures. They stay out of CI.
+     - ``make crossings`` (which ``make corners`` calls) runs each block's shortest bench and the column, settle, stability and headroom benches at eight crossings on the drawn strip, recorded in runs/crossings/ with table.md and their failures. Every row read there is met. They stay out of CI.
    * - R9
      - range_v was the swept span itself, so the range rows could not fail.
      - serious
@@ -117,12 +117,12 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
      - A bright row streaks the dark columns: 159 columns step col together, couple into the shared vcs and vbs, and a line held by one column's branch recovers in 10 to 20 us, so the dark read moves by about 0.8 mV at out.
      - serious
      - The bias block's branches are sized for the array (15 to 30 uA each, 108 uA in all), each strip decouples vcs, vcn and vcp with one MIM unit, and the sink's bottom device has about 0.1 V of saturation margin. The drawn sink first coupled col into vbs by 0.18 fF, which made the LCG streak 0.7 mV; vbs now crosses col on Metal4 over a vss patch.
-     - ``streak`` bench (one instance carries 159 columns' currents, capacitive ones included, through current-controlled sources), runs/array/streak.txt. The HCG streak meets its aim of a tenth of hcg_noise, the LCG streak and the 0.2 us line settling do not, and both stand in signoff/pending with their attempts.
+     - ``streak`` bench (one instance carries 159 columns' currents, capacitive ones included, through current-controlled sources, on the lane's own vclamp), runs/array/streak.txt at every corner. The bench prints the bright column's read at each sample and refuses a run whose bright read is more than 10% from full scale. Neither the HCG nor the LCG streak meets its aim of a tenth of hcg_noise, nor does the 0.2 us line settling, and all three stand in signoff/pending. An earlier record joined the bright column to a floating vclamp node, so its bright column read nothing and its figures were wrong.
    * - S2
      - The first lines after power-up are read with the bias unsettled, because one column's branch currents charge the array's lines.
      - serious
      - Every line has an array-sized branch and settles within about 2.6 us of supply-up. vbs is filtered hard for row noise and takes about 150 to 220 us, so the array is read from a stated wake time of 400 us.
-     - ``wake`` bench, runs/array/wake.txt: wake_us at every corner, and the drift of a dark HCG read at 400 us against the same read in steady state. The cause of the first core's +2.17 mV at ss_cold was not traced and stands in signoff/pending.
+     - ``wake`` bench, runs/array/wake.txt: wake_us at every corner, and the drift of a dark HCG read at 400 us against the same read in steady state, both at a 20 ns step. A read 20 us after supply-up drifts by -6 times col's own drift across the window (early_drift_over_col), and col reaches 1 mV of its level with the sink current (wake_col_us), so the first-line drift is the column following the vbs filter through the sink, passed on through Cs, not a slow node of the OTA (doc/notes/bias-array-wake.md). Standby removes the supply-up wake from normal operation (T1).
    * - S3
      - Row noise is three to four times its aim, because the vbs filter's corner sits under the double-sampling band and vclamp's noise has no budget.
      - serious
