@@ -49,7 +49,7 @@ set rails {vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd vss}
 foreach rail [concat col out $rails] {
     set strip_port($rail) [label_box gr_column $rail]
 }
-foreach name {ibias vclamp vbt vcn vcp vbs vcs vdd vss} {
+foreach name {ibias en vclamp vbt vcn vcp vbs vcs vdd vss} {
     lassign [label_box bias $name] bx0 by0 bx1 by1
     set bus_y($name) [expr {($by0 + $by1) / 2}]
 }
@@ -123,8 +123,8 @@ foreach name {vdd vss} {
     via metal4 metal7 [bus_x $name] $y
 }
 
-# ports: col and out of every strip at the top and bottom edges, ibias at the block's bus
-# end, the phases and vclamp at the right end, and vdd and vss at both ends
+# ports: col and out of every strip at the top and bottom edges, ibias and en at the block's
+# bus ends, the phases and vclamp at the right end, and vdd and vss at both ends
 for {set k 0} {$k < $columns} {incr k} {
     set x [expr {$strip_left + $k * $pitch}]
     lassign $strip_port(col) px0 py0 px1 py1
@@ -132,9 +132,11 @@ for {set k 0} {$k < $columns} {incr k} {
     lassign $strip_port(out) px0 py0 px1 py1
     port_label out_$k metal4 [expr {$x + $px0}] $py0 [expr {$x + $px1}] $py1
 }
-set ibias_x [bus_x ibias]
-rect metal3 [expr {$ibias_x - 0.15}] 0 [expr {$ibias_x + 0.15}] 0.6
-port_label ibias metal3 [expr {$ibias_x - 0.15}] 0 [expr {$ibias_x + 0.15}] 0.5
+foreach name {ibias en} {
+    set pin_x [bus_x $name]
+    rect metal3 [expr {$pin_x - 0.15}] 0 [expr {$pin_x + 0.15}] 0.6
+    port_label $name metal3 [expr {$pin_x - 0.15}] 0 [expr {$pin_x + 0.15}] 0.5
+}
 foreach name {vclamp ph_rst ph_out ph_ls vdd vss} {
     lassign $strip_port($name) _ low _ high
     set layer [expr {$name in {vdd vss} ? "metal7" : "metal3"}]

@@ -21,8 +21,8 @@
 + col_136 out_136 col_137 out_137 col_138 out_138 col_139 out_139 col_140 out_140 col_141 out_141 col_142 out_142 col_143 out_143
 + col_144 out_144 col_145 out_145 col_146 out_146 col_147 out_147 col_148 out_148 col_149 out_149 col_150 out_150 col_151 out_151
 + col_152 out_152 col_153 out_153 col_154 out_154 col_155 out_155 col_156 out_156 col_157 out_157 col_158 out_158 col_159 out_159
-+ ibias vclamp ph_rst ph_out ph_ls vdd vss
-xbias ibias vclamp vbt vcn vcp vbs vcs vdd vss bias
++ ibias en vclamp ph_rst ph_out ph_ls vdd vss
+xbias ibias en vclamp vbt vcn vcp vbs vcs vdd vss bias
 x0 col_0 out_0 vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd vss gr_column
 x1 col_1 out_1 vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd vss gr_column
 x2 col_2 out_2 vclamp vbt vcn vcp vbs vcs ph_rst ph_out ph_ls vdd vss gr_column
