@@ -104,11 +104,11 @@ crossings: netlist layout
 	  --commit "$$commit" || status=1; \
 	exit $${status:-0}
 
-# the shared bias across the array: streaking and the wake from power-up at every corner,
-# recorded in runs/array/
+# the shared bias across the array: streaking, the wake from power-up and standby with its wake
+# at every corner, recorded in runs/array/
 array: netlist layout
 	@mkdir -p runs/array
-	@for bench in streak wake; do \
+	@for bench in streak wake standby; do \
 	  signoff sim $(CONFIG) $$bench --samples 0 -j $(JOBS) > runs/array/$$bench.txt 2>&1 || status=1; \
 	done; exit $${status:-0}
 

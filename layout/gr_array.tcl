@@ -81,15 +81,19 @@ box values 0 0 0 0
 getcell gr_cap_right child 0um 0um parent ${right_cap}um 0um
 
 # vbt, vclamp, vcn and vcp: straight across the NMOS row on Metal4 at the rail's own height,
-# down to the bus there; those heights are clear of the block's Metal4
+# down to the bus there. vbt's height passes 0.17 um from the via that takes en up to the
+# block's kick capacitor, so vbt crosses 0.8 um lower and rises to its rail in the gap.
 set via_x [expr {$cap_left - 0.5}]
+set drop [dict create vbt 0.8 vclamp 0 vcn 0 vcp 0]
 foreach name {vbt vclamp vcn vcp} {
     lassign $strip_port($name) _ low _ high
     set middle [expr {($low + $high) / 2}]
+    set down [dict get $drop $name]
     rect metal3 [expr {$via_x - 0.3}] $low $cap_left $high
-    rect metal4 [bus_x $name] $low [expr {$via_x + 0.3}] $high
+    rect metal4 [bus_x $name] [expr {$low - $down}] [expr {$via_x + 0.3}] [expr {$high - $down}]
+    rect metal4 [expr {$via_x - 0.3}] [expr {$low - $down}] [expr {$via_x + 0.3}] $high
     via metal3 metal4 $via_x $middle
-    via metal3 metal4 [bus_x $name] $middle
+    via metal3 metal4 [bus_x $name] [expr {$middle - $down}]
 }
 
 # vbs and vcs cross above the buses' end, where the filter's MIM stands, so each turns down

@@ -89,9 +89,21 @@ The sizes are those that `make layout` prints (runs/layout/sizes.txt). Each cell
 
 ![tile](doc/tile.png)
 
-The matching of each cell is drawn in its script. The OTA's input pair is sixteen 5 um fingers a side in ABBA order stacked along the strip, with a dummy at each end whose terminals all sit on the tail, so that neither half is favoured. The capacitor stack holds Cs (24 units), CF (4) and Cser (15 units and a trim MIM of 3.6 by 5.48 um) in two point-symmetric halves around Cser, with end dummies, so the three capacitors share one centroid along the strip. Each unit is 3.6 by 9.2 um, whose area matches the first core's 5.75 um square, because the kit's MIM model scales with area. Only inn is shielded along the stack, and the other buses run bare beside it, which keeps the OTA's load and the column's low (doc/notes/sc_net-strip-bus-load.md). The sink's vbs crosses col on Metal4 over a vss patch, because a bright row that couples into vbs moves every sink together (doc/notes/col_sink-vbs-coupling.md).
+The matching of each cell is drawn in its script. The OTA's input pair is sixteen 5 um fingers a side in ABBA order stacked along the strip, with a dummy at each end whose terminals all sit on the tail, so that neither half is favoured. The capacitor stack holds Cs (24 units), CF (4) and Cser (15 units and a trim MIM of 3.6 by 10.8 um, about 1.2 units) in two point-symmetric halves around the Cser block, with end dummies. Cs and CF share one centroid along the strip. Cser's centroid sits about 1.3 um above it, because the gaps below and above the Cser block differ (7.96 and 5.64 um) and the trim's slot is longer than a unit's. A gradient of 1 % per 100 um turns that into about 0.013 % of Cser. Each unit is 3.6 by 9.2 um, whose area matches the first core's 5.75 um square, because the kit's MIM model scales with area. Only inn is shielded along the stack, and the other buses run bare beside it, which keeps the OTA's load and the column's low (doc/notes/sc_net-strip-bus-load.md). The sink's vbs crosses col on Metal4 over a vss patch, because a bright row that couples into vbs moves every sink together (doc/notes/col_sink-vbs-coupling.md).
 
-The tile's extraction (`make pex`, runs/layout/tile_coupling.txt) puts 0.15 fF from the neighbours' col, out and Cser plates into inn, against an aim of 0.5 fF, and 1.0 fF from each neighbour's out into out. The strip, the tile, the sink and the bias block pass DRC with zero errors and match their schematics. The leftmost strip of an array needs a vss TopMetal1 line at its left edge from the array's end cap, because each strip shields its right edge only.
+The tile's extraction (`make pex`, runs/layout/tile_coupling.txt) puts 0.15 fF from the neighbours' col, out and Cser plates into inn, against an aim of 0.5 fF, and 1.0 fF from each neighbour's out into out. The strip, the tile, the caps, the sink and the bias block pass DRC with zero errors and match their schematics.
+
+## The array
+
+![the array's left end](doc/array_end.png)
+
+`gr_array` is what a sensor places: the bias block turned a quarter at the left end, a 4 um gap, the left end cap, 160 abutted strips and the right end cap (layout/gr_array.tcl, spice/gr_array.spice). It is 1479.54 by 718.05 um, 1.062 mm2, which is 6640 um2 a column with the bias block and the caps. The picture shows the left end: the bias block with its vbs filter, the cap and the first strips. The bias block's outputs reach the strips' rails at their own heights on a few straight Metal4 wires across the block's end, and the vdd and vss rails of TopMetal2 run on over the block. col_k and out_k sit at the top and bottom edges over strip k (k = 0 next to the bias block), ibias and en at the bottom edge by the block, vclamp and the phases at the right edge, and vdd and vss at both ends. The LEF is build/layout/gr_array.lef.
+
+Each end cap is 2.0 um wide, ends every rail and holds no device (layout/gr_column_held.tcl). The left cap draws the TopMetal1 vss shield that the leftmost strip lacks, and the right cap a copy of a strip's left-edge band of vss metal, because that band is what loads out in the array (doc/notes/array-end-caps.md). The outermost strips then see the neighbours of a middle strip. The LCG gain of the strip beside each cap is within 0.07 % of the tile's middle strip at every corner (lcg_edge bench, edge_left and edge_right in signoff/gr_column.toml), against an aim of 0.2 %.
+
+Every lane simulates the strip as the array holds it: `gr_column_held`, one strip between the two caps, extracted flat. In it out carries 105.8 fF against 86.7 fF on the strip alone, and Cser's trim is set for it. The gain ratio of the strip alone is printed beside it as a stretch row (strip_alone_ratio, about 9.87 at tt).
+
+DRC and LVS of the whole array take about 5 minutes on two cores, so they are kept out of CI and run by `make array-layout`, recorded in runs/layout/gr_array.txt. LVS and the LEF pass. DRC passes every rule but the kit's recommended total MIM area of a chip (MIM.gR): the array holds about 0.30 mm2 of MIM against 0.175 mm2, and a chip that places it must accept that, as signoff/pending says.
 
 ## Getting started
 
