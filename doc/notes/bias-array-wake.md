@@ -12,7 +12,7 @@ The wake bench ramps the supply and the reference current over 1 us and takes on
 | ss_hot | 185 us | 0.037 mV | 0.002 mV | 0.035 mV | 970 mV |
 | ss_cold | 221 us | 0.035 mV | 0.030 mV | 0.005 mV | 40 mV |
 
-The figures come from `signoff sim signoff/column.toml wake --corner CORNER --samples 0` with ota, sc_net and bias extracted and col_sink from its schematic. The slowest signal is the sink current at every corner. At 400 us the first read moves by at most 0.035 mV more than in steady state, which is 6 uV referred to col.
+The figures come from `signoff sim signoff/column.toml wake --corner CORNER --samples 0` with ota, sc_net and bias extracted and col_sink from its schematic. The slowest signal is the sink current at every corner. At 400 us the first read moves by at most 0.035 mV more than in steady state, which is 6 uV referred to col. These figures are of the bias block before standby, and the first read was then run at a 100 ns step (see Time step below).
 
 ## Failure
 
@@ -22,6 +22,14 @@ A dark HCG line read 20 us after supply-up drifted by 1.5 V at tt, because vbs w
 
 The first line is read at the stated wake time of 400 us, which the datasheet must give. A start-up path that bypasses RF until vbs is near its level was considered and not built, because a path that stays slightly on in steady state would short RF and bring back the row noise that the filter removes. The filter corner cannot move back up for the same reason.
 
-## Drift at ss_cold
+## Drift of the first read, traced
 
-The earlier column, with a bias of its own, drifted by +2.17 mV across the first HCG read at ss_cold, 20 us after supply-up. Its sink was then within 0.0005% of its current at 20 us (col_sink start-up bench of that cut), so the drift did not come from vbs. In the present bench at ss_cold the OTA current is still 0.38% above its final value at 20 us and is within 1% only after 48 us, while vbt is settled, which points at a slow node inside the column rather than at the bias lines. That cause was not traced to a node here. At the stated wake time the read at ss_cold is within 0.005 mV of its steady state, so it does not reach the first line.
+The earlier column, with a bias of its own, drifted by +2.17 mV across the first HCG read at ss_cold, 20 us after supply-up, and the OTA's supply current took 32 to 48 us to settle while vbt was settled within 2 us. That pointed at a slow node inside the column, but the cause is the vbs filter. The column waits on vbs, because the sink's current follows it. When the sink turns on, col falls, and in the HCG reset it pushes charge through Cs into the OTA, whose supply current then settles with col. In the amplify phase the same fall of col reaches out with the HCG gain of -6.
+
+The wake bench now confirms this on the shared bias. It prints col's own drift across the window of the read 20 us after supply-up, and the ratio of out's drift to it (early_drift_over_col), and the time at which col comes within 1 mV of its level (wake_col_us). With the bias block as it was before standby (`signoff sim signoff/column.toml wake --corner tt --samples 0`, strip and bias extracted), col drifted -255.3 mV across the early read and out by -5.976 times that, and col came within 1 mV at 155.4 us, with the sink current at 154.1 us and vbs at 107 us. At 30 us after supply-up, where col fell fastest (34 mV/us), the column's supply current was 61 nA above its final value, against the 41 nA that Cs alone passes at that slope.
+
+With the standby bias block, whose wake bypass recharges the vbs filter in its first microseconds (bias-standby.md), the same bench (`make array`, runs/array/wake.txt) gives wake_us of 13.1 to 28.7 us over the four corners instead of 115 to 221 us. The read 20 us after supply-up still drifts by 0.65 to 2.48 mV, and by -6.03 to -6.46 times col's own drift at every corner, so it is the column's settling that moves it.
+
+## Time step
+
+The first read and the steady-state read were run with maximum steps of 100 ns and 20 ns, and the recorded difference of 0.033 mV at tt came from the step. Every run of the bench now takes 20 ns, and at tt the difference is -0.00007 mV (runs/array/wake.txt).
