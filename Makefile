@@ -173,14 +173,16 @@ signoff: netlist layout
 	done; exit $${status:-0}
 
 # every drawn cell, the strip of three, the tile of three strips, the end caps with the strip
-# and the tile held between them, and the array, with their sizes and pictures; Magic reads no
-# input, so that a script error cannot hang make, and a script that stops early writes no GDS
+# and the tile held between them, and the array, with their sizes, the array's pins and the
+# pictures; Magic reads no input, so that a script error cannot hang make, and a script that
+# stops early writes no GDS
 layout: cells build/layout/gr_array.gds doc/array_end.png
 	@mkdir -p runs/layout
 	grep -h -E '^[a-z_]+: width' \
 	  $(addprefix build/layout/,$(addsuffix .log,$(LAYOUT_CELLS) gr_column gr_column_held gr_array)) \
 	  > runs/layout/sizes.txt
 	cat runs/layout/sizes.txt
+	$(PYTHON) doc/datasheet.py --pins build/layout/gr_array.lef runs/layout/gr_array_pins.txt
 
 # every cell but the array of 160 strips, which takes about two minutes to draw; the planted
 # faults rebuild only these

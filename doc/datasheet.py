@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.md and its plots from the records in runs/, or with --typ the picture of one column run."""
+"""Writes doc/datasheet.md and its plots from the records in runs/, with --typ the picture of one column run, or with
+--pins the array's pin record."""
 
 import argparse
 import csv
@@ -20,7 +21,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 from measure.curves import EVENT_HEADER, SEQUENCE_HEADER, read_csv, sequence_curve  # noqa: E402
+from measure.array import FULL_SCALE_TOLERANCE, HCG_FULL_SCALE, LCG_FULL_SCALE  # noqa: E402
 from measure.data import MeasureError  # noqa: E402
+from measure.power import average_power  # noqa: E402
 from model.comparison import ComparisonError, corners_of, parse_record  # noqa: E402
 
 DPI = 100
@@ -64,6 +67,9 @@ MAKERS = {
     "corners": "run `make corners`",
     "layout": "run `make layout`",
     "layout/tile_coupling.txt": "run `make pex`",
+    "layout/gr_array.txt": "run `make array-layout`",
+    "array": "run `make array`",
+    "array/standby.txt": "run `signoff sim signoff/column.toml standby --samples 0` into runs/array/standby.txt",
 }
 
 
@@ -244,7 +250,8 @@ def need(pairs, names, path):
     return [pairs[name] for name in names]
 
 
-LAYOUT_CELLS = ("gr_column", "gr_column_tile", "col_sink", "sc_net", "ota", "bias")
+LAYOUT_CELLS = ("gr_column", "gr_column_tile", "col_sink", "sc_net", "ota", "bias", "gr_cap_left", "gr_cap_right",
+                "gr_array")
 
 
 def layout_sizes(records):
@@ -270,6 +277,9 @@ def layout_sizes(records):
     pitch = re.search(r"^gr_column: .*, column pitch (" + NUMBER + r") um", text, re.MULTILINE)
     if not pitch:
         raise MeasureError(f"{path}: no column pitch on the gr_column line")
+    columns = re.search(r"^gr_array: .*, (\d+) columns", text, re.MULTILINE)
+    if not columns or int(columns.group(1)) != ARRAY_COLUMNS:
+        raise MeasureError(f"{path}: the gr_array line does not give {ARRAY_COLUMNS} columns")
     return sizes, float(pitch.group(1))
 
 
@@ -307,7 +317,10 @@ def corner_record(records, folder, bench, names, corners, failed=None):
     put in failed by corner, but at least one corner must have run.
     """
     path = records.path(folder, f"{bench}.txt")
-    text = records.text(folder, f"{bench}.txt")
+
+    # signoff sim ends a long line with "and N more" instead of its last figures, which are
+    # then missing here like any other
+    text = re.sub(r" and \d+ more$", "", records.text(folder, f"{bench}.txt"), flags=re.MULTILINE)
     if failed is not None:
         kept = []
         for line in text.splitlines():
@@ -346,14 +359,181 @@ def largest(table, name, magnitude=False):
 SI = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
-def deck_param(path, name):
-    """Value of a '.param NAME=VALUE' line of a deck, with an SI suffix."""
+def deck_params(path):
+    """Every '.param' of a deck, numbers with an SI suffix and braced sums of earlier ones."""
     with open(path) as handle:
         text = handle.read()
-    match = re.search(r"^\.param " + name + r"=(" + NUMBER + r")([munp]?)\s*$", text, re.MULTILINE)
-    if not match:
-        raise MeasureError(f"{path}: no .param {name}")
-    return float(match.group(1)) * SI[match.group(2)]
+    params = {}
+    for line in re.findall(r"^\.param (.*)$", text, re.MULTILINE):
+        for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+            params[name] = param_value(value, params)
+    return params
+
+
+def param_value(text, params):
+    """A '.param' value: a number with an SI suffix, or {NAME+NUMBER...} of known numbers; else None."""
+    terms = re.findall(r"([-+]?)\s*(\w+\.?\w*)", text.strip("{}"))
+    if not text.startswith("{"):
+        match = re.fullmatch(r"(" + NUMBER + r")([munp]?)", text)
+        return float(match.group(1)) * SI[match.group(2)] if match else None
+    if re.sub(r"[\s\w.+-]", "", text.strip("{}")):
+        return None
+    total = 0.0
+    for sign, term in terms:
+        if term in params and params[term] is not None:
+            value = params[term]
+        else:
+            value = param_value(term, params)
+            if value is None:
+                return None
+        total += -value if sign == "-" else value
+    return total
+
+
+def deck_param(path, name):
+    """Value of a '.param NAME=VALUE' of a deck, with an SI suffix or as a sum of earlier params."""
+    value = deck_params(path).get(name)
+    if value is None:
+        raise MeasureError(f"{path}: no .param {name} that is read as a number")
+    return value
+
+
+# the array's pins, summarised from its LEF by `make layout`
+
+ARRAY_PINS = [f"{bus}_{k}" for k in range(ARRAY_COLUMNS) for bus in ("col", "out")] + [
+    "ibias", "en", "vclamp", "ph_rst", "ph_out", "ph_ls", "vdd", "vss"]
+
+
+def lef_pins(path):
+    """(width, height) and {pin: [(layer, x0, y0, x1, y1)]} of the one macro of a LEF."""
+    size, pins, pin, layer = None, {}, None, None
+    with open(path) as handle:
+        for line in handle:
+            words = line.replace(";", " ").split()
+            if not words:
+                continue
+            if words[0] == "SIZE" and len(words) >= 4:
+                size = (float(words[1]), float(words[3]))
+            elif words[0] == "PIN":
+                pin = words[1]
+                pins[pin] = []
+            elif words[0] == "END" and pin is not None and words[1:] == [pin]:
+                pin = None
+            elif pin is not None and words[0] == "LAYER":
+                layer = words[1]
+            elif pin is not None and words[0] == "RECT":
+                pins[pin].append((layer, *(float(word) for word in words[1:5])))
+    if size is None or not pins:
+        raise MeasureError(f"{path}: no SIZE or no PIN")
+    return size, pins
+
+
+def write_pins(lef, path):
+    """The pin record: a size line, then one line a port rectangle."""
+    (width, height), pins = lef_pins(lef)
+    missing = [name for name in ARRAY_PINS if not pins.get(name)]
+    if missing:
+        raise MeasureError(f"{lef}: no port for {', '.join(missing[:5])}")
+    lines = [f"gr_array: width {width:.3f} um, height {height:.3f} um"]
+    for name, rects in pins.items():
+        lines += [f"{name} {layer} " + " ".join(f"{value:.3f}" for value in rect) for layer, *rect in rects]
+
+    # written whole, so that a failed run leaves no partial record
+    with open(path + ".tmp", "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    os.replace(path + ".tmp", path)
+    return path
+
+
+def array_pins(records):
+    """(width, height) and {pin: [(layer, x0, y0, x1, y1)]} of runs/layout/gr_array_pins.txt."""
+    path = records.path("layout", "gr_array_pins.txt")
+    lines = records.text("layout", "gr_array_pins.txt").splitlines()
+    size = re.fullmatch(r"gr_array: width (" + NUMBER + r") um, height (" + NUMBER + r") um", lines[0].strip()) \
+        if lines else None
+    if not size:
+        raise MeasureError(f"{path}: no size line first")
+    pins = {}
+    for line in lines[1:]:
+        match = re.fullmatch(r"(\w+) (\w+)" + 4 * (" (" + NUMBER + ")"), line.strip())
+        if not match:
+            raise MeasureError(f"{path}: unparsed line: {line}")
+        pins.setdefault(match.group(1), []).append((match.group(2), *(float(match.group(k)) for k in range(3, 7))))
+    missing = [name for name in ARRAY_PINS if name not in pins]
+    if missing:
+        raise MeasureError(f"{path}: no port for {', '.join(missing[:5])}")
+    return (float(size.group(1)), float(size.group(2))), pins
+
+
+ARRAY_CHECKS = ("lef", "drc", "lvs")
+
+
+def array_checks(records):
+    """The sentence on the array's own DRC, LVS and LEF run, with the rules that failed."""
+    path = records.path("layout", "gr_array.txt")
+    text = records.text("layout", "gr_array.txt")
+    status = dict((check, verdict) for verdict, check in re.findall(r"^(PASS|FAIL)\s+(\w+)\s", text, re.MULTILINE))
+    missing = [check for check in ARRAY_CHECKS if check not in status]
+    if missing:
+        raise MeasureError(f"{path}: no result for {', '.join(missing)}")
+    passed = [check.upper() for check in ARRAY_CHECKS if status[check] == "PASS"]
+    failed = [check.upper() for check in ARRAY_CHECKS if status[check] == "FAIL"]
+    rules = sorted(set(re.findall(r"^\s*fail gr_array/([\w.]+):", text, re.MULTILINE)))
+    if failed and not rules:
+        raise MeasureError(f"{path}: {', '.join(failed)} failed with no rule or item named")
+    words = []
+    if passed:
+        words.append(f"{' and '.join(passed)} pass" + ("es" if len(passed) == 1 else ""))
+    if failed:
+        words.append(f"{' and '.join(failed)} fail" + ("s" if len(failed) == 1 else "") + f" on {', '.join(rules)}")
+    return f"In the recorded run {', and '.join(words)}."
+
+
+EDGE_TOLERANCE = 0.01
+
+
+def pin_edge(rect, width, height, strip_height):
+    """Where a port rectangle meets the outline, with its span along that edge, in um."""
+    _, x0, y0, x1, y1 = rect
+    near = lambda a, b: abs(a - b) <= EDGE_TOLERANCE  # noqa: E731
+    if near(y0, 0):
+        return "bottom edge", f"x {x0:.2f} to {x1:.2f}"
+    if near(x1, width):
+        return "right edge", f"y {y0:.2f} to {y1:.2f}"
+    if near(x0, 0):
+        return "left edge", f"y {y0:.2f} to {y1:.2f}"
+    if near(y1, height):
+        return "top edge", f"x {x0:.2f} to {x1:.2f}"
+    if near(y1, strip_height):
+        return "top edge of the strips", f"x {x0:.2f} to {x1:.2f}"
+    raise MeasureError(f"a pin at ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) meets no edge of the array")
+
+
+def pin_map(size, pins, strip_height, pitch):
+    """Rows of the pin map: each bus once, with its first port and the pitch, then the single pins."""
+    width, height = size
+    rows = []
+    for bus in ("col", "out"):
+        ports = [pins[f"{bus}_{k}"] for k in range(ARRAY_COLUMNS)]
+        if any(len(port) != 1 for port in ports):
+            raise MeasureError(f"{bus}_k: a pin of the bus with more than one port")
+        first = ports[0][0]
+        for k, (rect,) in enumerate(ports):
+            moved = rect[1] - first[1] - k * pitch
+            if abs(moved) > EDGE_TOLERANCE or rect[0] != first[0] or abs(rect[2] - first[2]) > EDGE_TOLERANCE:
+                raise MeasureError(f"{bus}_{k} is not at {bus}_0 plus {k} column pitches")
+        edge, _ = pin_edge(first, width, height, strip_height)
+        rows.append([f"{bus}_0 to {bus}_{ARRAY_COLUMNS - 1}", first[0], edge,
+                     f"x {first[1]:.2f} to {first[3]:.2f} for {bus}_0, then every {pitch:g}, "
+                     f"y {first[2]:.2f} to {first[4]:.2f}"])
+    for name in ARRAY_PINS[2 * ARRAY_COLUMNS:]:
+        places = sorted({pin_edge(rect, width, height, strip_height) for rect in pins[name]})
+        edges = [edge for edge, _ in places]
+        spans = sorted({span for _, span in places})
+        if len(places) == 2 and len(spans) == 1:
+            edges = [f"{edges[0].split()[0]} and {edges[1]}s"]
+        rows.append([name, ", ".join(sorted({rect[0] for rect in pins[name]})), " and ".join(edges), ", ".join(spans)])
+    return rows
 
 
 def layout_param(path, name):
@@ -363,6 +543,10 @@ def layout_param(path, name):
     if not match:
         raise MeasureError(f"{path}: no 'set {name}'")
     return float(match.group(1))
+
+
+PIN_DIRECTIONS = {"col": "input", "out": "output", "ibias": "input", "en": "input", "vclamp": "input",
+                  "ph_rst": "input", "ph_out": "input", "ph_ls": "input", "vdd": "supply", "vss": "supply"}
 
 
 # MIM units a strip draws, and the ADC's own capacitor, which is part of the array
@@ -561,6 +745,20 @@ def plot_offset(samples, sigma, path, title):
     return save(figure, path)
 
 
+def plot_power_rate(rates, power, active, standby, path, title):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.loglog(rates, power, color="tab:blue", lw=1.5, label="average over a frame")
+    axis.axhline(active, color="tab:red", lw=0.8, ls="--", label=f"active, {active:.1f} uW")
+    axis.axhline(standby, color="gray", lw=0.8, ls=":", label=f"standby, {standby * 1e3:.2g} nW")
+    axis.set_xlabel("frame rate (frames/s)")
+    axis.set_ylabel("power a column (uW)")
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    return save(figure, path)
+
+
 # the document
 
 STEPS = {
@@ -626,14 +824,31 @@ SC_NET_FULL_SUPPLY = (
 BIAS_LOW_LINES = (("MPTC", "vbt"), ("MPSC", "vbs"), ("MPCC", "vcs"))
 RATING_V = 3.3
 
-NOISE_NAMES = ["hcg_noise_uv", "reset_sample_uv", "amplify_uv", "adc_ktc_uv", "pixel_noise_uv", "row_noise_uv",
-               "row_vbs_uv", "row_rest_uv", "row_vclamp_uv", "clamp_noise_uv", "clamp_transfer"]
+NOISE_NAMES = ["hcg_noise_uv", "reset_sample_uv", "amplify_uv", "adc_ktc_uv", "pixel_noise_uv"]
+ROW_NOISE_NAMES = ["row_noise_uv", "row_vbs_uv", "row_rest_uv", "row_vclamp_uv", "clamp_noise_uv", "clamp_transfer"]
 POWER_NAMES = ["power_uw", "column_uw", "bias_share_uw", "vdd_drop_mv", "vss_rise_mv"]
 BIAS_NAMES = ["vbt_v", "vcn_rise_v", "vcp_drop_v", "vbs_v", "vcs_v", "itree_ua", "sink_ua", "tail_ua"]
 LINES = ("vbt", "vcn", "vcp", "vbs", "vcs", "vclamp")
-STREAK_NAMES = ["streak_hcg_uv", "streak_lcg_uv"] + [f"{kind}_{line}_{unit}" for line in LINES
-                                                      for kind, unit in (("settle", "us"), ("peak", "mv"))]
-WAKE_NAMES = ["wake_us", "wake_read_drift_mv", "steady_read_drift_mv", "wake_read_error_mv", "early_read_drift_mv"]
+STREAK_NAMES = ["streak_hcg_uv", "streak_lcg_uv", "bright_hcg_read_v", "bright_lcg_read_v"] + [
+    f"{kind}_{line}_{unit}" for line in LINES for kind, unit in (("settle", "us"), ("peak", "mv"))]
+WAKE_NAMES = ["wake_us", "wake_read_drift_mv", "steady_read_drift_mv", "wake_read_error_mv", "early_read_drift_mv",
+              "wake_col_us", "early_col_drift_mv", "early_drift_over_col"]
+STANDBY_NAMES = ["standby_ua", "standby_ibias_na", "standby_block_na", "standby_columns_na", "standby_row_selected_ua",
+                 "held_droop_mv", "wake_us", "stated_wake_us", "wake_read_drift_mv", "wake_gain_error_pct",
+                 "standby_node_min_v", "standby_node_max_v"]
+# per-corner table of the standby section: figure, heading, format
+STANDBY_COLUMNS = (
+    ("standby_na", "array current (nA)", "{:.3g}"),
+    ("standby_ibias_pa", "into ibias (pA)", "{:.2g}"),
+    ("held_droop_mv", "vbs droop (mV)", "{:.3g}"),
+    ("wake_us", "wake (us)", "{:.3g}"),
+    ("wake_read_drift_mv", "first read drift (mV)", "{:.3f}"),
+    ("wake_gain_error_pct", "first read gain error (%)", "{:.2g}"),
+    ("rail_excess_v", "beyond a rail (V)", "{:.3f}"),
+)
+POWER_ROWS = 160
+FRAME_RATES = (0.5, 60.0)
+TABLE_RATES = (1, 10, 30, 60)
 
 # vclamp reaches the input at about 1.1 to 1.3 per volt in the double-sampling band, against the 0.22 of its
 # wideband noise; the reset sample's 1.14 on the extracted strip sets the requirement
@@ -680,10 +895,29 @@ def reliability(root, bias, corners):
     return markdown_table(["cell", "instances", "terminals at the full supply", "when"], rows), sentence
 
 
+def standby_record(records, corners, stated_us):
+    """{corner: figures} of runs/array/standby.txt, with each corner's excess over its rails."""
+    table = corner_record(records, "array", "standby", STANDBY_NAMES, [corner for corner, _, _ in corners])
+    path = records.path("array", "standby.txt")
+    for corner, vdd, _ in corners:
+        figures = table[corner]
+        parts = (figures["standby_block_na"] + figures["standby_ibias_na"] + figures["standby_columns_na"]) * 1e-3
+        if abs(parts - figures["standby_ua"]) > 0.01 * abs(figures["standby_ua"]) + 1e-9:
+            raise MeasureError(f"{path}: at {corner} the block, ibias and the columns add to {parts:.4g} uA, "
+                               f"not standby_ua {figures['standby_ua']:.4g}")
+        if abs(figures["stated_wake_us"] - stated_us) > 1e-3 * stated_us:
+            raise MeasureError(f"{path}: at {corner} the stated wake time is {figures['stated_wake_us']:g} us, "
+                               f"benches/standby.sp states {stated_us:g} us")
+        figures["standby_na"] = figures["standby_ua"] * 1e3
+        figures["standby_ibias_pa"] = figures["standby_ibias_na"] * 1e3
+        figures["rail_excess_v"] = max(-figures["standby_node_min_v"], figures["standby_node_max_v"] - vdd)
+    return table
+
+
 def write_datasheet(runs, out, root=ROOT):
     records = Records(runs)
     specs = spec_rows(root)
-    for picture in ("strip.png", "tile.png"):
+    for picture in ("strip.png", "tile.png", "array_end.png"):
         if not os.path.isfile(os.path.join(root, "doc", picture)):
             raise MeasureError(f"doc/{picture}: missing, run `make layout`")
     results = result_rows(records, specs)
@@ -695,11 +929,16 @@ def write_datasheet(runs, out, root=ROOT):
 
     # corner records
     noise = corner_record(records, "corners", "noise", NOISE_NAMES, corner_names)
+    row_noise = corner_record(records, "corners", "row_noise", ROW_NOISE_NAMES, corner_names)
     power = corner_record(records, "corners", "column", POWER_NAMES, corner_names)
     bias = corner_record(records, "corners", "bias_dc", BIAS_NAMES, corner_names)
     streak_failed = {}
     streak = corner_record(records, "array", "streak", STREAK_NAMES, corner_names, streak_failed)
     wake = corner_record(records, "array", "wake", WAKE_NAMES, corner_names)
+    standby_deck = os.path.join(root, "benches", "standby.sp")
+    standby_stated_us = deck_param(standby_deck, "t_wake") * 1e6
+    standby = standby_record(records, corners, standby_stated_us)
+    array_size, pins = array_pins(records)
 
     # curves and their figures
     sequence = records.csv(SEQUENCE_HEADER, "curves", "sequence_tt.csv")
@@ -718,7 +957,7 @@ def write_datasheet(runs, out, root=ROOT):
     count = re.search(r"sigma of (\d+) samples", offset_row["Where"])
     if not count or int(count.group(1)) != samples.size:
         raise MeasureError(f"runs/mc/offset_samples.csv: {samples.size} samples, {offset_path} is not over as many")
-    bench_noise = noise["tt"]
+    bench_noise = dict(noise["tt"], **row_noise["tt"])
     records.path("model", "comparison.md")
     model_path = records.path("model", "model.txt")
     model_figures = corner_figures(records.text("model", "model.txt"), "model", "tt", model_path)
@@ -737,23 +976,23 @@ def write_datasheet(runs, out, root=ROOT):
     if ratio is None:
         raise MeasureError("runs/signoff/column.values.csv: no gain_ratio at tt")
 
-    plots = {
-        "sequence": plot_sequence(sequence, events, os.path.join(out, "sequence.png"),
-                                  "readout sequence at tt, drawn strip, runs/curves/sequence_tt.csv"),
-        "transfer": plot_transfer(model, levels, os.path.join(out, "transfer.png"),
-                                  "model: runs/model/model_*.csv; transistors on the drawn strip: "
-                                  "runs/curves/*_levels_*.csv"),
-        "settling": plot_settling(settle, settle_us[0], os.path.join(out, "settling.png"),
-                                  "HCG full-scale step at ss_hot, drawn strip, runs/curves/settle_ss_hot.csv"),
-        "noise": plot_noise(bench_noise, model_figures, os.path.join(out, "noise.png"),
-                            "HCG noise at tt referred to col: runs/corners/noise.txt (drawn strip) "
-                            "and runs/model/model.txt"),
-        "loop": plot_loop(loop, margins, os.path.join(out, "loop_gain.png"),
-                          "OTA loop gain from the closed loop at tt, drawn strip, runs/curves/loop_gain_tt.csv"),
-        "offset": plot_offset(samples, sigma, os.path.join(out, "offset.png"),
-                              f"HCG offset, {samples.size} mismatch samples at tt, drawn strip\n"
-                              "runs/mc/offset_samples.csv"),
-    }
+    # average power of a column that sleeps between frames, at tt
+    tt_vdd = next(vdd for corner, vdd, _ in corners if corner == "tt")
+    column_deck = os.path.join(root, "benches", "column.sp")
+    row_us = (deck_param(column_deck, "t_le") - deck_param(column_deck, "t0")) * 1e6
+    active_uw = power["tt"]["power_uw"]
+    standby_uw = standby["tt"]["standby_ua"] * tt_vdd / ARRAY_COLUMNS
+    rates = np.geomspace(*FRAME_RATES, 200)
+    average = [average_power(rate, active_uw, standby_uw, POWER_ROWS, row_us * 1e-6, standby_stated_us * 1e-6)
+               for rate in rates]
+    rate_table = markdown_table(
+        ["frame rate (frames/s)", "awake (%)", "a column (uW)", f"{ARRAY_COLUMNS} columns (uW)"],
+        [[f"{rate:g}", f"{(POWER_ROWS * row_us + standby_stated_us) * 1e-6 * rate * 100:.2g}",
+          f"{value:.3g}", f"{value * ARRAY_COLUMNS:.4g}"]
+         for rate in TABLE_RATES
+         for value in [average_power(rate, active_uw, standby_uw, POWER_ROWS, row_us * 1e-6,
+                                     standby_stated_us * 1e-6)]])
+
 
     # timing, relative to the start of the HCG reset step
     labels = events["label"]
@@ -781,7 +1020,6 @@ def write_datasheet(runs, out, root=ROOT):
 
     # pins, from the bias block's levels at tt
     tt_bias = bias["tt"]
-    tt_vdd = next(vdd for corner, vdd, _ in corners if corner == "tt")
     line_levels = {"vbt": f"{tt_bias['vbt_v']:.2f} V", "vcn": f"vclamp + {tt_bias['vcn_rise_v']:.2f} V",
                    "vcp": f"vdd - {tt_bias['vcp_drop_v']:.2f} V", "vbs": f"{tt_bias['vbs_v']:.2f} V",
                    "vcs": f"{tt_bias['vcs_v']:.2f} V"}
@@ -790,7 +1028,7 @@ def write_datasheet(runs, out, root=ROOT):
     strip_w, strip_h, strip_area = sizes["gr_column"]
     size_table = markdown_table(
         ["cell", "width (um)", "height (um)", "area (um2)"],
-        [[cell] + [f"{value:g}" for value in sizes[cell]] for cell in LAYOUT_CELLS])
+        [[cell] + [f"{value:.7g}" for value in sizes[cell]] for cell in LAYOUT_CELLS])
     coupling_table = markdown_table(
         ["into", "all three neighbours' signals", "col", "out", "Cser plate (cser_b)", "inn", "ota"],
         [[victim] + [f"{coupling[f'{victim}_from_{source}_ff']:.3g}" for source in COUPLING_SOURCES]
@@ -810,7 +1048,7 @@ def write_datasheet(runs, out, root=ROOT):
 
     # row noise and streaking against a tenth of the read noise
     aim = bench_noise["hcg_noise_uv"] / 10
-    row_worst, row_at = largest(noise, "row_noise_uv")
+    row_worst, row_at = largest(row_noise, "row_noise_uv")
     streak_hcg, streak_hcg_at = largest(streak, "streak_hcg_uv", magnitude=True)
     streak_lcg, streak_lcg_at = largest(streak, "streak_lcg_uv", magnitude=True)
     line_table = markdown_table(
@@ -828,6 +1066,41 @@ def write_datasheet(runs, out, root=ROOT):
                            f"wake testbench's stated wake time of {stated_us:g} us")
     wake_error, wake_error_at = largest(wake, "wake_read_error_mv", magnitude=True)
     early, early_at = largest(wake, "early_read_drift_mv", magnitude=True)
+    early_col, early_col_at = largest(wake, "early_col_drift_mv", magnitude=True)
+    wake_col, wake_col_at = largest(wake, "wake_col_us")
+    over_col = [wake[corner]["early_drift_over_col"] for corner in corner_names]
+
+    # bright columns of the streaking testbench, against their full scale
+    bright = {mode: [streak[corner][f"bright_{mode}_read_v"] for corner in streak] for mode in ("hcg", "lcg")}
+    for mode, full in (("hcg", HCG_FULL_SCALE), ("lcg", LCG_FULL_SCALE)):
+        if any(abs(read / full - 1) > FULL_SCALE_TOLERANCE for read in bright[mode]):
+            raise MeasureError(f"runs/array/streak.txt: a bright {mode.upper()} read is not within "
+                               f"{FULL_SCALE_TOLERANCE:.0%} of its full scale of {full} V")
+
+    # standby, worst over the corners
+    standby_long = deck_param(standby_deck, "t_long")
+    standby_ua, standby_ua_at = largest(standby, "standby_ua")
+    standby_wake, standby_wake_at = largest(standby, "wake_us")
+    droop, droop_at = largest(standby, "held_droop_mv", magnitude=True)
+    standby_table = markdown_table(
+        ["corner"] + [heading for _, heading, _ in STANDBY_COLUMNS],
+        [[corner] + [form.format(standby[corner][name]) for name, _, form in STANDBY_COLUMNS]
+         for corner in corner_names])
+
+    # the array's outline and pins
+    array_w, array_h, array_area = sizes["gr_array"]
+    if abs(array_w - array_size[0]) > 0.01 or abs(array_h - array_size[1]) > 0.01:
+        raise MeasureError(f"runs/layout/gr_array_pins.txt: the array is {array_size[0]:g} by {array_size[1]:g} um, "
+                           f"runs/layout/sizes.txt gives {array_w:g} by {array_h:g} um")
+    try:
+        pin_rows = pin_map(array_size, pins, strip_h, pitch)
+    except MeasureError as error:
+        raise MeasureError(f"{records.path('layout', 'gr_array_pins.txt')}: {error}") from None
+    pin_table = markdown_table(["gr_array pin", "direction", "layer", "edge", "place (um)"],
+                               [[row[0], PIN_DIRECTIONS[row[0].split("_")[0] if row[0][:3] in ("col", "out")
+                                                        else row[0]]] + row[1:] for row in pin_rows])
+    by_name = {line["name"]: line for line in results}
+    edges = {name: by_name[name] for name in ("edge_left", "edge_right", "strip_alone_ratio", "strip_ratio")}
 
     # integration: room for vclamp in the row noise, and out's load
     others = bench_noise["row_noise_uv"] ** 2 - bench_noise["row_vclamp_uv"] ** 2
@@ -836,6 +1109,29 @@ def write_datasheet(runs, out, root=ROOT):
     budget_ff = OUT_RATIO_BUDGET_PCT * 10 * OUT_FF_PER_PERMILLE
 
     caveat_table, bias_caveat = reliability(root, bias, corners)
+
+    # plots last, once every record has been read
+    plots = {
+        "sequence": plot_sequence(sequence, events, os.path.join(out, "sequence.png"),
+                                  "readout sequence at tt, drawn strip, runs/curves/sequence_tt.csv"),
+        "transfer": plot_transfer(model, levels, os.path.join(out, "transfer.png"),
+                                  "model: runs/model/model_*.csv; transistors on the drawn strip: "
+                                  "runs/curves/*_levels_*.csv"),
+        "settling": plot_settling(settle, settle_us[0], os.path.join(out, "settling.png"),
+                                  "HCG full-scale step at ss_hot, drawn strip, runs/curves/settle_ss_hot.csv"),
+        "noise": plot_noise(bench_noise, model_figures, os.path.join(out, "noise.png"),
+                            "HCG noise at tt referred to col: runs/corners/noise.txt and row_noise.txt "
+                            "(drawn strip) and runs/model/model.txt"),
+        "loop": plot_loop(loop, margins, os.path.join(out, "loop_gain.png"),
+                          "OTA loop gain from the closed loop at tt, drawn strip, runs/curves/loop_gain_tt.csv"),
+        "offset": plot_offset(samples, sigma, os.path.join(out, "offset.png"),
+                              f"HCG offset, {samples.size} mismatch samples at tt, drawn strip\n"
+                              "runs/mc/offset_samples.csv"),
+        "power_rate": plot_power_rate(rates, average, active_uw, standby_uw, os.path.join(out, "power_rate.png"),
+                                      f"{POWER_ROWS} rows of {row_us:g} us and a wake of {standby_stated_us:g} us "
+                                      "a frame, tt, drawn strip\n"
+                                      "power_uw of runs/corners/column.txt, standby_ua of runs/array/standby.txt"),
+    }
 
     text = TEMPLATE.format(
         results=result_table, verdicts=verdicts, noise_table=noise_table, sizes=size_table,
@@ -867,7 +1163,31 @@ def write_datasheet(runs, out, root=ROOT):
         streak_lcg_worst=f"{streak_lcg:.1f}", streak_lcg_at=streak_lcg_at, streak_lcg_aim=aim_text(streak_lcg, aim),
         streak_failed=streak_failure_text(streak_failed), line_table=line_table, stated=f"{stated_us:g}", wake_worst=f"{wake_worst:.0f}", wake_at=wake_at,
         wake_error=f"{wake_error:.3f}", wake_error_at=wake_error_at, wake_error_col=f"{abs(wake_error) / 6 * 1e3:.0f}",
-        early=f"{early:.0f}", early_at=early_at,
+        early=f"{early:.0f}", early_at=early_at, early_col=f"{early_col:.0f}", early_col_at=early_col_at,
+        over_col_low=f"{min(over_col):.2f}", over_col_high=f"{max(over_col):.2f}",
+        wake_col=f"{wake_col:.0f}", wake_col_at=wake_col_at,
+        bright_hcg=f"{streak['tt']['bright_hcg_read_v']:.3f}", bright_lcg=f"{streak['tt']['bright_lcg_read_v']:.3f}",
+        bright_hcg_low=f"{min(bright['hcg']):.3f}", bright_hcg_high=f"{max(bright['hcg']):.3f}",
+        bright_lcg_low=f"{min(bright['lcg']):.3f}", bright_lcg_high=f"{max(bright['lcg']):.3f}",
+        hcg_full=f"{HCG_FULL_SCALE:g}", lcg_full=f"{LCG_FULL_SCALE:g}", full_tolerance=f"{FULL_SCALE_TOLERANCE:.0%}",
+        streak_corners=len(streak),
+        standby_table=standby_table, standby_long=f"{standby_long:g}", standby_stated=f"{standby_stated_us:g}",
+        standby_na=f"{standby['tt']['standby_na']:.3g}", standby_na_worst=f"{standby_ua * 1e3:.3g}",
+        standby_ua_at=standby_ua_at, standby_ibias=f"{standby['tt']['standby_ibias_pa']:.2g}",
+        standby_selected=f"{standby['tt']['standby_row_selected_ua']:.3g}",
+        standby_wake=f"{standby['tt']['wake_us']:.1f}", standby_wake_worst=f"{standby_wake:.1f}",
+        standby_wake_at=standby_wake_at,
+        standby_wake_verdict="within" if standby_wake < standby_stated_us else "not within",
+        droop=f"{standby['tt']['held_droop_mv']:.2f}", droop_worst=f"{droop:.3g}", droop_at=droop_at,
+        standby_nw=f"{standby_uw * 1e3:.3g}", active_uw=f"{active_uw:.1f}", row_us=f"{row_us:g}", rows=POWER_ROWS,
+        rate_low=f"{FRAME_RATES[0]:g}", rate_high=f"{FRAME_RATES[1]:g}", rate_table=rate_table,
+        array_width=f"{array_w:g}", array_height=f"{array_h:g}", array_area=f"{array_area * 1e-6:.3f}",
+        array_gap=f"{layout_param(os.path.join(root, 'layout', 'gr_array.tcl'), 'gap'):g}",
+        cap_width=f"{sizes['gr_cap_left'][0]:g}", pin_table=pin_table, array_checks=array_checks(records),
+        edge_left=edges["edge_left"]["typical"], edge_left_worst=edges["edge_left"]["worst"],
+        edge_left_at=edges["edge_left"]["where"], edge_right=edges["edge_right"]["typical"],
+        edge_right_worst=edges["edge_right"]["worst"], edge_right_at=edges["edge_right"]["where"],
+        alone_ratio=edges["strip_alone_ratio"]["typical"], strip_ratio=edges["strip_ratio"]["typical"],
         room=f"{room:.1f}", clamp_gain=f"{CLAMP_BAND_GAIN:g}", clamp_limit=f"{room / CLAMP_BAND_GAIN:.1f}",
         ratio=f"{ratio[0]:.4g}", out_ff=f"{OUT_FF_PER_PERMILLE:g}", fifty_ff=f"{fifty_ff:.2f}",
         out_budget=f"{OUT_RATIO_BUDGET_PCT:g}", budget_ff=f"{budget_ff:.0f}",
@@ -890,7 +1210,7 @@ TEMPLATE = """\
 
 growrange-column is one column of a double-sampling readout for a lateral-overflow (LOFIC) image sensor, on IHP SG13G2 with sg13_hv MOS devices and cap_cmim capacitors. One OTA and one capacitor network read both conversion gains of the pixel. At high conversion gain (HCG) the column is a switched-capacitor amplifier of gain 6.0 into the ADC's 0.5 pF sampling capacitor. At low conversion gain (LCG) the OTA only clamps that capacitor to vclamp, and a series capacitor Cser and the ADC's capacitor divide the column signal by 0.6 onto it. The two gains are 10 apart and both reads leave `out` above vclamp, so the ADC sees one polarity.
 
-The column is drawn as one strip, gr_column, {pitch} um wide, that abuts into an array of {columns} columns. One bias block at the array's end drives the bias lines of every column. Every figure below names the record it comes from and whether it was computed by the Python model or on the drawn strip, which is gr_column extracted flat with its wiring and every cell drawn and extracted. Each testbench lane holds the bias block, the column under test at the far end of the bias lines and in the middle of the rails, the load and current of the other {columns_less} columns, and the rails' resistance. Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
+The column is drawn as one strip, gr_column, {pitch} um wide, that abuts into an array of {columns} columns. One bias block at the array's end drives the bias lines of every column, and it puts the whole array in standby between frames when en is low. Every figure below names the record it comes from and whether it was computed by the Python model or on the drawn strip, which is gr_column extracted flat with its wiring and every cell drawn and extracted. Each testbench lane holds the bias block, the column under test at the far end of the bias lines and in the middle of the rails, the load and current of the other {columns_less} columns, and the rails' resistance. Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
 
 ```
                                             ph_rst
@@ -923,6 +1243,7 @@ The strip's ports are rails that cross it at fixed heights, apart from col at it
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | the same supply as the columns |
 | ibias | input | 1.0 uA into the pin | reference current of the mirror tree |
+| en | input | vdd active, vss standby | puts the block and with it every column in standby (see Standby) |
 | vclamp | input | 1.30 V | the columns' vclamp, which the OTA replica follows so that vcn tracks it |
 | vbt | output | {vbt} | OTA tail, {tail} uA a column at tt |
 | vcn | output | {vcn} | OTA NMOS cascode |
@@ -931,6 +1252,10 @@ The strip's ports are rails that cross it at fixed heights, apart from col at it
 | vcs | output | {vcs} | sink cascode |
 
 The line levels and the sink and tail currents are those of the bias_dc testbench at tt (runs/corners/bias_dc.txt), with one sink and one tail on the lines.
+
+The array gr_array is the cell that is placed on the chip. Its bias lines and the strips' rails are joined inside it, so only the pins below are left. Places are in um from the array's lower left corner, and the array is {array_width} by {array_height} um. The strips' tops are lower than the array's top edge, which the turned bias block sets, so col is reached at the top edge of the strips. The table is generated from runs/layout/gr_array_pins.txt, which `make layout` writes from the array's LEF.
+
+{pin_table}
 
 ## Operating range
 
@@ -942,6 +1267,7 @@ The line levels and the sink and tail currents are those of the bias_dc testbenc
 | HCG input span | 0.14 V of column step for 0.84 V at `out` |
 | LCG input span | 1.3 V of column step |
 | first line after supply-up | {stated} us or later |
+| standby | en at vss for up to {standby_long} s, first line {standby_stated} us or later after en rises |
 
 The thick-oxide devices are rated for {rating} V between any two terminals, and the top of the supply range is {top_vdd} V. The devices below see the full supply across a pair of their terminals, so they are overstressed by up to 0.3 V at {top_vdd} V. Their lifetime there has not been simulated or checked, and a sensor that runs at the top of the range must take that as a reliability risk.
 
@@ -987,7 +1313,7 @@ A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, 
 
 {noise_table}
 
-The transistor figures are the noise testbench's estimate at tt on the drawn strip (runs/corners/noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise, the column sink and the bias block, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is {pixel} uVrms at col, double sampled.
+The transistor figures are the noise testbench's estimate at tt on the drawn strip (runs/corners/noise.txt), and the row noise bar is the row_noise testbench's (runs/corners/row_noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise, the column sink and the bias block, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is {pixel} uVrms at col, double sampled.
 
 From the model at tt, the dynamic range is {dr} dB with pixel conversion gains of 160 and 10 uV/e-, from an HCG noise floor of {floor} e- to an LCG full scale of {full_scale} ke-.
 
@@ -998,22 +1324,38 @@ The bias block and its lines are shared by every column of the array, so their n
 | figure at tt, referred to col | uV | record |
 |---|---|---|
 | HCG read noise (hcg_noise_uv) | {hcg_noise} | runs/corners/noise.txt |
-| row noise (row_noise_uv) | {row} | runs/corners/noise.txt |
-| its part from vbs (row_vbs_uv) | {row_vbs} | runs/corners/noise.txt |
-| its part from every line but vbs (row_rest_uv) | {row_rest} | runs/corners/noise.txt |
-| its part from vclamp (row_vclamp_uv) | {row_vclamp} | runs/corners/noise.txt |
+| row noise (row_noise_uv) | {row} | runs/corners/row_noise.txt |
+| its part from vbs (row_vbs_uv) | {row_vbs} | runs/corners/row_noise.txt |
+| its part from every line but vbs (row_rest_uv) | {row_rest} | runs/corners/row_noise.txt |
+| its part from vclamp (row_vclamp_uv) | {row_vclamp} | runs/corners/row_noise.txt |
 | dark column's HCG read with the other columns at full scale (streak_hcg_uv) | {streak_hcg} | runs/array/streak.txt |
 | the same at LCG (streak_lcg_uv) | {streak_lcg} | runs/array/streak.txt |
 
-Row noise is the part of hcg_noise that goes away when the bias lines and vclamp are held quiet at the column. At tt it is {row} uVrms, {row_aim}, and its worst is {row_worst} uVrms at {row_at}. Most of it is vclamp, whose own noise at the column is {clamp_noise} uVrms double sampled from 10 Hz to 1 GHz (clamp_noise_uv), of which the column passes {clamp_transfer} to the input (clamp_transfer). The testbench drives vclamp from 1 kohm, so this part belongs to the reference as much as to the column (see the integration requirements).
+Row noise is the part of hcg_noise that goes away when the bias lines and vclamp are held quiet at the column. The row_noise testbench measures it on the same lanes as the noise testbench. At tt it is {row} uVrms, {row_aim}, and its worst is {row_worst} uVrms at {row_at}. Most of it is vclamp, whose own noise at the column is {clamp_noise} uVrms double sampled from 10 Hz to 1 GHz (clamp_noise_uv), of which the column passes {clamp_transfer} to the input (clamp_transfer). The testbench drives vclamp from 1 kohm, so this part belongs to the reference as much as to the column (see the integration requirements).
 
-Streaking is the shift of a dark column's read when the other {columns_less} columns of the row read full scale. Its worst is {streak_hcg_worst} uV at {streak_hcg_at} at HCG, {streak_hcg_aim}, and {streak_lcg_worst} uV at {streak_lcg_at} at LCG, {streak_lcg_aim}. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the corners (runs/array/streak.txt).{streak_failed}
+Streaking is the shift of a dark column's read when the other {columns_less} columns of the row read full scale. The bright columns share the lane's vclamp line with the dark one, and they read {bright_hcg} V above vclamp at HCG and {bright_lcg} V at LCG at tt ({bright_hcg_low} to {bright_hcg_high} V and {bright_lcg_low} to {bright_lcg_high} V over the corners, bright_hcg_read_v and bright_lcg_read_v). The testbench refuses a run whose bright read is more than {full_tolerance} off full scale ({hcg_full} V and {lcg_full} V). The worst streak is {streak_hcg_worst} uV at {streak_hcg_at} at HCG, {streak_hcg_aim}, and {streak_lcg_worst} uV at {streak_lcg_at} at LCG, {streak_lcg_aim}. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the corners (runs/array/streak.txt).{streak_failed}
 
 {line_table}
 
 ## Power-up
 
-The vbs filter has a time constant of about 20 us, so the first line must not be read before {stated} us after supply-up, the wake testbench's stated wake time. The wake testbench ramps the supply and the reference current over 1 us. Every bias line, the sink current and the OTA current are within 1% of their level by {wake_worst} us at worst ({wake_at}, wake_us in runs/array/wake.txt). A dark HCG read at the stated wake time differs from the same read in steady state by at most {wake_error} mV at `out` ({wake_error_at}), which is about {wake_error_col} uV at col. A read 20 us after supply-up drifts by up to {early} mV ({early_at}).
+The vbs filter has a time constant of about 20 us, so the first line must not be read before {stated} us after supply-up, the wake testbench's stated wake time. The wake testbench ramps the supply and the reference current over 1 us. Every bias line, the sink current and the OTA current are within 1% of their level by {wake_worst} us at worst ({wake_at}, wake_us in runs/array/wake.txt). A dark HCG read at the stated wake time differs from the same read in steady state by at most {wake_error} mV at `out` ({wake_error_at}), which is about {wake_error_col} uV at col. A read 20 us after supply-up drifts by up to {early} mV ({early_at}). In that read col itself moves by up to {early_col} mV ({early_col_at}, early_col_drift_mv), and out's drift is {over_col_low} to {over_col_high} times col's over the corners (early_drift_over_col), close to the HCG gain of -6. The early read's drift is therefore the column line following the sink current through the pixel follower while vbs fills its filter. col is within 1 mV of its final level {wake_col} us after supply-up at worst ({wake_col_at}, wake_col_us).
+
+Standby avoids this cold wake. The filter capacitor of vbs stays charged through standby, so after en rises the first line can be read after {standby_stated} us instead of {stated} us (see Standby).
+
+## Standby
+
+Between frames the array is put in standby by taking en to vss. The bias block then opens its reference input from the mirror tree, pulls vbt, vcn and vcs to vss and vcp to vdd, so that every OTA and sink of the {columns} columns is off. The vbs filter capacitor is disconnected and holds its charge, and when en rises a bypass briefly shorts the filter resistor while the lines come back. The standby testbench (benches/standby.sp, `signoff sim signoff/column.toml standby --samples 0`, runs/array/standby.txt) checks that the lines really reach those levels in standby and refuses the run otherwise.
+
+Through standby the timing controller must hold ph_rst and ph_out high and ph_ls low. The rows must be deselected as well. With the row select left on, the columns' switches leak and the array draws {standby_selected} uA at tt (standby_row_selected_ua) instead of {standby_na} nA.
+
+The chip's reference source may stay on in standby. The ibias pin is then open, so the source pushes into it and only {standby_ibias} pA of leakage flows at tt (standby_ibias_na). The standby testbench keeps vclamp driven at 1.30 V through standby, so the figures below hold with the chip's vclamp reference left on. A vclamp that is switched off in standby was not simulated. The wake time counts from the later of en rising and vclamp being valid at its level.
+
+The longest stated standby is {standby_long} s. Over that time the held vbs node leaks, and the testbench takes its leakage from a DC run with gmin off, draws the charge lost over {standby_long} s from the node within the simulated standby, and then wakes the array. The droop is {droop} mV at tt and {droop_worst} mV at worst ({droop_at}). The array's standby current is {standby_na} nA at tt and {standby_na_worst} nA at worst ({standby_ua_at}), for the bias block, its reference input and {columns} columns with the rows deselected. Every line, the sink and the tail are within 1% of steady state {standby_wake} us after en rises at tt and {standby_wake_worst} us at worst ({standby_wake_at}), {standby_wake_verdict} the stated wake time of {standby_stated} us at which the first read starts.
+
+{standby_table}
+
+"First read drift" is the first dark HCG read's drift across its conversion window less that of the same read in steady state, and "first read gain error" its HCG gain against steady state. "Beyond a rail" is how far any node of the two simulated columns goes below vss or above vdd in standby, with the row selected and deselected.
 
 ## Stability
 
@@ -1031,6 +1373,14 @@ The HCG output offset after double sampling, without trim, over {samples} fixed-
 
 At tt a column takes {power} uW (power_uw in runs/corners/column.txt), averaged over the readout sequence. Of that, {column_uw} uW is the column's own supply current, which is the OTA and the sink (column_uw), and {share_uw} uW is its share of the bias block, which is 1/{columns} of the block's supply current with its reference mirror (bias_share_uw). The phase drivers' CV^2 f is left out.
 
+### Average power with standby
+
+![average power against frame rate]({power_rate})
+
+A column that sleeps between frames takes on average P = P_standby + P_active (N T_row + T_wake) f at frame rate f. At tt, P_active is {active_uw} uW (power_uw), P_standby is {standby_nw} nW (standby_ua at tt times vdd over {columns} columns), N is {rows} rows, T_row is {row_us} us (the column testbench's sequence from t0 to t_le) and T_wake is the stated {standby_stated} us, because the first read waits for it. The plot covers {rate_low} to {rate_high} frames a second.
+
+{rate_table}
+
 The rails carry the array's current from both ends. At the column under test the drop is {vdd_drop} mV on vdd and the rise {vss_rise} mV on vss at tt, and at worst {vdd_drop_worst} mV ({vdd_drop_at}) and {vss_rise_worst} mV ({vss_rise_at}) (vdd_drop_mv and vss_rise_mv in runs/corners/column.txt).
 
 ## Layout
@@ -1047,13 +1397,21 @@ The coupling into the middle strip of the tile from its two neighbours' nets is 
 
 {coupling_table}
 
-Each strip carries a vss shield of TopMetal1 along its right edge only, so two abutted strips share one shield. The leftmost strip of an array has no neighbour on its left, and the array's end cap must draw a vss TopMetal1 line along that strip's left edge over the capacitor stack.
+Each strip carries a vss shield of TopMetal1 along its right edge only, so two abutted strips share one shield. The leftmost strip of an array has no neighbour on its left, so the left end cap draws a vss TopMetal1 line along that strip's left edge over the capacitor stack.
+
+![left end of the array](array_end.png)
+
+The array gr_array is the bias block turned on its side at the left end, a gap of {array_gap} um, the left end cap, {columns} strips and the right end cap. It is {array_width} by {array_height} um ({array_area} mm2, runs/layout/sizes.txt). Each end cap is {cap_width} um wide, holds no device and ends the rails. The right cap copies the band of a strip's left edge, so the last strip sees the same metal on its right as any other. The picture shows the array's left end with the bias block, the left cap and the first strips. DRC, LVS and LEF of the whole array are run by `make array-layout` (runs/layout/gr_array.txt) and are not part of the sign-off configurations. {array_checks}
+
+The end caps leave the edge strips close to the others. Against the tile's middle strip, the LCG gain of the strip beside the left cap differs by {edge_left} % at tt and {edge_left_worst} % at worst ({edge_left_at}), and that of the strip beside the right cap by {edge_right} % and {edge_right_worst} % ({edge_right_at}) (edge_left and edge_right). Without the neighbours that the array gives it, the strip alone reads a gain ratio of {alone_ratio} at tt against {strip_ratio} between the caps (strip_alone_ratio and strip_ratio).
 
 A column holds {mim_count} MIM units of {unit_area} um2 ({mim_parts}) and the trim of Cser, which is {mim_column} um2 with the ADC's capacitor. Over {columns} columns that is {mim_array} mm2, {mim_times} times the kit's recommended total of {mim_chip} mm2 a chip (rule MIM.gR).
 
 ## Integration requirements
 
 **vclamp.** The reference that drives vclamp must keep its noise at the column within about {clamp_limit} uVrms in the double-sampling band. With the other lines' part of the row noise at tt, {room} uV is left for vclamp if the row noise is to stay within a tenth of the read noise, and vclamp reaches the input at about 1.1 to 1.3 per volt in that band. We take {clamp_gain}, the reset sample's figure at 10 kHz with the cells extracted, from the note "Noise testbench on the strip, and the row noise of the shared bias". The testbenches drive vclamp through 1 kohm and 225 ohm of array line, with the other columns' gates on it. The streaking figures above hold at that source impedance, so a reference with a higher impedance must be checked again.
+
+**en.** en must be driven from vss to vdd by the chip's logic. It is loaded by the bias block alone, and the array's standby and wake are given above.
 
 **ADC capacitor.** The ADC's sampling capacitor is part of the LCG divider. It must be 10 units of the array's own cap_cmim, so that the cap corners cancel in the gain ratio.
 
@@ -1066,8 +1424,12 @@ def main(argv):
     parser.add_argument("--runs", default=os.path.join(ROOT, "runs"), help="folder of the records")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for datasheet.md and its plots")
     parser.add_argument("--typ", nargs=2, metavar=("RUN", "PNG"), help="draw one column run into a picture")
+    parser.add_argument("--pins", nargs=2, metavar=("LEF", "RECORD"), help="write the array's pin record from its LEF")
     args = parser.parse_args(argv)
     try:
+        if args.pins:
+            print(f"pins: {write_pins(*args.pins)}")
+            return 0
         if args.typ:
             folder, png = args.typ
             rows, events = sequence_curve(folder)

@@ -64,7 +64,39 @@ def test_datasheet_from_stand_in_records(runs, tmp_path):
     assert "tile gives 0.2 fF, within that aim" in text
     assert "the lowest line is vbs at 0.55 V, so MPSC carries at most 3.05 V" in text
     assert "v(inn) / (v(inp) - v(inn))" in text and "Tian" not in text
-    assert len(plots) == 6
+
+    # row noise from its own record, the bright reads and the early read against col
+    assert "its worst is 14.0 uVrms at ss_cold" in text
+    assert "0.845 V above vclamp at HCG and 0.781 V at LCG at tt (0.842 to 0.850 V and 0.776 to 0.785 V" in text
+    assert "no figure" not in text
+    assert "by up to -250 mV (tt, early_col_drift_mv)" in text and "-6.00 to -5.88 times col's" in text
+    assert "230 us after supply-up at worst (ss_cold, wake_col_us)" in text
+
+    # standby
+    assert "ph_rst and ph_out high and ph_ls low" in text
+    assert "The longest stated standby is 2 s." in text and "later of en rising and vclamp" in text
+    assert "1.47 nA at tt and 52 nA at worst (ss_hot)" in text
+    assert "5.1 us after en rises at tt and 7.4 us at worst (ss_cold), within the stated wake time of 20 us" in text
+    table = _rows(text)
+    assert table["| tt"][1:] == ["1.47", "0.051", "1.73", "5.08", "0.009", "-1e-05", "0.004 |"]
+    assert table["| ss_hot"][7] == "0.006 |"
+    assert "| standby | en at vss for up to 2 s, first line 20 us or later after en rises |" in text
+
+    # average power: 30 uW awake for 160 rows of 29.5 us and 20 us of wake a frame
+    assert table["| 10"][1:] == ["4.7", "1.42", "227.5 |"]
+    assert table["| 60"][1:] == ["28", "8.53", "1365 |"]
+
+    # the array
+    assert "| en | input | Metal3 | bottom edge | x 168.52 to 168.82 |" in text
+    assert "| vdd | supply | TopMetal2 | left and right edges | y 72.07 to 75.07 |" in text
+    assert "| col_0 to col_159 | input | Metal2 | top edge of the strips | x 201.29 to 201.79 for col_0, then every 8" in text
+    assert "| vclamp | input | Metal3 | right edge | y 30.21 to 30.81 |" in text
+    assert "| en | input | vdd active, vss standby |" in text
+    assert "1479.54 by 718.05 um (1.062 mm2" in text and "array_end.png" in text
+    assert "the left end cap draws a vss TopMetal1 line" in text and "must draw" not in text
+    assert "-0.06 % at tt and -0.07 % at worst (ff_cold)" in text and "9.87 at tt against 10.01" in text
+    assert "LEF and LVS pass, and DRC fails on MIM.gR." in text
+    assert len(plots) == 7
     for plot in plots:
         assert 0 < os.path.getsize(plot) <= datasheet.PNG_LIMIT
 
@@ -74,7 +106,8 @@ def test_datasheet_from_stand_in_records(runs, tmp_path):
     "signoff/ota.verdict.txt", "curves/settle_ss_hot.csv", "mc/offset_samples.csv", "layout/sizes.txt",
     "signoff/gr_column.table.md", "signoff/col_sink.values.csv", "signoff/bias.verdict.txt",
     "layout/tile_coupling.txt", "corners/noise.txt", "corners/column.txt", "corners/bias_dc.txt",
-    "array/streak.txt", "array/wake.txt",
+    "array/streak.txt", "array/wake.txt", "array/standby.txt", "corners/row_noise.txt", "layout/gr_array_pins.txt",
+    "layout/gr_array.txt",
 ])
 def test_missing_record_fails(runs, tmp_path, record):
     os.remove(runs / record)
@@ -95,7 +128,8 @@ def test_missing_record_fails(runs, tmp_path, record):
     ("layout/sizes.txt", "col_sink: 8.00 x 30.00 um", "col_sink: 8.00 by 30.00 um"),
     ("layout/tile_coupling.txt", "inn_from_neighbours_ff = 0.2", "inn_from_neighbours_ff = low"),
     ("layout/tile_coupling.txt", "out_from_ota_ff", "out_from_vdd_ff"),
-    ("corners/noise.txt", "row_noise_uv=13.0", "row_noise_uv=high"),
+    ("corners/row_noise.txt", "row_noise_uv=13.0", "row_noise_uv=high"),
+    ("corners/row_noise.txt", "row_noise ff_cold:", "row_noise ff_hot:"),
     ("corners/noise.txt", "noise ff_cold:", "noise ff_hot:"),
     ("corners/column.txt", "bias_share_uw=2.0,", ""),
     ("corners/column.txt", "column_uw=28.0", "column_uw=20.0"),
@@ -104,6 +138,22 @@ def test_missing_record_fails(runs, tmp_path, record):
     ("array/streak.txt", "settle_vclamp_us", "settle_vref_us"),
     ("array/wake.txt", "wake_us=220", "wake_us=450"),
     ("array/wake.txt", "wake ss_hot:", "wake ss_hot"),
+    ("array/wake.txt", "early_drift_over_col=-6.0, ", ""),
+    ("array/streak.txt", "bright_lcg_read_v=0.781", "bright_lcg_read_v=0.39"),
+    ("array/streak.txt", "bright_hcg_read_v=0.845, ", ""),
+    ("array/standby.txt", "standby_ua=0.0014698", "standby_ua=0.0029396"),
+    ("array/standby.txt", "stated_wake_us=20", "stated_wake_us=400"),
+    ("array/standby.txt", "standby ss_cold:", "standby ss_warm:"),
+    ("array/standby.txt", "held_droop_mv=1.7282", "held_droop_mv=low"),
+    ("array/standby.txt", "standby_node_max_v=2.3468", "standby_node_max=2.3468"),
+    ("layout/sizes.txt", ", 160 columns", ", 159 columns"),
+    ("layout/gr_array_pins.txt", "en Metal3 168.520 0.000", "en Metal3 168.520 1.000"),
+    ("layout/gr_array_pins.txt", "col_5 Metal2 241.290", "col_5 Metal2 242.290"),
+    ("layout/gr_array_pins.txt", "gr_array: width 1479.540", "gr_array: width 1480.540"),
+    ("layout/gr_array_pins.txt", "\nvclamp Metal3", "\nvclamp_in Metal3"),
+    ("layout/gr_array_pins.txt", "\nibias Metal3 166.920", "\nibias Metal3 x"),
+    ("layout/gr_array.txt", "PASS  lvs", "lvs"),
+    ("layout/gr_array.txt", "        fail gr_array/MIM.gR", "        MIM.gR"),
     ("signoff/bias.values.csv", "row,where,value", "row,where,figure"),
     ("signoff/gr_column.verdict.txt", "SIGNOFF", "signed"),
     ("curves/sequence_events_tt.csv", "LCG clamp", "LCG hold"),
@@ -195,12 +245,14 @@ def test_largest_takes_the_worst_corner_in_either_order(order):
 def test_sizes_in_both_forms_of_the_layout_scripts(tmp_path):
     runs = tmp_path / "runs"
     (runs / "layout").mkdir(parents=True)
-    lines = [f"{cell}: 8.00 x 10.00 um, 80.0 um2" for cell in datasheet.LAYOUT_CELLS if cell != "gr_column"]
+    lines = [f"{cell}: 8.00 x 10.00 um, 80.0 um2" for cell in datasheet.LAYOUT_CELLS if cell not in ("gr_column", "gr_array")]
     lines.append("gr_column: width 8.00 um, height 661.47 um, area 5292 um2, column pitch 8.00 um")
+    lines.append("gr_array: width 1479.54 um, height 718.05 um, area 1062384 um2, 160 columns")
     (runs / "layout" / "sizes.txt").write_text("\n".join(lines) + "\n")
     sizes, pitch = datasheet.layout_sizes(datasheet.Records(str(runs)))
     assert sizes["gr_column"] == (8.0, 661.47, 5292.0)
     assert sizes["bias"] == (8.0, 10.0, 80.0)
+    assert sizes["gr_array"] == (1479.54, 718.05, 1062384.0)
     assert pitch == 8.0
 
 
@@ -218,6 +270,90 @@ def test_deck_param_reads_the_suffix(tmp_path):
     assert datasheet.deck_param(str(deck), "t_wake") == pytest.approx(400e-6)
     with pytest.raises(MeasureError):
         datasheet.deck_param(str(deck), "t_first")
+
+
+def test_deck_param_adds_earlier_params(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param t0=1u\n.param t_rst={t0+2u} t_le={t0+29.5u} t_back={t_le-3u}\n"
+                    ".param twice={t0*2} late={t_end+1u}\n")
+    assert datasheet.deck_param(str(deck), "t_le") - datasheet.deck_param(str(deck), "t0") == pytest.approx(29.5e-6)
+    assert datasheet.deck_param(str(deck), "t_back") == pytest.approx(27.5e-6)
+    for name in ("twice", "late"):
+        with pytest.raises(MeasureError):
+            datasheet.deck_param(str(deck), name)
+
+
+def test_deck_params_of_the_column_and_standby_benches():
+    column = os.path.join(ROOT, "benches", "column.sp")
+    row = datasheet.deck_param(column, "t_le") - datasheet.deck_param(column, "t0")
+    assert 10e-6 < row < 100e-6
+    assert datasheet.deck_param(os.path.join(ROOT, "benches", "standby.sp"), "t_long") == 2.0
+
+
+def test_a_long_bench_line_loses_only_its_last_figures(runs):
+    records = datasheet.Records(str(runs))
+    corners = [("tt", 3.3, 27), ("ss_hot", 3.0, 70), ("ss_cold", 3.0, 0), ("ff_cold", 3.6, 0)]
+    table = datasheet.standby_record(records, corners, 20.0)
+    assert table["tt"]["standby_node_max_v"] == 2.3468
+    with pytest.raises(MeasureError, match="missing standby_rail_excess_v"):
+        datasheet.corner_record(records, "array", "standby", ["standby_rail_excess_v"], ["tt"])
+
+
+@pytest.mark.parametrize("low, high, excess", [(-0.2, 3.4, 0.2), (-0.1, 3.5, 0.2), (0.01, 2.0, -0.01)])
+def test_standby_rail_excess_takes_either_rail(runs, low, high, excess):
+    path = runs / "array" / "standby.txt"
+    text = path.read_text().replace("standby_node_min_v=-0.0042323", f"standby_node_min_v={low}")
+    path.write_text(text.replace("standby_node_max_v=2.3468", f"standby_node_max_v={high}"))
+    corners = [("tt", 3.3, 27), ("ss_hot", 3.0, 70), ("ss_cold", 3.0, 0), ("ff_cold", 3.6, 0)]
+    table = datasheet.standby_record(datasheet.Records(str(runs)), corners, 20.0)
+    assert table["tt"]["rail_excess_v"] == pytest.approx(excess)
+
+
+def _lef(tmp_path, skip=()):
+    pins = [name for name in datasheet.ARRAY_PINS if name not in skip]
+    lines = ["VERSION 5.7 ;", "MACRO gr_array", "  SIZE 1479.540 BY 718.050 ;"]
+    for name in pins:
+        lines += [f"  PIN {name}", "    PORT", "      LAYER Metal3 ;", "        RECT 0.000 1.000 2.000 3.000 ;"]
+        if name == "vdd":
+            lines += ["    END", "    PORT", "      LAYER TopMetal2 ;", "        RECT 1470.000 72.070 1479.540 75.070 ;"]
+        lines += ["    END", f"  END {name}"]
+    lines += ["  OBS", "      LAYER Metal1 ;", "        RECT 0.000 0.000 1479.540 718.050 ;", "  END", "END gr_array"]
+    path = tmp_path / "gr_array.lef"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pin_record_from_a_lef(tmp_path):
+    record = tmp_path / "pins.txt"
+    datasheet.write_pins(str(_lef(tmp_path)), str(record))
+    lines = record.read_text().splitlines()
+    assert lines[0] == "gr_array: width 1479.540 um, height 718.050 um"
+    assert "vdd TopMetal2 1470.000 72.070 1479.540 75.070" in lines
+    assert len(lines) == 1 + len(datasheet.ARRAY_PINS) + 1
+    assert not any(line.startswith("OBS") or " Metal1 " in line for line in lines)
+
+
+def test_pin_record_without_a_pin_fails(tmp_path):
+    record = tmp_path / "pins.txt"
+    with pytest.raises(MeasureError, match="en"):
+        datasheet.write_pins(str(_lef(tmp_path, skip=("en",))), str(record))
+    assert not record.exists()
+
+
+@pytest.mark.parametrize("rect, edge", [
+    (("Metal3", 166.9, 0.0, 167.2, 8.0), "bottom edge"),
+    (("Metal3", 1476.6, 30.2, 1479.54, 30.8), "right edge"),
+    (("TopMetal2", 0.0, 72.0, 158.1, 75.0), "left edge"),
+    (("Metal2", 201.3, 656.3, 201.8, 660.31), "top edge of the strips"),
+    (("Metal2", 201.3, 710.0, 201.8, 718.05), "top edge"),
+])
+def test_pin_edges(rect, edge):
+    assert datasheet.pin_edge(rect, 1479.54, 718.05, 660.31)[0] == edge
+
+
+def test_a_pin_inside_the_array_fails():
+    with pytest.raises(MeasureError, match="no edge"):
+        datasheet.pin_edge(("Metal3", 10.0, 10.0, 11.0, 11.0), 1479.54, 718.05, 660.31)
 
 
 def test_reliability_names_only_instances_of_the_schematics():

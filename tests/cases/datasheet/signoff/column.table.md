@@ -22,3 +22,9 @@
 | full-scale LCG read after the HCG overload, against the same read after a dark HCG line | at most 1 | 0.00037448 | % | ss_hot | 2.4308e-05 | 0.00037448 | met |
 | HCG gain over LCG gain in every one of 30 fixed-seed mismatch samples, MIM units and devices | at least 9.7, at most 10.3 | 9.9467 | V/V | tt sample 3 | 9.9467 | 10.01 | met |
 | smallest Vds - Vdsat of the OTA devices M1 to M9 with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V | at least 0.1 | 0.13506 | V | ss_cold | 0.13506 | 0.14987 | met |
+| the array's supply current in standby with the reference source on and every row deselected: the bias block, its reference input and 160 columns | at most 1 | 0.052 | uA | ss_hot | 0.0009 | 0.052 | met |
+| current into the reference input in standby while the chip's source keeps pushing, a thousandth of the 1 uA it carries when active, so leakage only | at most 1 | 0.0021 | nA | ss_hot | 3e-05 | 0.0021 | met |
+| from en rising until every bias line, the sink and the tail are within 1% of steady state, after the longest stated standby of 2 s | at most 20 | 7.4 | us | ss_cold | 4.1 | 7.4 | met |
+| drift of out across the HCG conversion window of the first dark read at the stated wake time of 20 us, less the same read in steady state | at least -0.1, at most 0.1 | 0.021 | mV | ss_hot | -0.012 | 0.021 | met |
+| HCG gain of the first read after the wake against the steady-state read, within the typical function limit | at least -2, at most 2 | -0.0004 | % | ss_hot | -0.0004 | 0.0002 | met |
+| no node of the columns more than 0.3 V beyond a rail in standby, with the row selected and deselected | at most 0.3 | 0.0061 | V | ss_hot | 0.0031 | 0.0061 | met |
