@@ -172,7 +172,8 @@ def standby_bench(folder):
         ("steady_hcg_gain", gain_steady, None),
         ("standby_node_min_v", lowest, "lowest node of both columns in standby"),
         ("standby_node_max_v", highest, "highest node of both columns in standby"),
-        ("standby_rail_excess_v", max(-lowest, highest - vdd), "how far any column node goes beyond a rail in standby"),
+        ("standby_rail_margin_v", min(lowest, vdd - highest),
+         "nearest approach of any column node to a rail in standby, negative beyond it"),
         ("applied_droop_mv", applied * 1e3, "droop that the bench drew from the held node within the run"),
     ]
     return results

@@ -102,7 +102,7 @@ def test_known_answer(tmp_path):
     assert result["wake_read_drift_mv"] == pytest.approx(0.04, rel=1e-3)
     assert result["wake_gain_error_pct"] == pytest.approx(1.0, rel=1e-3)
     assert result["held_droop_mv"] == pytest.approx(LEAK * 2 / HELD_F * 1e3, rel=1e-6)
-    assert result["standby_rail_excess_v"] == pytest.approx(0.0, abs=1e-12)
+    assert result["standby_rail_margin_v"] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_sign_of_drift_and_gain(tmp_path):
@@ -112,11 +112,13 @@ def test_sign_of_drift_and_gain(tmp_path):
     assert result["wake_gain_error_pct"] == pytest.approx(-1.0, rel=1e-3)
 
 
-def test_rail_excess_takes_the_worse_rail_in_both_orders(tmp_path):
+def test_rail_margin_takes_the_worse_rail_in_both_orders(tmp_path):
     _run(tmp_path, node_low=-0.2, node_high=VDD + 0.1)
-    assert _figures(tmp_path)["standby_rail_excess_v"] == pytest.approx(0.2, rel=1e-6)
+    assert _figures(tmp_path)["standby_rail_margin_v"] == pytest.approx(-0.2, rel=1e-6)
     _run(tmp_path, node_low=-0.1, node_high=VDD + 0.2)
-    assert _figures(tmp_path)["standby_rail_excess_v"] == pytest.approx(0.2, rel=1e-6)
+    assert _figures(tmp_path)["standby_rail_margin_v"] == pytest.approx(-0.2, rel=1e-6)
+    _run(tmp_path, node_low=0.3, node_high=VDD - 0.5)
+    assert _figures(tmp_path)["standby_rail_margin_v"] == pytest.approx(0.3, rel=1e-6)
 
 
 def test_slowest_signal_sets_the_wake(tmp_path):
