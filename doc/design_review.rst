@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of growrange-column was reviewed before design work by reviewers who had only the specification, the plan and the locked limits, and it was fixed for what they found. A second reading of the plan and the specification later added three cases (R1 to R3 below), which were checked against the built column. A review of the landed column later added R4 to R12, and the review of the plan for a strip at the sensor's pitch with the bias shared by the array added S1 to S4 and R13 to R17. Each row names the test or run that covers it. Rows up to R12 were judged on the first core (ota and sc_net drawn, col_sink and bias schematics); from S1 on every run simulates the drawn strip and bias block extracted.
+The plan of growrange-column was reviewed before design work by reviewers who had only the specification, the plan and the locked limits, and it was fixed for what they found. A second reading of the plan and the specification later added three cases (R1 to R3 below), which were checked against the built column. A review of the landed column later added R4 to R12, the review of the plan for a strip at the sensor's pitch with the bias shared by the array added S1 to S4 and R13 to R17, and the third review, of standby, the triple-gain read and a narrower strip, added T1 to T5. Each row names the test or run that covers it. Rows up to R12 were judged on the first core (ota and sc_net drawn, col_sink and bias schematics), and the strip superseded their figures where a row says so; from S1 on every run simulates the drawn strip and bias block extracted, and from T1 on the strip between the array's end caps.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +158,28 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
      - minor
      - The noise bench measures the ratios at inn and the ADC capacitor in the deck. The fault's header says what it does: the PMOS joins col to the plate reset in the HCG reset, the column sits near 1.76 V and draws about 26 uA.
      - ``noise`` bench (cs_over_cf, rest_over_cf, adc_pf) and the function_typ fault of signoff/column.toml.
+   * - T1
+     - The held vbs leaks through its hold switch. A 1/0.6 um switch at fast and 70 C leaks about 0.8 pA, which droops the filter and the sinks' gates by about 6 mV in 0.5 s, and the sinks then wake 6 % low and recover with the filter's 15 to 20 us. If the mirror stops before the hold opens, the filter loses charge for the whole overlap.
+     - serious
+     - Two series hold switches gated by en itself, so they open before the inverters that stop the tree, with their middle node lifted to vdd in standby (about 50 fA at ff, 3.6 V and 70 C), and a bypass of the filter's resistor that a kick capacitor turns on at en rising and a resistor turns off over about 23 us. The longest stated standby is 2 s and the stated wake time 20 us (doc/notes/bias-standby.md).
+     - ``standby`` bench at every corner, which starts its wake with the held node drooped by the leakage that the kit's models give over 2 s at that corner: the project's rows wake_time, wake_read_drift and wake_gain in signoff/column.toml, and the fault tests/faults/vbs_hold_beyond_filter.patch, which wake_read_drift catches.
+   * - T2
+     - The reference side has no standby state. A source that keeps pushing into ibias lifts the pin to vdd, and the PMOS copies drive about 3.2 mA into lines held at vss.
+     - serious
+     - In standby the ibias pin is cut off from the tree, the reference and mirror gates go to vss and the PMOS master's gates to vdd, vbt, vcn and vcs go to vss and vcp to vdd. The reference and vclamp may be off in standby, and the wake counts from the later of en rising and both being valid.
+     - ``standby`` bench with the lane's reference mirror left on: the project's rows standby_current (the array, at most 1 uA) and standby_reference (the ibias pin, at most 1 nA), and standby_rails, every node of the column within the rails with the row selected and deselected.
+   * - T3
+     - Turning the plates over for a 6.0 um strip adds about 4 fF a unit on inn and out, which slows hcg_settle to about 1.5 us at ss_hot and moves the gain ratio by about 5 % before trim.
+     - serious
+     - The flip is rejected. The next strip keeps the plate assignment and one TopMetal1 shield a strip, at 6.6 um. This concerns a strip narrower than the drawn 8.0 um one, which is not drawn yet.
+     - Not run yet. The extraction of the 6.6 um strip and of its tile, with hcg_settle and the gain ratio on the strip between the end caps, will cover it. It stands in signoff/pending.
+   * - T4
+     - With the plates turned over, the neighbours' top plates still reach inn through the bottom plates' rim, about 1.9 fF, and two bright neighbours put about 2.2 mV at out.
+     - serious
+     - Same as T3. The coupling into inn must stay at most 0.5 fF on the tile's extraction. This too concerns the narrower strip, not drawn yet.
+     - Not run yet for the narrower strip. On the 8.0 um strip the tile's extraction gives 0.15 fF into inn (runs/layout/tile_coupling.txt); the 6.6 um tile's extraction will cover it.
+   * - T5
+     - With standby the average power at a few frames a second is still mostly the active power times the duty, not the standby current or the wake.
+     - moderate
+     - The active current stays the first lever, and the datasheet gives the average power a column from each mode's own row time, the measured standby current and the wake time.
+     - The datasheet's plot of average power against frame rate from 0.5 to 60 frames a second (doc/power_rate.png), from power_uw at tt in the sign-off record and the ``standby`` bench's figures in runs/array/standby.txt.
