@@ -278,7 +278,7 @@ C {lab_pin.sym} 9020 -430 0 1 {name=l305 lab=mid}
 C {lab_pin.sym} 8980 -400 0 0 {name=l306 lab=en}
 C {lab_pin.sym} 9020 -370 0 1 {name=l307 lab=vbr}
 C {lab_pin.sym} 9020 -400 0 1 {name=l308 lab=vss}
-T {MHOLD2: hold switch, filter side; wide so that the pair adds about 1 kohm to the bypass path} 9060 -360 0 0 0.2 0.2 {}
+T {MHOLD2: hold switch, filter side; wide, because the pair is in series with the bypass during the wake} 9060 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9000 -200 0 0 {name=MGUARD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 9020 -230 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 8980 -200 0 0 {name=l310 lab=active}
