@@ -100,12 +100,12 @@ set active_v = $&value
 wrdata standby_steady.dat v(out_a) v(out_b) v(col_a) v(col_b) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col) i(v.xb.vsense_pix) i(v.xb.vsense_col) v(xa.vbs_end)
 
 * Specimen at the active level: its leakage with gmin and abstol far below the default, since
-* their defaults are larger than the leakage itself, then its capacitance at 1 kHz. At 1e-18 the
-* operating point fails at ss_cold; 1e-15 converges at every corner and gives the same leakage
-* as 1e-18 where both converge.
+* their defaults are larger than the leakage itself, then its capacitance at 1 kHz. With the
+* strip between the end caps the operating point fails at ss_cold with abstol at 1e-16 and
+* converges with 1e-15, which gives the same leakage to six digits as 1e-14.
 alterparam v_held = $active_v
 reset
-option gmin=1e-15 abstol=1e-16
+option gmin=1e-15 abstol=1e-15
 op
 let value = i(vheld_sense)
 set leak = $&value
