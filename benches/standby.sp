@@ -102,7 +102,7 @@ wrdata standby_steady.dat v(out_a) v(out_b) v(col_a) v(col_b) v(xa.vbt) v(xa.vcn
 * Specimen at the active level: its leakage with gmin and abstol far below the default, since
 * their defaults are larger than the leakage itself, then its capacitance at 1 kHz. With the
 * strip between the end caps the operating point fails at ss_cold with abstol at 1e-16 and
-* converges with 1e-15, which gives the same leakage to six digits as 1e-14.
+* converges with 1e-15, which gave the same leakage there to six digits as 1e-14 and 1e-13.
 alterparam v_held = $active_v
 reset
 option gmin=1e-15 abstol=1e-15
