@@ -70,6 +70,25 @@ The array's own figures, from the records named beside each, on the drawn strip 
 
 The aims that are missed stand in signoff/pending with their best figures and the notes that record the attempts. At typical the HCG gain is 5.983 and the LCG gain 0.5983, from the slope between two signal levels. Over the 300 samples of `make mc` the offset sigma is 1.54 mV (runs/mc/). The pixel follower's own noise is printed apart as pixel_noise_uv (71 uVrms at tt). The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink.
 
+## Standby
+
+A capsule or wearable camera reads a few frames a second, so the array sleeps between frames. The bias block's en input is at vdd for active and at vss for standby. In standby the block cuts its ibias pin off from the mirror tree and pulls the reference, mirror and replica gates off, so it draws nothing from vdd or from the reference even while the chip's reference source keeps pushing. vbt, vcn and vcs go to vss, which turns every tail and sink off, and vcp goes to vdd. The vbs filter keeps its charge behind two series hold switches, which en opens before the tree stops, and when en rises a bypass of the filter's resistor, turned on by a kick capacitor and off by a resistor over about 23 us, restores what the held node lost. The design and its failures are in doc/notes/bias-standby.md.
+
+The timing controller holds ph_rst and ph_out high and ph_ls low through standby, so every column sits in its reset state, and it deselects the rows: with the row selects left on the columns' switches leak about 3 uA over the array. The longest stated standby is 2 s, one frame period at 0.5 frames a second. The chip's reference and vclamp may be off in standby, but only the case with both on was simulated. The wake counts from the later of en rising and vclamp valid, and the first read starts 20 us after it. en carries the 11 pF of the kick capacitor.
+
+From the standby bench at the four corners (`make array`, runs/array/standby.txt), on the strip between the end caps and the bias block extracted:
+
+| figure | limit (own row) | tt | worst |
+|---|---|---|---|
+| array's supply current in standby, rows deselected (standby_current) | at most 1 uA | 1.47 nA | 2.20 nA (ss_hot) |
+| current into ibias in standby, source on (standby_reference) | at most 1 nA | 0.05 pA | 0.28 pA (ss_hot) |
+| wake time, every line, sink and tail within 1 % (wake_time) | at most 20 us | 5.08 us | 5.29 us (ss_hot) |
+| first read's drift less the steady read's (wake_read_drift) | within 0.1 mV | 0.009 mV | 0.059 mV (ff_cold) |
+| first read's HCG gain against steady state (wake_gain) | within 2 % | 0.00001 % | 0.00003 % |
+| nodes of the columns beyond a rail (standby_rails) | at most 0.3 V | 0.004 V | 0.006 V (ss_hot) |
+
+The bench starts each wake with the held node moved by the leakage that the kit's models give over 2 s at that corner (held_leak_fa, 55 fA at tt, so 1.7 mV over 64 pF), because a microsecond of simulated standby would show nothing. The first read's own drift across its conversion window is 0.04 to 0.17 mV, and the same read in steady state drifts by 0.05 to 0.12 mV, so the row judges the wake's part of it (signoff/pending says so). At 2 frames a second, a column's average power is then about 0.3 uW, most of it the active power times the 1 % duty (the datasheet plots it against frame rate).
+
 ## Layout
 
 ![strip](doc/strip.png)

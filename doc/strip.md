@@ -18,7 +18,7 @@ Every supply, bias, reference and phase net crosses the strip as a horizontal ra
 
 Each cell draws a vss line of Metal2 along both side edges, over its full height, from x = 0 to 0.4 um and from 7.6 to 8.0 um. The lines of stacked cells join into one vss spine on each side of the strip, which ties every cell's vss together inside the strip, and in the array the lines of two neighbours merge into one shield between them. No signal wire of the column lies between a side edge and that shield.
 
-The top plates of the capacitor stack are on TopMetal1, which is 1.64 um wide and apart, so no shield fits inside both side edges. Each strip therefore carries one vss TopMetal1 shield at its right edge (x = 6.36 to 8.0 um) over the whole stack, and every pair of abutted strips has exactly one shield between their plates. The leftmost strip of an array needs the same line at its left edge, drawn by the array's end cap. The tile's extraction puts 0.15 fF from the neighbours' col, out and Cser plates into inn and 1.0 fF from the neighbours' out into out (runs/layout/tile_coupling.txt).
+The top plates of the capacitor stack are on TopMetal1, which is 1.64 um wide and apart, so no shield fits inside both side edges. Each strip therefore carries one vss TopMetal1 shield at its right edge (x = 6.36 to 8.0 um) over the whole stack, and every pair of abutted strips has exactly one shield between their plates. The leftmost strip of an array gets the same line at its left edge from the array's left end cap (x = -1.64 to 0), and the right end cap holds a copy of a strip's left-edge band of vss metal, so that the outermost strips see the neighbours of a middle strip (doc/notes/array-end-caps.md). The tile's extraction puts 0.15 fF from the neighbours' col, out and Cser plates into inn and 1.0 fF from the neighbours' out into out (runs/layout/tile_coupling.txt).
 
 ## Crossings between cells
 
