@@ -284,7 +284,7 @@ C {lab_pin.sym} 9020 -230 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 8980 -200 0 0 {name=l310 lab=active}
 C {lab_pin.sym} 9020 -170 0 1 {name=l311 lab=mid}
 C {lab_pin.sym} 9020 -200 0 1 {name=l312 lab=vdd}
-T {MGUARD: lifts mid to vdd in standby, so MHOLD2 is reverse biased and the filter leaks about 50 fA at ff and 70 C instead of 4 pA} 9060 -160 0 0 0.2 0.2 {}
+T {MGUARD: lifts mid to vdd in standby, so MHOLD2 is reverse biased and the filter leaks under 0.5 pA at ff and 70 C instead of 4 pA} 9060 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 9000 0 0 0 {name=MBYP l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 9020 -30 0 1 {name=l313 lab=vbr}
 C {lab_pin.sym} 8980 0 0 0 {name=l314 lab=kick}
