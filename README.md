@@ -262,4 +262,4 @@ runs/model/comparison.md sets every figure of the model beside the transistors' 
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its best figure and the note that records the attempts: the aims of a 6.0 um pitch, of 1.2 us settling at ss_hot (1.331 us, against the 1.5 us limit that is met) and of 1.5 us with the reference 20 % low (1.579 us), of 28 uW (31.56 uW at tt), of bias lines settling within 0.2 us of the other columns' step (vcn takes about 2.5 us), of row noise and LCG streaking within a tenth of the read noise, the streak bench's failed operating point at ss_cold, and the untraced cause of the first core's drift after power-up. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
+`signoff/pending` lists what is not met, each with its best figure and the note that records the attempts: the aims of a 6.0 um pitch, of 1.2 us settling at ss_hot and of 1.5 us with the reference 20 % low, of 28 uW, of bias lines settling within 0.2 us of the other columns' step, of row noise and of HCG and LCG streaking within a tenth of the read noise, and of the first read after a wake at ff, 3.6 V and 70 C. It also holds the array's MIM area against the kit's recommended total a chip (MIM.gR), the array's DRC and LVS kept out of CI, the wake bypass's weak conduction through the first read, the first read's absolute drift, which the wake row judges against steady state, and the third review's findings T3 and T4, which concern a strip narrower than the drawn one. The design review and its tests are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
