@@ -27,4 +27,4 @@
 | from en rising until every bias line, the sink and the tail are within 1% of steady state, after the longest stated standby of 2 s | at most 20 | 7.4 | us | ss_cold | 4.1 | 7.4 | met |
 | drift of out across the HCG conversion window of the first dark read at the stated wake time of 20 us, less the same read in steady state | at least -0.1, at most 0.1 | 0.021 | mV | ss_hot | -0.012 | 0.021 | met |
 | HCG gain of the first read after the wake against the steady-state read, within the typical function limit | at least -2, at most 2 | -0.0004 | % | ss_hot | -0.0004 | 0.0002 | met |
-| no node of the columns more than 0.3 V beyond a rail in standby, with the row selected and deselected | at most 0.3 | 0.0061 | V | ss_hot | 0.0031 | 0.0061 | met |
+| every node of the columns within the rails in standby, with the row selected and deselected, or at most 0.3 V beyond one | at least -0.3 | -0.0061 | V | ss_hot | -0.0061 | -0.0031 | met |
