@@ -116,7 +116,7 @@ The tile's extraction (`make pex`, runs/layout/tile_coupling.txt) puts 0.15 fF f
 
 ![the array's left end](doc/array_end.png)
 
-`gr_array` is what a sensor places: the bias block turned a quarter at the left end, a 4 um gap, the left end cap, 160 abutted strips and the right end cap (layout/gr_array.tcl, spice/gr_array.spice). It is 1479.54 by 718.05 um, 1.062 mm2, which is 6640 um2 a column with the bias block and the caps. The picture shows the left end: the bias block with its vbs filter, the cap and the first strips. The bias block's outputs reach the strips' rails at their own heights on a few straight Metal4 wires across the block's end, and the vdd and vss rails of TopMetal2 run on over the block. col_k and out_k sit at the top and bottom edges over strip k (k = 0 next to the bias block), ibias and en at the bottom edge by the block, vclamp and the phases at the right edge, and vdd and vss at both ends. The LEF is build/layout/gr_array.lef.
+`gr_array` is what a sensor places: the bias block turned a quarter at the left end, a 4 um gap, the left end cap, 160 abutted strips and the right end cap (layout/gr_array.tcl, spice/gr_array.spice). It is 1479.54 by 718.05 um, 1.062 mm2, which is 6640 um2 a column with the bias block and the caps. The picture shows the left end: the bias block with its vbs filter, the cap and the first strips. The bias block's outputs reach the strips' rails at their own heights on a few straight Metal4 wires across the block's end, and the vdd and vss rails of TopMetal2 run on over the block. out_k sits at the bottom edge under strip k (k = 0 next to the bias block) and col_k at the strip's top, which is 57.7 um below the array's top edge because the turned bias block is taller than the strips (signoff/pending). ibias and en sit at the bottom edge by the block, vclamp and the phases at the right edge, and vdd and vss at both ends. The LEF is build/layout/gr_array.lef, and runs/layout/gr_array_pins.txt lists every pin.
 
 Each end cap is 2.0 um wide, ends every rail and holds no device (layout/gr_column_held.tcl). The left cap draws the TopMetal1 vss shield that the leftmost strip lacks, and the right cap a copy of a strip's left-edge band of vss metal, because that band is what loads out in the array (doc/notes/array-end-caps.md). The outermost strips then see the neighbours of a middle strip. The LCG gain of the strip beside each cap is within 0.07 % of the tile's middle strip at every corner (lcg_edge bench, edge_left and edge_right in signoff/gr_column.toml), against an aim of 0.2 %.
 
