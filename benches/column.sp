@@ -1,6 +1,7 @@
 column: whole readout sequence, HCG then LCG, at two signal levels
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s)

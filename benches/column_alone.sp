@@ -42,6 +42,7 @@ xadc out vss adc_cap
 .ends
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s)

@@ -1,6 +1,7 @@
 hcg_linearity: HCG reads across the 0.14 V input span and on past it to the rail
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s)

@@ -1,6 +1,7 @@
 hcg_read: HCG read of the whole column at two signal levels, stopped after the HCG sample
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s), as in the column bench

@@ -1,6 +1,7 @@
 lcg_linearity: LCG reads across the 1.3 V input span and on past it to the column's bottom
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s), starting in the LCG clamp

@@ -1,6 +1,7 @@
 noise: HCG input-referred noise estimate of the strip in its lane
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * follower output resistance (ohm) and its source level (V), set below from the pixel alone

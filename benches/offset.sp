@@ -1,6 +1,7 @@
 offset: dark HCG read, out against vclamp after double sampling
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s)

@@ -1,6 +1,7 @@
 overload: dark or bright LCG line, HCG read at five times full scale, then a full-scale LCG read
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s): LCG read, HCG read, LCG read, conversion windows shortened to 1 us

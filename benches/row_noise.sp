@@ -1,6 +1,7 @@
 row_noise: row noise of the shared bias, the part of the strip's HCG read noise common to every column
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * follower output resistance (ohm) and its source level (V), set below from the pixel alone

@@ -1,6 +1,7 @@
 settle: HCG output step of full scale into the ADC capacitor
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s); the column step starts at t_step

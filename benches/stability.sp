@@ -1,6 +1,7 @@
 stability: OTA loop gain in the drawn strip, from the closed loop
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 vhigh high 0 {vdd}

@@ -1,6 +1,7 @@
 standby: the array's current in standby, the held vbs node's leakage, and the first reads after a wake against steady state
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * The wake run starts active, en falls at t_off and rises again at t_en, and the first HCG read

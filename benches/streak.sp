@@ -1,6 +1,7 @@
 streak: dark column read while the other 159 columns read full scale, HCG then LCG
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * sequence (s), as in the column bench

@@ -1,6 +1,7 @@
 wake: power-up of the array's bias, and the first dark HCG read at the stated wake time against the same read in steady state
 
 .include $ROOT/spice/gr_column.spice
+.include $ROOT/spice/gr_column_held.spice
 .include $ROOT/benches/lane.spice
 
 * supply ramp, then one dark HCG read as in the column bench, t_first after supply-up
