@@ -20,7 +20,7 @@ vclamp vclamp 0 1.3
 vcol col_drive 0 pwl(0 {vrl-0.6} 1.2u {vrl-0.6} 1.25u {vrl} 2.8u {vrl} 2.85u {vrl-1.2} 4.2u {vrl-1.2} 4.25u {vrl})
 
 iref vdd ibias 1u
-xbias ibias vclamp vbt vcn vcp vbs vcs vdd 0 bias
+xbias ibias vdd vclamp vbt vcn vcp vbs vcs vdd 0 bias
 
 .subckt column_drive drive col
 r drive col 500
