@@ -18,14 +18,14 @@ growrange-column is one column of a double-sampling readout for a lateral-overfl
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit d10118e, 2026-12-22, whose sign-off tables are recorded in runs/signoff/. All six configurations end SIGNOFF PASS. In signoff/column.toml every bench on a lane simulates the strip extracted flat by Magic (capacitance only, coupling included) with its wiring, and the bias block extracted from its own layout; no cell of the column is simulated from its schematic. Each figure is the worst over the corners that its row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C). The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. model_gain and dynamic_range come from the model, whose parameters are simulated on the same netlists at the same corner.
+The figures below are worst over the corners that each row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C), on the drawn strip extracted flat by Magic (capacitance only, coupling included) with its wiring and the bias block extracted from its own layout. The rows of function, gain ratio, noise and power come from runs/corners/ of 2026-12-23 on the newest circuit, the strip between the array's end caps with its trim and the bias block with standby, and the block rows from `.ci/run` on a clean clone of commit 5b6aefc, where those five configurations ended SIGNOFF PASS. The other rows' figures are from the clean-clone run of commit d10118e on 2026-12-22, before the end caps, the new trim and standby, and were not copied from the newer run, which had not finished when this was written. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. model_gain and dynamic_range come from the model, whose parameters are simulated on the same netlists at the same corner.
 
 | Row | Limit | Worst, drawn strip | Where |
 |---|---|---|---|
-| gain error at typical (function_typ) | at most 2 % | 0.29 % | tt |
-| gain error (function) | at most 5 % | 0.48 % | ff_cold |
-| HCG over LCG gain (gain_ratio) | 9.7 to 10.3 | 10.015 (9.987 to 10.015 over the corners) | ff_cold |
-| HCG input-referred noise, estimate (hcg_noise) | at most 250 uVrms | 90.2 uVrms | ss_hot |
+| gain error at typical (function_typ) | at most 2 % | 0.30 % | tt |
+| gain error (function) | at most 5 % | 0.62 % | ff_cold |
+| HCG over LCG gain (gain_ratio) | 9.7 to 10.3 | 10.030 (9.976 to 10.030 over the corners) | ff_cold |
+| HCG input-referred noise, estimate (hcg_noise) | at most 250 uVrms | 89.9 uVrms | ss_hot |
 | LCG input span (lcg_range) | at least 1.3 V | 1.543 V | ss, 3.0 V, 0 C |
 | LCG INL over 1.32 V (lcg_inl) | at most 0.5 % FS | 0.0006 % FS | ff, 3.0 V, 0 C |
 | HCG input span (hcg_range) | at least 0.14 V | 0.231 V | ss_hot |
@@ -37,7 +37,7 @@ The figures below come from `.ci/run` on a clean clone of commit d10118e, 2026-1
 | phase margin, HCG amplify (pm_amplify) | at least 60 deg | 100.8 deg | ff_cold |
 | phase margin, lightest unity-gain reset (pm_reset) | at least 60 deg | 79.0 deg | ff_cold |
 | model HCG gain against transistors (model_gain) | at most 0.5 % | 0.18 % | ff_cold |
-| HCG noise at typical, estimate (hcg_noise_typ, stretch) | at most 200 uVrms | 88.3 uVrms | tt |
+| HCG noise at typical, estimate (hcg_noise_typ, stretch) | at most 200 uVrms | 88.1 uVrms | tt |
 | dynamic range from the model (dynamic_range, stretch) | at least 100 dB | 108.2 dB | tt |
 | OTA saturation margin (ota_headroom, own row) | at least 0.1 V | 0.142 V | ff_cold |
 | gain ratio in each of 30 mismatch samples (gain_ratio_mismatch, own row) | 9.7 to 10.3 | 9.979 to 10.033 | tt |
@@ -49,26 +49,27 @@ Each drawn cell has one locked row of its own, judged in its own configuration w
 
 | Row | Limit | Worst, extracted | Where |
 |---|---|---|---|
-| gain ratio on the strip alone (strip_ratio, signoff/gr_column.toml, with the tile) | 9.7 to 10.3 | 10.015 | ff_cold |
-| HCG settling with the sink drawn (sink_settle, signoff/col_sink.toml) | at most 1.5 us | 1.325 us | ss_hot |
-| HCG noise with the bias block drawn (bias_noise, signoff/bias.toml) | at most 250 uVrms | 90.3 uVrms | ss_hot |
+| gain ratio on the strip between the end caps (strip_ratio, signoff/gr_column.toml) | 9.7 to 10.3 | 10.030 | ff_cold |
+| HCG settling with the sink drawn (sink_settle, signoff/col_sink.toml) | at most 1.5 us | 1.328 us | ss_hot |
+| HCG noise with the bias block drawn (bias_noise, signoff/bias.toml) | at most 250 uVrms | 90.2 uVrms | ss_hot |
 | OTA in unity gain at the lightest load (ota_stability, signoff/ota.toml) | at least 60 deg | 79.9 deg | ff_cold |
-| LCG clamp-and-divide gain of the network (sc_net_function, signoff/sc_net.toml) | 0.57 to 0.63 | 0.6024 | ss_cold |
+| LCG clamp-and-divide gain of the network (sc_net_function, signoff/sc_net.toml) | 0.57 to 0.63 | 0.6105 | ss_cold |
 
 The array's own figures, from the records named beside each, on the drawn strip and bias block:
 
 | figure | value | aim | record |
 |---|---|---|---|
-| row noise, common to every column (row_noise_uv), estimate | 14.4 uVrms at tt, 14.9 at worst (ff_cold); 12.3 of it from vclamp's 1 kohm line, 7.0 from vbs | a tenth of hcg_noise, 8.8 uVrms | runs/corners/noise.txt |
-| streaking, a dark column's read shift with 159 bright columns, referred to col | HCG -7.2 uV, LCG -116 uV at tt (worst -8.6 and -116 uV); no figure at ss_cold, where the bench's operating point fails | a tenth of hcg_noise | runs/array/streak.txt |
-| settling of the bias lines after the other columns' step | vcn 2.5 us (2.7 us at ss_hot), vcp 2.2 us, vcs 1.5 us, vbs 0.9 us, vbt 0.6 us | 0.2 us | runs/array/streak.txt |
-| wake time from power-up, every line, sink and tail within 1 % | 154 us at tt, 221 us at worst (ss_cold); the first line is read at 400 us | stated | runs/array/wake.txt |
+| row noise, common to every column (row_noise_uv), estimate | 14.3 uVrms at tt, 14.8 at worst (ff_cold); 12.2 of it from vclamp's 1 kohm line, 7.0 from vbs | a tenth of hcg_noise, 8.8 uVrms | runs/corners/row_noise.txt |
+| streaking, a dark column's read shift with 159 bright columns, referred to col | HCG -16.7 uV, LCG -124.1 uV at tt (worst -24.1 uV at ss_hot and -124.1 uV at tt), with the bright column reading 0.84 to 0.88 V above vclamp at HCG and 0.74 to 0.76 V at LCG | a tenth of hcg_noise | runs/array/streak.txt |
+| settling of the bias lines after the other columns' step | vcn 1.7 us (1.8 us at ss_hot), vcp 1.6 us, vcs 1.5 us, vbs 0.9 us, vbt 0.7 us at tt | 0.2 us | runs/array/streak.txt |
+| wake time from power-up, every line, sink and tail within 1 % | 15 us at tt, 29 us at worst (ss_hot) | stated | runs/array/wake.txt |
+| wake time from standby, after 2 s | 5.1 us at tt, 5.3 us at worst (ss_hot) | 20 us (own row) | runs/array/standby.txt |
 | rail drop at the far column | vdd 0.52 mV, vss 0.95 mV at worst (ss_hot) | 3 mV | runs/corners/column.txt |
 | power split at tt | column 29.29 uW, bias share 2.27 uW (the block draws 108 uA, 356 uW for 160 columns) | 28 uW | runs/corners/column.txt, runs/corners/bias_dc.txt |
 | hcg_settle at ss_hot with the reference at 0.8, 1.0, 1.2 uA | 1.579, 1.331, 1.162 us | 1.5 us at 0.8 uA, 1.2 us at 1.0 uA | runs/corners/settle_iref.txt |
 | neighbour coupling in the tile, into inn and into out | 0.15 fF, 1.0 fF | 0.5 fF into inn | runs/layout/tile_coupling.txt |
 
-The aims that are missed stand in signoff/pending with their best figures and the notes that record the attempts. At typical the HCG gain is 5.983 and the LCG gain 0.5983, from the slope between two signal levels. Over the 300 samples of `make mc` the offset sigma is 1.54 mV (runs/mc/). The pixel follower's own noise is printed apart as pixel_noise_uv (71 uVrms at tt). The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink.
+The aims that are missed stand in signoff/pending with their best figures and the notes that record the attempts. At typical the HCG gain is 5.983 and the LCG gain 0.5982, from the slope between two signal levels. Over the 300 samples of `make mc` the offset sigma is 1.54 mV (runs/mc/). The pixel follower's own noise is printed apart as pixel_noise_uv (71 uVrms at tt). The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink.
 
 ## Standby
 
