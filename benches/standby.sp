@@ -100,13 +100,14 @@ let value = v(xa.vbs_end)[0]
 set active_v = $&value
 wrdata standby_steady.dat v(out_a) v(out_b) v(col_a) v(col_b) v(xa.vbt) v(xa.vcn) v(xa.vcp) v(xa.vbs) v(xa.vcs) i(v.xa.vsense_pix) i(v.xa.vsense_col) i(v.xb.vsense_pix) i(v.xb.vsense_col) v(xa.vbs_end)
 
-* Specimen at the active level: its leakage with gmin and abstol far below the default, since
-* their defaults are larger than the leakage itself, then its capacitance at 1 kHz. With the
-* strip between the end caps the operating point fails at ss_cold with abstol at 1e-16 and
-* converges with 1e-15, which gave the same leakage there to six digits as 1e-14 and 1e-13.
+* Specimen at the active level: its leakage with gmin far below the default, since gmin's
+* shunts would carry more than the leakage itself, then its capacitance at 1 kHz. abstol is
+* 1e-13: with the strip between the end caps the leakage at all four corners is the same to
+* five digits at 1e-13 as at 1e-15, while a bias block whose hold pair stands on the filter's
+* far side converges at 1e-13 and fails at 1e-14 (doc/notes/standby-bench-operating-point.md).
 alterparam v_held = $active_v
 reset
-option gmin=1e-15 abstol=1e-15
+option gmin=1e-15 abstol=1e-13
 op
 let value = i(vheld_sense)
 set leak = $&value

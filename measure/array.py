@@ -109,12 +109,7 @@ def last_time_outside(time, signal, band=WAKE_BAND):
     late = float(np.interp(time[0] + 0.9 * (time[-1] - time[0]), time, signal))
     if abs(late / final - 1.0) > band / 10:
         raise MeasureError("a waveform still moves over the last tenth of the run")
-    outside = np.nonzero(np.abs(signal / final - 1.0) > band)[0]
-    if outside.size == 0:
-        return float(time[0])
-    if outside[-1] + 1 >= time.size:
-        raise MeasureError("a waveform is still outside its band at the end of the run")
-    return float(time[outside[-1] + 1])
+    return first_time_after(time, np.abs(signal / final - 1.0) > band)
 
 
 COL_BAND = 1e-3
@@ -122,12 +117,17 @@ COL_BAND = 1e-3
 
 def last_time_within(time, signal, band):
     """First instant after which a waveform stays within band (absolute) of its value at the end."""
-    outside = np.nonzero(np.abs(signal - signal[-1]) > band)[0]
-    if outside.size == 0:
+    return first_time_after(time, np.abs(signal - signal[-1]) > band)
+
+
+def first_time_after(time, outside):
+    """The sample after the last one marked outside its band, or the start if none is."""
+    marked = np.nonzero(outside)[0]
+    if marked.size == 0:
         return float(time[0])
-    if outside[-1] + 1 >= time.size:
+    if marked[-1] + 1 >= time.size:
         raise MeasureError("a waveform is still outside its band at the end of the run")
-    return float(time[outside[-1] + 1])
+    return float(time[marked[-1] + 1])
 
 
 READ_START = 4e-6

@@ -6,7 +6,8 @@ These are the records of the longer sweeps, written by make and committed as the
 |---|---|---|---|
 | corners/ | `signoff sim signoff/column.toml BENCH --samples 0` on 2026-12-23 | newest | column.txt, noise.txt, row_noise.txt and bias_dc.txt at the four corners, with the row tables (BENCH.md) |
 | corners/ | `make corners` on 2026-12-22 | strip alone, bias before standby, Cser trim of 5.48 um | hcg_linearity, lcg_linearity and offset (with its 30 mismatch samples at tt); settle_iref.txt, hcg_settle at ss_hot with the reference current at 0.8, 1.0 and 1.2 uA |
-| array/ | `make array` on 2026-12-23 | newest | the streak, wake and standby benches at the four corners |
+| array/ | `make array` on 2026-12-23; standby.txt again by `signoff sim signoff/column.toml standby --samples 0` after its leakage operating point took abstol 1e-13 | newest | the streak, wake and standby benches at the four corners |
+| array/ | `signoff sim signoff/column.toml standby --corner tt --samples 0` on 2026-12-23, by hand, in a copy with tests/faults/vbs_hold_beyond_filter.patch applied and rebuilt by `make netlist cells` | newest, with that planted fault | standby_fault.txt: the standby bench at tt with the hold pair on the filter's far side |
 | crossings/ | `make crossings` on 2026-12-23, commit 05dd25d | strip alone, bias before standby, Cser trim of 5.48 um | each block's shortest bench and the column, settle, stability and headroom benches at the eight crossings of the ranges (BENCH.txt), and table.md with every figure by crossing; crossings.toml is the configuration |
 | mc/ | `make mc` on 2026-12-22 | strip alone, bias before standby | the offset bench over 300 fixed-seed mismatch samples at tt, and each sample's hcg_offset_mv in offset_samples.csv |
 | model/ | `make model` on 2026-12-22 | strip alone, bias before standby | the model's figures at every corner (model.txt) and its row table (model.md), its HCG and LCG transfer curves at tt, and comparison.md, which sets each model figure beside the transistors' record in corners/; fault.md is from the first core and was not rerun |
