@@ -18,7 +18,7 @@ growrange-column is one column of a double-sampling readout for a lateral-overfl
 
 ## Results
 
-The figures below are worst over the corners that each row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C), on the drawn strip extracted flat by Magic (capacitance only, coupling included) with its wiring and the bias block extracted from its own layout. The rows of function, gain ratio, noise and power come from runs/corners/ of 2026-12-23 on the newest circuit, the strip between the array's end caps with its trim and the bias block with standby, and the block rows from `.ci/run` on a clean clone of commit 5b6aefc, where those five configurations ended SIGNOFF PASS. The other rows' figures are from the clean-clone run of commit d10118e on 2026-12-22, before the end caps, the new trim and standby, and were not copied from the newer run, which had not finished when this was written. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. model_gain and dynamic_range come from the model, whose parameters are simulated on the same netlists at the same corner.
+The figures below are worst over the corners that each row names (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C), on the drawn strip extracted flat by Magic (capacitance only, coupling included) with its wiring and the bias block extracted from its own layout. Every figure is from `.ci/run` on a clean clone of commit a43fc9c on 2026-12-23 (runs/signoff/), on the newest circuit, the strip between the array's end caps with its trim and the bias block with standby, where all six configurations ended SIGNOFF PASS. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. model_gain and dynamic_range come from the model, whose parameters are simulated on the same netlists at the same corner.
 
 | Row | Limit | Worst, drawn strip | Where |
 |---|---|---|---|
@@ -31,16 +31,16 @@ The figures below are worst over the corners that each row names (tt 3.3 V 27 C,
 | HCG input span (hcg_range) | at least 0.14 V | 0.231 V | ss_hot |
 | HCG INL over 0.145 V (hcg_inl) | at most 0.5 % FS | 0.0053 % FS | ff_cold |
 | HCG output step (hcg_step) | at least 0.84 V | 0.851 V | ss_cold |
-| HCG settling to 0.1 % (hcg_settle) | at most 1.5 us | 1.331 us | ss_hot |
-| HCG offset sigma, 30 samples (hcg_offset) | at most 3 mV | 1.31 mV | tt |
+| HCG settling to 0.1 % (hcg_settle) | at most 1.5 us | 1.360 us | ss_hot |
+| HCG offset sigma, 30 samples (hcg_offset) | at most 3 mV | 2.00 mV | tt |
 | column power (power) | at most 40 uW | 31.56 uW (column 29.29, bias share 2.27) | tt |
-| phase margin, HCG amplify (pm_amplify) | at least 60 deg | 100.8 deg | ff_cold |
+| phase margin, HCG amplify (pm_amplify) | at least 60 deg | 100.7 deg | ff_cold |
 | phase margin, lightest unity-gain reset (pm_reset) | at least 60 deg | 79.0 deg | ff_cold |
 | model HCG gain against transistors (model_gain) | at most 0.5 % | 0.18 % | ff_cold |
 | HCG noise at typical, estimate (hcg_noise_typ, stretch) | at most 200 uVrms | 88.1 uVrms | tt |
 | dynamic range from the model (dynamic_range, stretch) | at least 100 dB | 108.2 dB | tt |
 | OTA saturation margin (ota_headroom, own row) | at least 0.1 V | 0.142 V | ff_cold |
-| gain ratio in each of 30 mismatch samples (gain_ratio_mismatch, own row) | 9.7 to 10.3 | 9.979 to 10.033 | tt |
+| gain ratio in each of 30 mismatch samples (gain_ratio_mismatch, own row) | 9.7 to 10.3 | 9.952 to 10.037 | tt |
 | Cser plate below vdd in overload (overload_plate, own row) | at least 0.3 V | 1.16 V | ff_cold |
 | Cser plate above vss in overload (overload_plate_low, own row) | at least -0.3 V | -0.003 V | ss_hot |
 | LCG read after overload (overload_lcg, own row) | at most 1 % | 0.000004 % | ss_cold |

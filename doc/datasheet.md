@@ -4,7 +4,7 @@
 
 growrange-column is one column of a double-sampling readout for a lateral-overflow (LOFIC) image sensor, on IHP SG13G2 with sg13_hv MOS devices and cap_cmim capacitors. One OTA and one capacitor network read both conversion gains of the pixel. At high conversion gain (HCG) the column is a switched-capacitor amplifier of gain 6.0 into the ADC's 0.5 pF sampling capacitor. At low conversion gain (LCG) the OTA only clamps that capacitor to vclamp, and a series capacitor Cser and the ADC's capacitor divide the column signal by 0.6 onto it. The two gains are 10 apart and both reads leave `out` above vclamp, so the ADC sees one polarity.
 
-The column is drawn as one strip, gr_column, 8 um wide, that abuts into an array of 160 columns. One bias block at the array's end drives the bias lines of every column. Every figure below names the record it comes from and whether it was computed by the Python model or on the drawn strip, which is gr_column extracted flat with its wiring and every cell drawn and extracted. Each testbench lane holds the bias block, the column under test at the far end of the bias lines and in the middle of the rails, the load and current of the other 159 columns, and the rails' resistance. Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
+The column is drawn as one strip, gr_column, 8 um wide, that abuts into an array of 160 columns. One bias block at the array's end drives the bias lines of every column, and it puts the whole array in standby between frames when en is low. Every figure below names the record it comes from and whether it was computed by the Python model or on the drawn strip, which is gr_column extracted flat with its wiring and every cell drawn and extracted. Each testbench lane holds the bias block, the column under test at the far end of the bias lines and in the middle of the rails, the load and current of the other 159 columns, and the rails' resistance. Each binding figure is the worst over the four corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 70 C, ss_cold 3.0 V 0 C, ff_cold 3.6 V 0 C) unless its row names fewer.
 
 ```
                                             ph_rst
@@ -37,6 +37,7 @@ The strip's ports are rails that cross it at fixed heights, apart from col at it
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | the same supply as the columns |
 | ibias | input | 1.0 uA into the pin | reference current of the mirror tree |
+| en | input | vdd active, vss standby | puts the block and with it every column in standby (see Standby) |
 | vclamp | input | 1.30 V | the columns' vclamp, which the OTA replica follows so that vcn tracks it |
 | vbt | output | 0.72 V | OTA tail, 4.94 uA a column at tt |
 | vcn | output | vclamp + 0.43 V | OTA NMOS cascode |
@@ -45,6 +46,21 @@ The strip's ports are rails that cross it at fixed heights, apart from col at it
 | vcs | output | 1.01 V | sink cascode |
 
 The line levels and the sink and tail currents are those of the bias_dc testbench at tt (runs/corners/bias_dc.txt), with one sink and one tail on the lines.
+
+The array gr_array is the cell that is placed on the chip. Its bias lines and the strips' rails are joined inside it, so only the pins below are left. Places are in um from the array's lower left corner, and the array is 1479.54 by 718.05 um. The strips' tops are lower than the array's top edge, which the turned bias block sets, so col is reached at the top edge of the strips. The table is generated from runs/layout/gr_array_pins.txt, which `make layout` writes from the array's LEF.
+
+| gr_array pin | direction | layer | edge | place (um) |
+|---|---|---|---|---|
+| col_0 to col_159 | input | Metal2 | top edge of the strips | x 201.29 to 201.79 for col_0, then every 8, y 656.28 to 660.31 |
+| out_0 to out_159 | output | Metal4 | bottom edge | x 203.29 to 204.29 for out_0, then every 8, y 0.00 to 103.99 |
+| ibias | input | Metal3 | bottom edge | x 166.92 to 167.22 |
+| en | input | Metal3 | bottom edge | x 168.52 to 168.82 |
+| vclamp | input | Metal3 | right edge | y 30.21 to 30.81 |
+| ph_rst | input | Metal3 | right edge | y 86.89 to 87.19 |
+| ph_out | input | Metal3 | right edge | y 86.29 to 86.59 |
+| ph_ls | input | Metal3 | right edge | y 98.99 to 99.29 |
+| vdd | supply | TopMetal2 | left and right edges | y 72.07 to 75.07 |
+| vss | supply | TopMetal2 | left and right edges | y 0.80 to 3.80 |
 
 ## Operating range
 
@@ -56,6 +72,7 @@ The line levels and the sink and tail currents are those of the bias_dc testbenc
 | HCG input span | 0.14 V of column step for 0.84 V at `out` |
 | LCG input span | 1.3 V of column step |
 | first line after supply-up | 400 us or later |
+| standby | en at vss for up to 2 s, first line 20 us or later after en rises |
 
 The thick-oxide devices are rated for 3.3 V between any two terminals, and the top of the supply range is 3.6 V. The devices below see the full supply across a pair of their terminals, so they are overstressed by up to 0.3 V at 3.6 V. Their lifetime there has not been simulated or checked, and a sensor that runs at the top of the range must take that as a reliability risk.
 
@@ -100,33 +117,42 @@ The picture shows the whole sequence on the drawn strip at tt for two signal lev
 
 | Row | Limit | Typical | Worst | Unit | Where | Status | Source | Record |
 |---|---|---|---|---|---|---|---|---|
-| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function_typ) | at most 2 | 0.2924 | 0.2924 | % | tt | met | drawn strip | runs/signoff/column.table.md |
-| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function) | at most 5 | 0.2924 | 0.4756 | % | ff_cold | met | drawn strip | runs/signoff/column.table.md |
-| HCG gain over LCG gain, 10 within 3% (gain_ratio) | at least 9.7, at most 10.3 | 10 | 10.02 | V/V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
-| HCG input-referred noise, an estimate from .noise plus sampled kT/C (hcg_noise) | at most 250 | 88.31 | 90.19 | uVrms | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function_typ) | at most 2 | 0.299 | 0.299 | % | tt | met | drawn strip | runs/signoff/column.table.md |
+| whole column with the pixel model, full HCG and LCG sequence: worst gain error of the two modes against 6.0 and 0.6 (function) | at most 5 | 0.299 | 0.6242 | % | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain over LCG gain, 10 within 3% (gain_ratio) | at least 9.7, at most 10.3 | 10 | 10.03 | V/V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG input-referred noise, an estimate from .noise plus sampled kT/C (hcg_noise) | at most 250 | 88.06 | 89.94 | uVrms | ss_hot | met | drawn strip | runs/signoff/column.table.md |
 | LCG input span swept at the column input (lcg_range) | at least 1.3 | 1.544 | 1.543 | V | ss_hot temp=0 vdd=3.0 | met | drawn strip | runs/signoff/column.table.md |
-| LCG integral nonlinearity over the 1.3 V input, from the best straight line (lcg_inl) | at most 0.5 | 0.000479 | 0.0005739 | % FS | ff_cold temp=0 vdd=3.0 | met | drawn strip | runs/signoff/column.table.md |
+| LCG integral nonlinearity over the 1.3 V input, from the best straight line (lcg_inl) | at most 0.5 | 0.0004602 | 0.0005387 | % FS | ff_cold temp=0 vdd=3.0 | met | drawn strip | runs/signoff/column.table.md |
 | HCG input span swept at the column input (hcg_range) | at least 0.14 | 0.2614 | 0.2313 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
-| HCG integral nonlinearity over the 0.14 V input, from the best straight line (hcg_inl) | at most 0.5 | 0.004485 | 0.00525 | % FS | ff_cold | met | drawn strip | runs/signoff/column.table.md |
-| HCG output step of the settling run, full scale into the 0.5 pF sampling capacitor (hcg_step) | at least 0.84 | 0.8514 | 0.8506 | V | ss_cold | met | drawn strip | runs/signoff/column.table.md |
-| HCG output settling to 0.1% after the full-scale step (hcg_settle) | at most 1.5 | 1.076 | 1.331 | us | ss_hot | met | drawn strip | runs/signoff/column.table.md |
-| HCG output offset after double sampling, untrimmed, sigma over fixed-seed mismatch samples (hcg_offset) | at most 3 | 1.308 | 1.308 | mV | tt, sigma of 30 samples | met | drawn strip | runs/signoff/column.table.md |
+| HCG integral nonlinearity over the 0.14 V input, from the best straight line (hcg_inl) | at most 0.5 | 0.004518 | 0.005282 | % FS | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG output step of the settling run, full scale into the 0.5 pF sampling capacitor (hcg_step) | at least 0.84 | 0.8513 | 0.8505 | V | ss_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG output settling to 0.1% after the full-scale step (hcg_settle) | at most 1.5 | 1.102 | 1.36 | us | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| HCG output offset after double sampling, untrimmed, sigma over fixed-seed mismatch samples (hcg_offset) | at most 3 | 1.999 | 1.999 | mV | tt, sigma of 30 samples | met | drawn strip | runs/signoff/column.table.md |
 | column power over the readout sequence, current sink and bias tree included (power) | at most 40 | 31.56 | 31.56 | uW | tt | met | drawn strip | runs/signoff/column.table.md |
-| OTA loop phase margin in the HCG amplify configuration with its loads (pm_amplify) | at least 60 | 101.5 | 100.8 | deg | ff_cold | met | drawn strip | runs/signoff/column.table.md |
-| OTA loop phase margin in unity-gain reset, at the lightest load of the readout sequence (pm_reset) | at least 60 | 80.04 | 78.95 | deg | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| OTA loop phase margin in the HCG amplify configuration with its loads (pm_amplify) | at least 60 | 101.3 | 100.7 | deg | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| OTA loop phase margin in unity-gain reset, at the lightest load of the readout sequence (pm_reset) | at least 60 | 80.09 | 79.03 | deg | ff_cold | met | drawn strip | runs/signoff/column.table.md |
 | HCG gain of the model, from block simulations at the same corner, against the transistors (model_gain) | at most 0.5 | 0.1606 | 0.1838 | % | ff_cold | met | model | runs/model/model.md |
-| HCG input-referred noise at typical, an estimate (hcg_noise_typ) | at most 200 | 88.31 | 88.31 | uVrms | tt | met (stretch, gates nothing) | drawn strip | runs/signoff/column.table.md |
+| HCG input-referred noise at typical, an estimate (hcg_noise_typ) | at most 200 | 88.06 | 88.06 | uVrms | tt | met (stretch, gates nothing) | drawn strip | runs/signoff/column.table.md |
 | dynamic range from the model with pixel conversion gains of 160 and 10 uV/e- (dynamic_range) | at least 100 | 108.2 | 108.2 | dB | tt | met (stretch, gates nothing) | model | runs/model/model.md |
 | column-side plate of Cser at least 0.3 V below vdd through an HCG read of five times full scale after a dark LCG line (overload_plate) | at least 0.3 | 1.203 | 1.16 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
-| column-side plate of Cser no more than 0.3 V below vss through the overload runs, after a dark or a bright LCG line (overload_plate_low) | at least -0.3 | -0.00256 | -0.002717 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
-| full-scale LCG read after the HCG overload, against the same read after a dark HCG line (overload_lcg) | at most 1 | 2.626e-06 | 3.836e-06 | % | ss_cold | met | drawn strip | runs/signoff/column.table.md |
-| HCG gain over LCG gain in every one of 30 fixed-seed mismatch samples, MIM units and devices (gain_ratio_mismatch) | at least 9.7, at most 10.3 | 9.9787 to 10.033 over 30 samples | 10.03 | V/V | tt sample 13 | met | drawn strip | runs/signoff/column.table.md |
+| column-side plate of Cser no more than 0.3 V below vss through the overload runs, after a dark or a bright LCG line (overload_plate_low) | at least -0.3 | -0.00251 | -0.002708 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| full-scale LCG read after the HCG overload, against the same read after a dark HCG line (overload_lcg) | at most 1 | 3.39e-06 | 4.816e-06 | % | ss_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain over LCG gain in every one of 30 fixed-seed mismatch samples, MIM units and devices (gain_ratio_mismatch) | at least 9.7, at most 10.3 | 9.9515 to 10.037 over 30 samples | 9.951 | V/V | tt sample 1 | met | drawn strip | runs/signoff/column.table.md |
 | smallest Vds - Vdsat of the OTA devices M1 to M9 with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V (ota_headroom) | at least 0.1 | 0.1472 | 0.142 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
-| HCG gain over LCG gain of the whole column with the strip drawn and extracted, 10 within 3%, slopes between two signal levels (strip_ratio) | at least 9.7, at most 10.3 | 10 | 10.02 | V/V | ff_cold | met | drawn strip | runs/signoff/gr_column.table.md |
-| HCG output settles to 0.1% after a full-scale step through the pixel follower, with the sink drawn and extracted (sink_settle) | at most 1.5 | 1.071 | 1.325 | us | ss_hot | met | extracted | runs/signoff/col_sink.table.md |
-| HCG input-referred noise of the column with the bias block drawn and extracted, an estimate from .noise plus sampled kT/C (bias_noise) | at most 250 | 88.4 | 90.28 | uVrms | ss_hot | met | extracted | runs/signoff/bias.table.md |
+| the array's supply current in standby with the reference source on and every row deselected: the bias block, its reference input and 160 columns (standby_current) | at most 1 | 0.00147 | 0.002197 | uA | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| current into the reference input in standby while the chip's source keeps pushing, a thousandth of the 1 uA it carries when active, so leakage only (standby_reference) | at most 1 | 5.105e-05 | 0.0002764 | nA | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| from en rising until every bias line, the sink and the tail are within 1% of steady state, after the longest stated standby of 2 s (wake_time) | at most 20 | 5.081 | 5.291 | us | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| drift of out across the HCG conversion window of the first dark read at the stated wake time of 20 us, less the same read in steady state (wake_read_drift) | at least -0.1, at most 0.1 | 0.008782 | 0.0589 | mV | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain of the first read after the wake against the steady-state read, within the typical function limit (wake_gain) | at least -2, at most 2 | -1.258e-05 | 2.992e-05 | % | ss_cold | met | drawn strip | runs/signoff/column.table.md |
+| every node of the columns within the rails in standby, with the row selected and deselected, or at most 0.3 V beyond one (standby_rails) | at least -0.3 | -0.004232 | -0.005517 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain over LCG gain of the whole column with the strip drawn and extracted, 10 within 3%, slopes between two signal levels (strip_ratio) | at least 9.7, at most 10.3 | 10 | 10.03 | V/V | ff_cold | met | drawn strip | runs/signoff/gr_column.table.md |
+| gain ratio with the strip alone, without the neighbours that the array gives it, for comparison with strip_ratio (strip_alone_ratio) | at least 9.7, at most 10.3 | 9.867 | 9.854 | V/V | ss_hot | met (stretch, gates nothing) | drawn strip | runs/signoff/gr_column.table.md |
+| LCG gain of the strip beside the left end cap against the tile's middle strip (edge_left) | at least -0.2, at most 0.2 | -0.06319 | -0.06926 | % | ff_cold | met (stretch, gates nothing) | drawn strip | runs/signoff/gr_column.table.md |
+| LCG gain of the strip beside the right end cap against the tile's middle strip (edge_right) | at least -0.2, at most 0.2 | -0.02032 | -0.02178 | % | ff_cold | met (stretch, gates nothing) | drawn strip | runs/signoff/gr_column.table.md |
+| HCG output settles to 0.1% after a full-scale step through the pixel follower, with the sink drawn and extracted (sink_settle) | at most 1.5 | 1.074 | 1.328 | us | ss_hot | met | extracted | runs/signoff/col_sink.table.md |
+| HCG input-referred noise of the column with the bias block drawn and extracted, an estimate from .noise plus sampled kT/C (bias_noise) | at most 250 | 88.34 | 90.22 | uVrms | ss_hot | met | extracted | runs/signoff/bias.table.md |
 | OTA alone in unity-gain feedback at the lightest load of the readout sequence, phase margin (ota_stability) | at least 60 | 81.2 | 79.89 | deg | ff_cold | met | extracted | runs/signoff/ota.table.md |
-| LCG clamp-and-divide gain of the network onto the 10-unit ADC capacitor, 0.6 within 5%, slope between column steps (sc_net_function) | at least 0.57, at most 0.63 | 0.6018 | 0.6024 | V/V | ss_cold | met | extracted | runs/signoff/sc_net.table.md |
+| LCG clamp-and-divide gain of the network onto the 10-unit ADC capacitor, 0.6 within 5%, slope between column steps (sc_net_function) | at least 0.57, at most 0.63 | 0.6098 | 0.6105 | V/V | ss_cold | met | extracted | runs/signoff/sc_net.table.md |
 
 "Drawn strip" rows come from the column's and the strip's configurations, which simulate gr_column extracted with every cell drawn. "Extracted" rows come from a block's own configuration with that block extracted. "Typical" is the value at tt (for the LCG rows, tt at 3.0 V and 0 C). "Worst" and "Where" are signoff's worst over the row's corners. A row read in every mismatch sample gives its spread as typical. The noise figures are estimates from `.noise` plus sampled kT/C, because ngspice has no periodic noise analysis. The kit's MIM model has no voltage coefficient, so the INL figures hold only the nonlinearity of the switches, the OTA and the sink. The model's own figures beside the transistors' are in runs/model/comparison.md.
 
@@ -149,13 +175,13 @@ A full-scale HCG step through the pixel follower at ss_hot, its slowest corner, 
 | part | transistors, tt (uVrms) | model, tt (uVrms) |
 |---|---|---|
 | reset sample | 72.2 | 54.8 |
-| amplify | 48.6 | 44.1 |
+| amplify | 48.0 | 44.1 |
 | 1/f | inside the two parts above | 16.5 |
 | column sink | inside the two parts above | 47.5 |
 | ADC kT/C | 15.1 | 15.1 |
-| total | 88.3 | 87.8 |
+| total | 88.1 | 87.8 |
 
-The transistor figures are the noise testbench's estimate at tt on the drawn strip (runs/corners/noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise, the column sink and the bias block, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is 71.3 uVrms at col, double sampled.
+The transistor figures are the noise testbench's estimate at tt on the drawn strip (runs/corners/noise.txt), and the row noise bar is the row_noise testbench's (runs/corners/row_noise.txt). Its reset-sample and amplify parts each include the devices' 1/f noise, the column sink and the bias block, which the model (runs/model/model.txt) lists apart. The pixel follower's own noise is not part of the readout figure. At tt it is 71.3 uVrms at col, double sampled.
 
 From the model at tt, the dynamic range is 108.2 dB with pixel conversion gains of 160 and 10 uV/e-, from an HCG noise floor of 0.549 e- to an LCG full scale of 140.4 ke-.
 
@@ -165,30 +191,51 @@ The bias block and its lines are shared by every column of the array, so their n
 
 | figure at tt, referred to col | uV | record |
 |---|---|---|
-| HCG read noise (hcg_noise_uv) | 88.3 | runs/corners/noise.txt |
-| row noise (row_noise_uv) | 14.4 | runs/corners/noise.txt |
-| its part from vbs (row_vbs_uv) | 7.0 | runs/corners/noise.txt |
-| its part from every line but vbs (row_rest_uv) | 12.6 | runs/corners/noise.txt |
-| its part from vclamp (row_vclamp_uv) | 12.3 | runs/corners/noise.txt |
-| dark column's HCG read with the other columns at full scale (streak_hcg_uv) | -7.2 | runs/array/streak.txt |
-| the same at LCG (streak_lcg_uv) | -116.3 | runs/array/streak.txt |
+| HCG read noise (hcg_noise_uv) | 88.1 | runs/corners/noise.txt |
+| row noise (row_noise_uv) | 14.3 | runs/corners/row_noise.txt |
+| its part from vbs (row_vbs_uv) | 7.0 | runs/corners/row_noise.txt |
+| its part from every line but vbs (row_rest_uv) | 12.5 | runs/corners/row_noise.txt |
+| its part from vclamp (row_vclamp_uv) | 12.2 | runs/corners/row_noise.txt |
+| dark column's HCG read with the other columns at full scale (streak_hcg_uv) | -16.7 | runs/array/streak.txt |
+| the same at LCG (streak_lcg_uv) | -124.1 | runs/array/streak.txt |
 
-Row noise is the part of hcg_noise that goes away when the bias lines and vclamp are held quiet at the column. At tt it is 14.4 uVrms, 63% over its aim of 8.8 uV, and its worst is 14.9 uVrms at ff_cold. Most of it is vclamp, whose own noise at the column is 54.6 uVrms double sampled from 10 Hz to 1 GHz (clamp_noise_uv), of which the column passes 0.23 to the input (clamp_transfer). The testbench drives vclamp from 1 kohm, so this part belongs to the reference as much as to the column (see the integration requirements).
+Row noise is the part of hcg_noise that goes away when the bias lines and vclamp are held quiet at the column. The row_noise testbench measures it on the same lanes as the noise testbench. At tt it is 14.3 uVrms, 62% over its aim of 8.8 uV, and its worst is 14.8 uVrms at ff_cold. Most of it is vclamp, whose own noise at the column is 54.6 uVrms double sampled from 10 Hz to 1 GHz (clamp_noise_uv), of which the column passes 0.22 to the input (clamp_transfer). The testbench drives vclamp from 1 kohm, so this part belongs to the reference as much as to the column (see the integration requirements).
 
-Streaking is the shift of a dark column's read when the other 159 columns of the row read full scale. Its worst is -8.6 uV at ff_cold at HCG, within its aim of 8.8 uV, and -116.3 uV at tt at LCG, 1217% over its aim of 8.8 uV. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the corners (runs/array/streak.txt). The testbench gave no figure at ss_cold, the post of bench streak exited with 1: error: streak: the DC operating point failed and ngspice fell back to a transient one. Its worst figures are therefore taken over the other corners, and that corner is not covered.
+Streaking is the shift of a dark column's read when the other 159 columns of the row read full scale. The bright columns share the lane's vclamp line with the dark one, and they read 0.867 V above vclamp at HCG and 0.751 V at LCG at tt (0.848 to 0.882 V and 0.738 to 0.759 V over the corners, bright_hcg_read_v and bright_lcg_read_v). The testbench refuses a run whose bright read is more than 10% off full scale (0.84 V and 0.78 V). The worst streak is -24.1 uV at ss_hot at HCG, 174% over its aim of 8.8 uV, and -124.1 uV at tt at LCG, 1309% over its aim of 8.8 uV. The bias lines and vclamp move and settle at the far column as follows, worst of the HCG and LCG steps over the corners (runs/array/streak.txt).
 
 | line | largest step (mV) | at | settles within 1% (us) | at |
 |---|---|---|---|---|
-| vbt | 10.2 | ff_cold | 0.689 | ss_hot |
-| vcn | 266 | ff_cold | 2.71 | ss_hot |
-| vcp | 16.2 | ff_cold | 2.35 | ss_hot |
-| vbs | 4.79 | ff_cold | 1.07 | ss_hot |
-| vcs | 21.2 | ss_hot | 1.73 | ss_hot |
-| vclamp | 41.7 | ff_cold | 2.01 | ss_hot |
+| vbt | 10.8 | ff_cold | 0.859 | ss_hot |
+| vcn | 43 | ff_cold | 1.84 | ss_hot |
+| vcp | 31.5 | ff_cold | 1.93 | ss_hot |
+| vbs | 4.72 | ff_cold | 1.07 | ss_hot |
+| vcs | 28.2 | ff_cold | 1.79 | ss_hot |
+| vclamp | 88.3 | ff_cold | 1.12 | ss_hot |
 
 ## Power-up
 
-The vbs filter has a time constant of about 20 us, so the first line must not be read before 400 us after supply-up, the wake testbench's stated wake time. The wake testbench ramps the supply and the reference current over 1 us. Every bias line, the sink current and the OTA current are within 1% of their level by 221 us at worst (ss_cold, wake_us in runs/array/wake.txt). A dark HCG read at the stated wake time differs from the same read in steady state by at most -0.043 mV at `out` (ff_cold), which is about 7 uV at col. A read 20 us after supply-up drifts by up to 1526 mV (tt).
+The vbs filter has a time constant of about 20 us, so the first line must not be read before 400 us after supply-up, the wake testbench's stated wake time. The wake testbench ramps the supply and the reference current over 1 us. Every bias line, the sink current and the OTA current are within 1% of their level by 29 us at worst (ss_hot, wake_us in runs/array/wake.txt). A dark HCG read at the stated wake time differs from the same read in steady state by at most -0.000 mV at `out` (tt), which is about 0 uV at col. A read 20 us after supply-up drifts by up to 2 mV (ss_hot). In that read col itself moves by up to -0 mV (ss_hot, early_col_drift_mv), and out's drift is -6.46 to -6.03 times col's over the corners (early_drift_over_col), close to the HCG gain of -6. The early read's drift is therefore the column line following the sink current through the pixel follower while vbs fills its filter. col is within 1 mV of its final level 34 us after supply-up at worst (ss_hot, wake_col_us).
+
+Standby avoids this cold wake. The filter capacitor of vbs stays charged through standby, so after en rises the first line can be read after 20 us instead of 400 us (see Standby).
+
+## Standby
+
+Between frames the array is put in standby by taking en to vss. The bias block then opens its reference input from the mirror tree, pulls vbt, vcn and vcs to vss and vcp to vdd, so that every OTA and sink of the 160 columns is off. The vbs filter capacitor is disconnected and holds its charge, and when en rises a bypass briefly shorts the filter resistor while the lines come back. The standby testbench (benches/standby.sp, `signoff sim signoff/column.toml standby --samples 0`, runs/array/standby.txt) checks that the lines really reach those levels in standby and refuses the run otherwise.
+
+Through standby the timing controller must hold ph_rst and ph_out high and ph_ls low. The rows must be deselected as well. With the row select left on, the columns' switches leak and the array draws 3.25 uA at tt (standby_row_selected_ua) instead of 1.47 nA.
+
+The chip's reference source may stay on in standby. The ibias pin is then open, so the source pushes into it and only 0.051 pA of leakage flows at tt (standby_ibias_na). The standby testbench keeps vclamp driven at 1.30 V through standby, so the figures below hold with the chip's vclamp reference left on. A vclamp that is switched off in standby was not simulated. The wake time counts from the later of en rising and vclamp being valid at its level.
+
+The longest stated standby is 2 s. Over that time the held vbs node leaks, and the testbench takes its leakage from a DC run with gmin off, draws the charge lost over 2 s from the node within the simulated standby, and then wakes the array. The droop is 1.73 mV at tt and -14.3 mV at worst (ss_hot). The array's standby current is 1.47 nA at tt and 2.2 nA at worst (ss_hot), for the bias block, its reference input and 160 columns with the rows deselected. Every line, the sink and the tail are within 1% of steady state 5.1 us after en rises at tt and 5.3 us at worst (ss_hot), within the stated wake time of 20 us at which the first read starts.
+
+| corner | array current (nA) | into ibias (pA) | vbs droop (mV) | wake (us) | first read drift (mV) | first read gain error (%) | beyond a rail (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.47 | 0.051 | 1.73 | 5.08 | 0.009 | -1.3e-05 | 0.004 |
+| ss_hot | 2.2 | 0.28 | -14.3 | 5.29 | 0.010 | 3e-05 | 0.006 |
+| ss_cold | 1.32 | 0.0063 | -12.7 | 5.04 | -0.011 | 3e-05 | 0.004 |
+| ff_cold | 2.02 | 0.029 | -7.3 | 3.89 | 0.059 | -4.9e-06 | 0.003 |
+
+"First read drift" is the first dark HCG read's drift across its conversion window less that of the same read in steady state, and "first read gain error" its HCG gain against steady state. "Beyond a rail" is how far any node of the two simulated columns goes below vss or above vdd in standby, with the row selected and deselected.
 
 ## Stability
 
@@ -206,6 +253,19 @@ The HCG output offset after double sampling, without trim, over 300 fixed-seed m
 
 At tt a column takes 31.6 uW (power_uw in runs/corners/column.txt), averaged over the readout sequence. Of that, 29.3 uW is the column's own supply current, which is the OTA and the sink (column_uw), and 2.27 uW is its share of the bias block, which is 1/160 of the block's supply current with its reference mirror (bias_share_uw). The phase drivers' CV^2 f is left out.
 
+### Average power with standby
+
+![average power against frame rate](power_rate.png)
+
+A column that sleeps between frames takes on average P = P_standby + P_active (N T_row + T_wake) f at frame rate f. At tt, P_active is 31.6 uW (power_uw), P_standby is 0.0303 nW (standby_ua at tt times vdd over 160 columns), N is 160 rows, T_row is 29.5 us (the column testbench's sequence from t0 to t_le) and T_wake is the stated 20 us, because the first read waits for it. The plot covers 0.5 to 60 frames a second.
+
+| frame rate (frames/s) | awake (%) | a column (uW) | 160 columns (uW) |
+|---|---|---|---|
+| 1 | 0.47 | 0.15 | 23.94 |
+| 10 | 4.7 | 1.5 | 239.4 |
+| 30 | 14 | 4.49 | 718.1 |
+| 60 | 28 | 8.98 | 1436 |
+
 The rails carry the array's current from both ends. At the column under test the drop is 0.46 mV on vdd and the rise 0.83 mV on vss at tt, and at worst 0.52 mV (ss_hot) and 0.95 mV (ss_hot) (vdd_drop_mv and vss_rise_mv in runs/corners/column.txt).
 
 ## Layout
@@ -214,16 +274,19 @@ The rails carry the array's current from both ends. At the column under test the
 
 ![tile of three strips](tile.png)
 
-A column is the strip gr_column, 8 um wide (the column pitch) and 654.99 um tall, which makes 5240 um2. It stacks col_sink, sc_net and ota from the top. The tile gr_column_tile is three abutted strips, 24 um wide, for DRC, LVS and the neighbour coupling. The bias block is a cell of its own, 655.68 by 191.54 um (0.126 mm2, 785 um2 a column over 160 columns), placed once at the array's end. Its supply current is 108.0 uA at tt and 106.2 to 110.2 uA over the four corners (itree_ua in runs/corners/bias_dc.txt), which is 0.675 uA a column. Sizes are from runs/layout/sizes.txt, and area and pitch gate no row.
+A column is the strip gr_column, 8 um wide (the column pitch) and 660.31 um tall, which makes 5282 um2. It stacks col_sink, sc_net and ota from the top. The tile gr_column_tile is three abutted strips, 24 um wide, for DRC, LVS and the neighbour coupling. The bias block is a cell of its own, 718.32 by 191.54 um (0.138 mm2, 860 um2 a column over 160 columns), placed once at the array's end. Its supply current is 108.0 uA at tt and 106.2 to 110.2 uA over the four corners (itree_ua in runs/corners/bias_dc.txt), which is 0.675 uA a column. Sizes are from runs/layout/sizes.txt, and area and pitch gate no row.
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
-| gr_column | 8 | 654.99 | 5240 |
-| gr_column_tile | 24 | 654.99 | 15720 |
+| gr_column | 8 | 660.31 | 5282 |
+| gr_column_tile | 24 | 660.31 | 15847 |
 | col_sink | 8 | 31.58 | 252.6 |
-| sc_net | 8 | 547.92 | 4383 |
+| sc_net | 8 | 553.24 | 4426 |
 | ota | 8 | 75.49 | 603.9 |
-| bias | 655.68 | 191.54 | 125589 |
+| bias | 718.32 | 191.54 | 137587 |
+| gr_cap_left | 2 | 660.31 | 1321 |
+| gr_cap_right | 2 | 660.31 | 1321 |
+| gr_array | 1479.54 | 718.05 | 1062384 |
 
 The coupling into the middle strip of the tile from its two neighbours' nets is below, in fF (runs/layout/tile_coupling.txt, from the extracted tile). We aim for at most 0.5 fF into inn from the neighbours' col, out and Cser plates together, and the tile gives 0.152 fF, within that aim.
 
@@ -232,13 +295,21 @@ The coupling into the middle strip of the tile from its two neighbours' nets is 
 | inn | 0.152 | 0 | 0.152 | 0 | 0.0785 | 0 |
 | out | 1.02 | 0 | 1.02 | 0 | 0.152 | 0.0198 |
 
-Each strip carries a vss shield of TopMetal1 along its right edge only, so two abutted strips share one shield. The leftmost strip of an array has no neighbour on its left, and the array's end cap must draw a vss TopMetal1 line along that strip's left edge over the capacitor stack.
+Each strip carries a vss shield of TopMetal1 along its right edge only, so two abutted strips share one shield. The leftmost strip of an array has no neighbour on its left, so the left end cap draws a vss TopMetal1 line along that strip's left edge over the capacitor stack.
 
-A column holds 58 MIM units of 33.12 um2 (Cs 24, CF 4, Cser 15, end dummies 2, decoupling 3, ADC capacitor 10) and the trim of Cser, which is 1941 um2 with the ADC's capacitor. Over 160 columns that is 0.31 mm2, 1.8 times the kit's recommended total of 0.175 mm2 a chip (rule MIM.gR).
+![left end of the array](array_end.png)
+
+The array gr_array is the bias block turned on its side at the left end, a gap of 4 um, the left end cap, 160 strips and the right end cap. It is 1479.54 by 718.05 um (1.062 mm2, runs/layout/sizes.txt). Each end cap is 2 um wide, holds no device and ends the rails. The right cap copies the band of a strip's left edge, so the last strip sees the same metal on its right as any other. The picture shows the array's left end with the bias block, the left cap and the first strips. DRC, LVS and LEF of the whole array are run by `make array-layout` (runs/layout/gr_array.txt) and are not part of the sign-off configurations. In the recorded run LEF and LVS pass, and DRC fails on MIM.gR.
+
+The end caps leave the edge strips close to the others. Against the tile's middle strip, the LCG gain of the strip beside the left cap differs by -0.06319 % at tt and -0.06926 % at worst (ff_cold), and that of the strip beside the right cap by -0.02032 % and -0.02178 % (ff_cold) (edge_left and edge_right). Without the neighbours that the array gives it, the strip alone reads a gain ratio of 9.867 at tt against 10 between the caps (strip_alone_ratio and strip_ratio).
+
+A column holds 58 MIM units of 33.12 um2 (Cs 24, CF 4, Cser 15, end dummies 2, decoupling 3, ADC capacitor 10) and the trim of Cser, which is 1960 um2 with the ADC's capacitor. Over 160 columns that is 0.31 mm2, 1.8 times the kit's recommended total of 0.175 mm2 a chip (rule MIM.gR).
 
 ## Integration requirements
 
 **vclamp.** The reference that drives vclamp must keep its noise at the column within about 4.2 uVrms in the double-sampling band. With the other lines' part of the row noise at tt, 4.8 uV is left for vclamp if the row noise is to stay within a tenth of the read noise, and vclamp reaches the input at about 1.1 to 1.3 per volt in that band. We take 1.14, the reset sample's figure at 10 kHz with the cells extracted, from the note "Noise testbench on the strip, and the row noise of the shared bias". The testbenches drive vclamp through 1 kohm and 225 ohm of array line, with the other columns' gates on it. The streaking figures above hold at that source impedance, so a reference with a higher impedance must be checked again.
+
+**en.** en must be driven from vss to vdd by the chip's logic. It is loaded by the bias block alone, and the array's standby and wake are given above.
 
 **ADC capacitor.** The ADC's sampling capacitor is part of the LCG divider. It must be 10 units of the array's own cap_cmim, so that the cap corners cancel in the gain ratio.
 
