@@ -13,7 +13,7 @@ CI aims at 20 minutes on 8 cores. `.ci/run` builds the netlists and layouts, run
 | noise bench split into noise and row_noise; linearity benches with one lane per level; every configuration started at once | noise from about 13 to 1.5 to 2.5 minutes a corner, linearity from about 9 to 2 to 4.5 minutes a corner | clean-clone runs of 2026-12-23 |
 | the standby bench's leakage operating point at abstol 1e-13 (doc/notes/standby-bench-operating-point.md) | the planted fault's runs no longer fall back to a transient operating point; the faults of signoff/column.toml from 1773 s (landing machine, 5b6aefc) to 390 s and 353 s (clean clones here, a43fc9c and 0eb2448) | `.ci/run` in a clean clone: 1902 s for a43fc9c, 1533 s for 0eb2448 |
 | KLU in place of Sparse 1.3 for the column bench (`.options klu` in a copy of the deck) | 347.5 s against 47.5 s at tt on an idle machine, with the same figures to four digits; not kept | `signoff sim signoff/column.toml column --corner tt --samples 0`, both decks at once |
-| the project's own rows reordered, standby before overload and the mismatch samples last, and the standby fault first | in the clean-clone run of 0eb2448 the four standby runs started last, at 850 s of 1065 s, and ran alone at the end with four cores idle | see signoff/pending for the run after the change |
+| the project's own rows reordered, standby before overload and the mismatch samples last, and the standby fault first | before, in the clean-clone run of 0eb2448, the four standby runs started last, at 850 s of 1065 s, and ran alone at the end with four cores idle; after, the spec runs of signoff/column.toml took 947 s and its faults 398 s | `.ci/run` in a clean clone: 1472 s for aa28301 (sign-off 1346 s), against 1533 s for 0eb2448 |
 
 ## Where the time goes
 
