@@ -104,7 +104,7 @@ wrdata standby_steady.dat v(out_a) v(out_b) v(col_a) v(col_b) v(xa.vbt) v(xa.vcn
 * shunts would carry more than the leakage itself, then its capacitance at 1 kHz. abstol is
 * 1e-13: with the strip between the end caps the leakage at all four corners is the same to
 * five digits at 1e-13 as at 1e-15, while a bias block whose hold pair stands on the filter's
-* far side converges at 1e-13 and fails at 1e-14 (doc/notes/standby-bench-operating-point.md).
+* far side converges at 1e-13 and, at tt, fails at 1e-14 (doc/notes/standby-bench-operating-point.md).
 alterparam v_held = $active_v
 reset
 option gmin=1e-15 abstol=1e-13

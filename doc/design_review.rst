@@ -162,7 +162,7 @@ The plan of growrange-column was reviewed before design work by reviewers who ha
      - The held vbs leaks through its hold switch. A 1/0.6 um switch at fast and 70 C leaks about 0.8 pA, which droops the filter and the sinks' gates by about 6 mV in 0.5 s, and the sinks then wake 6 % low and recover with the filter's 15 to 20 us. If the mirror stops before the hold opens, the filter loses charge for the whole overlap.
      - serious
      - Two series hold switches gated by en itself, so they open before the inverters that stop the tree, with their middle node lifted to vdd in standby (376 fA at ff, 3.6 V and 70 C against 4.2 pA for one switch), and a bypass of the filter's resistor that a kick capacitor turns on at en rising and a resistor turns off over about 23 us. The longest stated standby is 2 s and the stated wake time 20 us (doc/notes/bias-standby.md).
-     - ``standby`` bench at every corner, which starts its wake with the held node drooped by the leakage that the kit's models give over 2 s at that corner: the project's rows wake_time, wake_read_drift and wake_gain in signoff/column.toml, and the fault tests/faults/vbs_hold_beyond_filter.patch, which wake_read_drift catches. At ff, 3.6 V and 70 C, outside the specification's corners, the first read's drift is 0.104 mV against 0.1 mV, and the bypass still conducts weakly through the first read; both stand in signoff/pending.
+     - ``standby`` bench at every corner, which starts its wake with the held node drooped by the leakage that the kit's models give over 2 s at that corner: the project's rows wake_time, wake_read_drift and wake_gain in signoff/column.toml, and the fault tests/faults/vbs_hold_beyond_filter.patch, which wake_read_drift catches (105 mV at tt, runs/array/standby_fault.txt; caught in the clean-clone sign-off of a43fc9c and later commits). At ff, 3.6 V and 70 C, outside the specification's corners, the first read's drift is 0.104 mV against 0.1 mV, and the bypass still conducts weakly through the first read; both stand in signoff/pending.
    * - T2
      - The reference side has no standby state. A source that keeps pushing into ibias lifts the pin to vdd, and the PMOS copies drive about 3.2 mA into lines held at vss.
      - serious

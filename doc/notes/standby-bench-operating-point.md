@@ -12,7 +12,7 @@ The transient that followed was wrong by far more than the effect under test. So
 
 The wake run now starts from the active operating point, which converges, and enters standby within the transient: en falls at 0.5 us and rises again at 4.5 us. The leakage over the longest stated standby is drawn from each lane's held node by a bench current source between 2.5 and 3.5 us, as the charge that the leakage would take.
 
-The leakage itself is measured on a specimen in the same deck: one bias block held in standby with its own reference mirror, its vbs line and one sink, and its held node forced by a source. Its operating point converges at every corner with gmin at 1e-15 (at a gmin of 1e-18 it failed at ss_cold, and where both converge they agree to four digits); abstol is set below, and it holds every leakage path of the held node, because the other columns load vbs with their gates only. Its capacitance comes from the same source at 1 kHz. The block's own standby current and the current into its reference input are taken from the same specimen, since the lane's block is still settling from the entry at the end of a 4 us standby (3.8 nA against 7 pA at tt).
+The leakage itself is measured on a specimen in the same deck: one bias block held in standby with its own reference mirror, its vbs line and one sink, and its held node forced by a source. Its operating point converges at every corner with gmin at 1e-15 (at a gmin of 1e-18 it failed at ss_cold, and where both converge they agree to four digits; abstol is chosen under Fix below), and it holds every leakage path of the held node, because the other columns load vbs with their gates only. Its capacitance comes from the same source at 1 kHz. The block's own standby current and the current into its reference input are taken from the same specimen, since the lane's block is still settling from the entry at the end of a 4 us standby (3.8 nA against 7 pA at tt).
 
 ## Second failure: the planted fault was never judged
 
