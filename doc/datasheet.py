@@ -810,18 +810,28 @@ def markdown_table(header, rows):
     return "\n".join(lines)
 
 
-# devices of sc_net that see the full supply across a terminal pair, read from the schematic
-SC_NET_FULL_SUPPLY = (
-    ("MPI1, MNI1, MPI2, MNI2, MPI3, MNI3", "gate to source, drain to source",
-     "the inverters of ph_rst, ph_out and ph_ls swing rail to rail"),
-    ("MNP2", "gate to source", "plate reset, gate at vdd with ph_rst and source on vss"),
-    ("MNP1", "gate to source, gate to drain",
-     "gate at vdd through ph_ls_b in the HCG read while the plate reset holds its channel at vss"),
-    ("MPL", "gate to the cser_b side",
-     "off in the HCG read with its gate at vdd while the plate reset holds cser_b at vss"),
-)
-# cascodes of the bias block that drive its lowest lines, with the line each drives
-BIAS_LOW_LINES = (("MPTC", "vbt"), ("MPSC", "vbs"), ("MPCC", "vcs"))
+# devices that carry the full supply across a terminal pair, by cell, with the terminals and the condition; the
+# generator checks only that each is an instance of its cell's schematic
+FULL_SUPPLY = {
+    "sc_net": (
+        ("MPI1, MNI1, MPI2, MNI2, MPI3, MNI3", "gate to source, drain to source",
+         "the inverters of ph_rst, ph_out and ph_ls swing rail to rail"),
+        ("MNP2", "gate to source", "plate reset, gate at vdd with ph_rst and source on vss"),
+        ("MNP1", "gate to source, gate to drain",
+         "gate at vdd through ph_ls_b in the HCG read while the plate reset holds its channel at vss"),
+        ("MPL", "gate to the cser_b side",
+         "off in the HCG read with its gate at vdd while the plate reset holds cser_b at vss"),
+        ("MNR", "gate to drain", "in an HCG overload, when the OTA's output sits at vdd while ph_rst is low"),
+    ),
+    "bias": (
+        ("MIN1, MIP1, MIN2, MIP2", "gate to source, drain to source",
+         "the inverters of en swing rail to rail, active and in standby"),
+        ("MREFOFF, MBTOFF, MCNOFF, MCSOFF, MBDOFF, MPMOFF, MCPOFF, MGUARD", "gate to source",
+         "in standby, while they hold their lines at a rail"),
+        ("MHOLD1", "drain to source, gate to drain",
+         "in standby, with mid pulled to vdd by MGUARD and vbd to vss by MBDOFF"),
+    ),
+}
 RATING_V = 3.3
 
 NOISE_NAMES = ["hcg_noise_uv", "reset_sample_uv", "amplify_uv", "adc_ktc_uv", "pixel_noise_uv"]
@@ -864,35 +874,57 @@ def aim_text(value, aim):
     return f"{abs(value) / aim - 1:.0%} over its aim of {aim:.1f} uV"
 
 
-def reliability(root, bias, corners):
-    """Rows of the devices at the full supply, and the bias block's sentence, from the schematics and bias_dc."""
-    sc_net = instances(os.path.join(root, "xschem", "sc_net.sch"))
+def reliability(root):
+    """The table of the devices at the full supply, each checked against the instances of its schematic."""
     rows = []
-    for names, pair, why in SC_NET_FULL_SUPPLY:
-        for name in names.split(", "):
-            if name not in sc_net:
-                raise MeasureError(f"xschem/sc_net.sch: no instance {name}")
-        rows.append(["sc_net", names, pair, why])
-    in_bias = instances(os.path.join(root, "xschem", "bias.sch"))
-    for name, _ in BIAS_LOW_LINES:
-        if name not in in_bias:
-            raise MeasureError(f"xschem/bias.sch: no instance {name}")
+    for cell, devices in FULL_SUPPLY.items():
+        names = instances(os.path.join(root, "xschem", f"{cell}.sch"))
+        for devices_named, pair, why in devices:
+            for name in devices_named.split(", "):
+                if name not in names:
+                    raise MeasureError(f"xschem/{cell}.sch: no instance {name}")
+            rows.append([cell, devices_named, pair, why])
+    return markdown_table(["cell", "instances", "terminals at the full supply", "when"], rows)
 
-    # a cascode's drain-source is at most vdd less the line it drives
-    corner, vdd, _ = max(corners, key=lambda corner: corner[1])
-    name, line = min(BIAS_LOW_LINES, key=lambda item: bias[corner][f"{item[1]}_v"])
-    level = bias[corner][f"{line}_v"]
-    across = vdd - level
-    if across < RATING_V:
-        sentence = (f"In the bias block no device sees the full supply. Every gate sits on a bias line, and the largest "
-                    f"drain-source voltage is that of the cascodes onto the lowest lines. At {corner} ({vdd:g} V) the "
-                    f"lowest line is {line} at {level:.2f} V, so {name} carries at most {across:.2f} V "
-                    f"(runs/corners/bias_dc.txt).")
-    else:
-        sentence = (f"In the bias block {name} carries up to {across:.2f} V from drain to source at {corner} "
-                    f"({vdd:g} V), with {line} at {level:.2f} V (runs/corners/bias_dc.txt), over the rating.")
-        rows.append(["bias", name, "drain to source", f"cascode onto {line}"])
-    return markdown_table(["cell", "instances", "terminals at the full supply", "when"], rows), sentence
+
+# the reference current of the datasheet's figures, and the low one of the settling record
+IREF_UA = 1.0
+IREF_LOW_UA = 0.8
+
+
+def settle_iref(records):
+    """{reference current in uA: (corner, settle_us)} of runs/corners/settle_iref.txt, the slowest corner at each.
+
+    The record is `signoff sim ... settle --at iref=...`, whose lines read 'settle CORNER iref=Iu: ..., settle_us=T';
+    a run that gave no settle_us fails.
+    """
+    path = records.path("corners", "settle_iref.txt")
+    line_form = re.compile(r"^settle (\w+) iref=(" + NUMBER + r")u: (.*)$")
+    figure = re.compile(r"(?:^|, )settle_us=(" + NUMBER + r")(?:,|$)")
+    table = {}
+    for line in records.text("corners", "settle_iref.txt").splitlines():
+        match = line_form.match(line.strip())
+        if not match:
+            continue
+        value = figure.search(match.group(3))
+        if not value:
+            raise MeasureError(f"{path}: no settle_us in: {line.strip()}")
+        current, settle_us = round(float(match.group(2)), 6), float(value.group(1))
+        if current not in table or settle_us > table[current][1]:
+            table[current] = (match.group(1), settle_us)
+    missing = [f"{current:g} uA" for current in (IREF_LOW_UA, IREF_UA) if current not in table]
+    if missing:
+        raise MeasureError(f"{path}: no settling at {', '.join(missing)}")
+    return table
+
+
+def ibias_level(iref, limit_us):
+    """The level cell of ibias in the bias pin table: the current of the figures and hcg_settle at the low one."""
+    corner, settle_us = iref[IREF_LOW_UA]
+    verdict = "missed" if settle_us > limit_us else "met"
+    return (f"{IREF_UA:.1f} uA into the pin, at which every figure here holds; at {IREF_LOW_UA:g} uA hcg_settle is "
+            f"{verdict}, {settle_us:.3f} us at {corner} against {limit_us:g} us (runs/corners/settle_iref.txt, "
+            f"drawn strip alone, bias block before standby)")
 
 
 def standby_record(records, corners, stated_us):
@@ -932,6 +964,7 @@ def write_datasheet(runs, out, root=ROOT):
     row_noise = corner_record(records, "corners", "row_noise", ROW_NOISE_NAMES, corner_names)
     power = corner_record(records, "corners", "column", POWER_NAMES, corner_names)
     bias = corner_record(records, "corners", "bias_dc", BIAS_NAMES, corner_names)
+    iref = settle_iref(records)
     streak_failed = {}
     streak = corner_record(records, "array", "streak", STREAK_NAMES, corner_names, streak_failed)
     wake = corner_record(records, "array", "wake", WAKE_NAMES, corner_names)
@@ -1108,7 +1141,7 @@ def write_datasheet(runs, out, root=ROOT):
     fifty_ff = ratio[0] * (1 + 50 / OUT_FF_PER_PERMILLE / 1000)
     budget_ff = OUT_RATIO_BUDGET_PCT * 10 * OUT_FF_PER_PERMILLE
 
-    caveat_table, bias_caveat = reliability(root, bias, corners)
+    caveat_table = reliability(root)
 
     # plots last, once every record has been read
     plots = {
@@ -1191,7 +1224,7 @@ def write_datasheet(runs, out, root=ROOT):
         room=f"{room:.1f}", clamp_gain=f"{CLAMP_BAND_GAIN:g}", clamp_limit=f"{room / CLAMP_BAND_GAIN:.1f}",
         ratio=f"{ratio[0]:.4g}", out_ff=f"{OUT_FF_PER_PERMILLE:g}", fifty_ff=f"{fifty_ff:.2f}",
         out_budget=f"{OUT_RATIO_BUDGET_PCT:g}", budget_ff=f"{budget_ff:.0f}",
-        caveat_table=caveat_table, bias_caveat=bias_caveat, rating=f"{RATING_V:g}",
+        caveat_table=caveat_table, ibias_level=ibias_level(iref, specs["hcg_settle"]["max"]), rating=f"{RATING_V:g}",
         top_vdd=f"{max(vdd for _, vdd, _ in corners):g}", mnl=f"{max(vdd for _, vdd, _ in corners) - 0.35:.2f}",
         pixel=f"{bench_noise['pixel_noise_uv']:.1f}",
         dr=f"{model_figures['dr_db']:.1f}", full_scale=f"{model_figures['lcg_full_scale_ke']:.4g}",
@@ -1242,7 +1275,7 @@ The strip's ports are rails that cross it at fixed heights, apart from col at it
 | bias pin | direction | level at tt ({tt_vdd} V) | use |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | the same supply as the columns |
-| ibias | input | 1.0 uA into the pin | reference current of the mirror tree |
+| ibias | input | {ibias_level} | reference current of the mirror tree |
 | en | input | vdd active, vss standby | puts the block and with it every column in standby (see Standby) |
 | vclamp | input | 1.30 V | the columns' vclamp, which the OTA replica follows so that vcn tracks it |
 | vbt | output | {vbt} | OTA tail, {tail} uA a column at tt |
@@ -1256,6 +1289,8 @@ The line levels and the sink and tail currents are those of the bias_dc testbenc
 The array gr_array is the cell that is placed on the chip. Its bias lines and the strips' rails are joined inside it, so only the pins below are left. Places are in um from the array's lower left corner, and the array is {array_width} by {array_height} um. The strips' tops are lower than the array's top edge, which the turned bias block sets, so col is reached at the top edge of the strips. The table is generated from runs/layout/gr_array_pins.txt, which `make layout` writes from the array's LEF.
 
 {pin_table}
+
+A testbench that instances gr_array in ngspice must not define parameters named after its ports (supply rather than vdd, for example), because ngspice 45 leaves a port after about the hundredth unconnected, without a warning, when a parameter of its name is defined, so that `.param vdd=3.3` leaves the whole array without a supply.
 
 ## Operating range
 
@@ -1273,7 +1308,7 @@ The thick-oxide devices are rated for {rating} V between any two terminals, and 
 
 {caveat_table}
 
-A switch with its gate at vdd and its body at vss also has the full supply from gate to body, but while its channel is on, its oxide carries the gate-to-channel voltage. MNL closes with its gate at vdd while col can be as low as 0.35 V, which is {mnl} V at {top_vdd} V and just within the rating. {bias_caveat}
+A switch with its gate at vdd and its body at vss also has the full supply from gate to body, but while its channel is on, its oxide carries the gate-to-channel voltage. MNL closes with its gate at vdd while col can be as low as 0.35 V, which is {mnl} V at {top_vdd} V and just within the rating.
 
 ## Readout sequence
 

@@ -62,7 +62,7 @@ def test_datasheet_from_stand_in_records(runs, tmp_path):
     assert "before 400 us after supply-up" in text
     assert "400.0 uA at tt and 370.0 to 440.0 uA" in text and "2.500 uA a column" in text
     assert "tile gives 0.2 fF, within that aim" in text
-    assert "the lowest line is vbs at 0.55 V, so MPSC carries at most 3.05 V" in text
+    assert "| bias | MHOLD1 | drain to source, gate to drain |" in text and "carries at most" not in text
     assert "v(inn) / (v(inp) - v(inn))" in text and "Tian" not in text
 
     # row noise from its own record, the bright reads and the early read against col
@@ -357,11 +357,77 @@ def test_a_pin_inside_the_array_fails():
 
 
 def test_reliability_names_only_instances_of_the_schematics():
-    for cell in ("sc_net", "bias"):
-        assert datasheet.instances(os.path.join(ROOT, "xschem", f"{cell}.sch"))
-    names = datasheet.instances(os.path.join(ROOT, "xschem", "sc_net.sch"))
-    for instances, _, _ in datasheet.SC_NET_FULL_SUPPLY:
-        assert set(instances.split(", ")) <= names
+    assert set(datasheet.FULL_SUPPLY) == {"sc_net", "bias"}
+    for cell, devices in datasheet.FULL_SUPPLY.items():
+        names = datasheet.instances(os.path.join(ROOT, "xschem", f"{cell}.sch"))
+        assert names
+        for instances, _, _ in devices:
+            assert set(instances.split(", ")) <= names
+
+
+def test_reliability_table_holds_the_standby_switches_and_the_reset_gate():
+    rows = [line.strip("| ").split(" | ") for line in datasheet.reliability(ROOT).splitlines()[2:]]
+    by_devices = {cells[1]: cells for cells in rows}
+    assert by_devices["MHOLD1"][0] == "bias" and by_devices["MHOLD1"][2] == "drain to source, gate to drain"
+    assert by_devices["MNR"][0] == "sc_net" and by_devices["MNR"][2] == "gate to drain"
+    assert by_devices["MIN1, MIP1, MIN2, MIP2"][0] == "bias"
+    assert "MGUARD" in by_devices["MREFOFF, MBTOFF, MCNOFF, MCSOFF, MBDOFF, MPMOFF, MCPOFF, MGUARD"][1]
+
+
+def test_reliability_fails_on_a_device_not_in_its_schematic(tmp_path, monkeypatch):
+    devices = dict(datasheet.FULL_SUPPLY, bias=datasheet.FULL_SUPPLY["bias"] + (("MNOSUCH", "gate to source", "x"),))
+    monkeypatch.setattr(datasheet, "FULL_SUPPLY", devices)
+    with pytest.raises(MeasureError, match="xschem/bias.sch: no instance MNOSUCH"):
+        datasheet.reliability(ROOT)
+
+
+def test_datasheet_withdraws_the_bias_sentence_and_gives_the_reference_tolerance(runs, tmp_path):
+    path, _ = _write(runs, tmp_path)
+    with open(path) as handle:
+        text = handle.read()
+    assert "no device sees the full supply" not in text and "MPTC" not in text
+    assert "| bias | MHOLD1 |" in text and "| sc_net | MNR |" in text
+    (ibias,) = [line for line in text.splitlines() if line.startswith("| ibias | input | 1.0 uA")]
+    assert ibias.startswith("| ibias | input | 1.0 uA into the pin, at which every figure here holds;")
+    assert "at 0.8 uA hcg_settle is missed, 1.579 us at ss_hot against 1.5 us" in ibias
+    assert "must not define parameters named after its ports" in text
+
+
+def _iref(runs, lines):
+    (runs / "corners" / "settle_iref.txt").write_text("\n".join(lines) + "\n")
+    return datasheet.settle_iref(datasheet.Records(str(runs)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_iref_takes_the_slowest_corner_at_each_current(runs, order):
+    lines = ["settle ss_hot iref=0.8u: step_v=0.85, settle_us=1.6", "settle ss_cold iref=0.8u: step_v=0.85, settle_us=1.2",
+             "settle ss_hot iref=1u: step_v=0.85, settle_us=1.3", "row hcg_settle, missed: 1.6 us (at most 1.5)"]
+    table = _iref(runs, lines[:2][::order] + lines[2:])
+    assert table[0.8] == ("ss_hot", 1.6) and table[1.0] == ("ss_hot", 1.3)
+
+
+def test_ibias_level_says_met_or_missed():
+    assert "hcg_settle is missed, 1.600 us at ss_hot against 1.5 us" in datasheet.ibias_level(
+        {0.8: ("ss_hot", 1.6), 1.0: ("ss_hot", 1.3)}, 1.5)
+    assert "hcg_settle is met, 1.400 us at ss_cold" in datasheet.ibias_level(
+        {0.8: ("ss_cold", 1.4), 1.0: ("ss_hot", 1.3)}, 1.5)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["settle ss_hot iref=0.8u: the post of bench settle exited with 1", "settle ss_hot iref=1u: settle_us=1.3"],
+     "no settle_us"),
+    (["settle ss_hot iref=0.8u: step_v=0.85, settle_us=1.6"], "no settling at 1 uA"),
+    (["settle ss_hot iref=1u: settle_us=1.3", "settle ss_hot iref=1.2u: settle_us=1.1"], "no settling at 0.8 uA"),
+])
+def test_settle_iref_refuses_a_failed_or_missing_current(runs, lines, message):
+    with pytest.raises(MeasureError, match=message):
+        _iref(runs, lines)
+
+
+def test_settle_iref_missing_fails(runs, tmp_path):
+    (runs / "corners" / "settle_iref.txt").unlink()
+    with pytest.raises(MeasureError, match="settle_iref.txt: missing"):
+        _write(runs, tmp_path)
 
 
 def test_a_failed_streak_corner_is_named_and_left_out(runs, tmp_path):

@@ -36,7 +36,7 @@ The strip's ports are rails that cross it at fixed heights, apart from col at it
 | bias pin | direction | level at tt (3.3 V) | use |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | the same supply as the columns |
-| ibias | input | 1.0 uA into the pin | reference current of the mirror tree |
+| ibias | input | 1.0 uA into the pin, at which every figure here holds; at 0.8 uA hcg_settle is missed, 1.579 us at ss_hot against 1.5 us (runs/corners/settle_iref.txt, drawn strip alone, bias block before standby) | reference current of the mirror tree |
 | en | input | vdd active, vss standby | puts the block and with it every column in standby (see Standby) |
 | vclamp | input | 1.30 V | the columns' vclamp, which the OTA replica follows so that vcn tracks it |
 | vbt | output | 0.72 V | OTA tail, 4.94 uA a column at tt |
@@ -62,6 +62,8 @@ The array gr_array is the cell that is placed on the chip. Its bias lines and th
 | vdd | supply | TopMetal2 | left and right edges | y 72.07 to 75.07 |
 | vss | supply | TopMetal2 | left and right edges | y 0.80 to 3.80 |
 
+A testbench that instances gr_array in ngspice must not define parameters named after its ports (supply rather than vdd, for example), because ngspice 45 leaves a port after about the hundredth unconnected, without a warning, when a parameter of its name is defined, so that `.param vdd=3.3` leaves the whole array without a supply.
+
 ## Operating range
 
 | condition | range |
@@ -82,8 +84,12 @@ The thick-oxide devices are rated for 3.3 V between any two terminals, and the t
 | sc_net | MNP2 | gate to source | plate reset, gate at vdd with ph_rst and source on vss |
 | sc_net | MNP1 | gate to source, gate to drain | gate at vdd through ph_ls_b in the HCG read while the plate reset holds its channel at vss |
 | sc_net | MPL | gate to the cser_b side | off in the HCG read with its gate at vdd while the plate reset holds cser_b at vss |
+| sc_net | MNR | gate to drain | in an HCG overload, when the OTA's output sits at vdd while ph_rst is low |
+| bias | MIN1, MIP1, MIN2, MIP2 | gate to source, drain to source | the inverters of en swing rail to rail, active and in standby |
+| bias | MREFOFF, MBTOFF, MCNOFF, MCSOFF, MBDOFF, MPMOFF, MCPOFF, MGUARD | gate to source | in standby, while they hold their lines at a rail |
+| bias | MHOLD1 | drain to source, gate to drain | in standby, with mid pulled to vdd by MGUARD and vbd to vss by MBDOFF |
 
-A switch with its gate at vdd and its body at vss also has the full supply from gate to body, but while its channel is on, its oxide carries the gate-to-channel voltage. MNL closes with its gate at vdd while col can be as low as 0.35 V, which is 3.25 V at 3.6 V and just within the rating. In the bias block no device sees the full supply. Every gate sits on a bias line, and the largest drain-source voltage is that of the cascodes onto the lowest lines. At ff_cold (3.6 V) the lowest line is vbt at 0.69 V, so MPTC carries at most 2.91 V (runs/corners/bias_dc.txt).
+A switch with its gate at vdd and its body at vss also has the full supply from gate to body, but while its channel is on, its oxide carries the gate-to-channel voltage. MNL closes with its gate at vdd while col can be as low as 0.35 V, which is 3.25 V at 3.6 V and just within the rating.
 
 ## Readout sequence
 
@@ -134,17 +140,17 @@ The picture shows the whole sequence on the drawn strip at tt for two signal lev
 | HCG gain of the model, from block simulations at the same corner, against the transistors (model_gain) | at most 0.5 | 0.1606 | 0.1838 | % | ff_cold | met | model | runs/model/model.md |
 | HCG input-referred noise at typical, an estimate (hcg_noise_typ) | at most 200 | 88.06 | 88.06 | uVrms | tt | met (stretch, gates nothing) | drawn strip | runs/signoff/column.table.md |
 | dynamic range from the model with pixel conversion gains of 160 and 10 uV/e- (dynamic_range) | at least 100 | 108.2 | 108.2 | dB | tt | met (stretch, gates nothing) | model | runs/model/model.md |
-| column-side plate of Cser at least 0.3 V below vdd through an HCG read of five times full scale after a dark LCG line (overload_plate) | at least 0.3 | 1.203 | 1.16 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
-| column-side plate of Cser no more than 0.3 V below vss through the overload runs, after a dark or a bright LCG line (overload_plate_low) | at least -0.3 | -0.00251 | -0.002708 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
-| full-scale LCG read after the HCG overload, against the same read after a dark HCG line (overload_lcg) | at most 1 | 3.39e-06 | 4.816e-06 | % | ss_cold | met | drawn strip | runs/signoff/column.table.md |
-| HCG gain over LCG gain in every one of 30 fixed-seed mismatch samples, MIM units and devices (gain_ratio_mismatch) | at least 9.7, at most 10.3 | 9.9515 to 10.037 over 30 samples | 9.951 | V/V | tt sample 1 | met | drawn strip | runs/signoff/column.table.md |
-| smallest Vds - Vdsat of the OTA devices M1 to M9 with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V (ota_headroom) | at least 0.1 | 0.1472 | 0.142 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
 | the array's supply current in standby with the reference source on and every row deselected: the bias block, its reference input and 160 columns (standby_current) | at most 1 | 0.00147 | 0.002197 | uA | ss_hot | met | drawn strip | runs/signoff/column.table.md |
 | current into the reference input in standby while the chip's source keeps pushing, a thousandth of the 1 uA it carries when active, so leakage only (standby_reference) | at most 1 | 5.105e-05 | 0.0002764 | nA | ss_hot | met | drawn strip | runs/signoff/column.table.md |
 | from en rising until every bias line, the sink and the tail are within 1% of steady state, after the longest stated standby of 2 s (wake_time) | at most 20 | 5.081 | 5.291 | us | ss_hot | met | drawn strip | runs/signoff/column.table.md |
 | drift of out across the HCG conversion window of the first dark read at the stated wake time of 20 us, less the same read in steady state (wake_read_drift) | at least -0.1, at most 0.1 | 0.008782 | 0.0589 | mV | ff_cold | met | drawn strip | runs/signoff/column.table.md |
 | HCG gain of the first read after the wake against the steady-state read, within the typical function limit (wake_gain) | at least -2, at most 2 | -1.258e-05 | 2.992e-05 | % | ss_cold | met | drawn strip | runs/signoff/column.table.md |
 | every node of the columns within the rails in standby, with the row selected and deselected, or at most 0.3 V beyond one (standby_rails) | at least -0.3 | -0.004232 | -0.005517 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| column-side plate of Cser at least 0.3 V below vdd through an HCG read of five times full scale after a dark LCG line (overload_plate) | at least 0.3 | 1.203 | 1.16 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
+| column-side plate of Cser no more than 0.3 V below vss through the overload runs, after a dark or a bright LCG line (overload_plate_low) | at least -0.3 | -0.00251 | -0.002708 | V | ss_hot | met | drawn strip | runs/signoff/column.table.md |
+| full-scale LCG read after the HCG overload, against the same read after a dark HCG line (overload_lcg) | at most 1 | 3.39e-06 | 4.816e-06 | % | ss_cold | met | drawn strip | runs/signoff/column.table.md |
+| HCG gain over LCG gain in every one of 30 fixed-seed mismatch samples, MIM units and devices (gain_ratio_mismatch) | at least 9.7, at most 10.3 | 9.9515 to 10.037 over 30 samples | 9.951 | V/V | tt sample 1 | met | drawn strip | runs/signoff/column.table.md |
+| smallest Vds - Vdsat of the OTA devices M1 to M9 with out at vclamp, vclamp + 0.84 V and vclamp + 0.90 V (ota_headroom) | at least 0.1 | 0.1472 | 0.142 | V | ff_cold | met | drawn strip | runs/signoff/column.table.md |
 | HCG gain over LCG gain of the whole column with the strip drawn and extracted, 10 within 3%, slopes between two signal levels (strip_ratio) | at least 9.7, at most 10.3 | 10 | 10.03 | V/V | ff_cold | met | drawn strip | runs/signoff/gr_column.table.md |
 | gain ratio with the strip alone, without the neighbours that the array gives it, for comparison with strip_ratio (strip_alone_ratio) | at least 9.7, at most 10.3 | 9.867 | 9.854 | V/V | ss_hot | met (stretch, gates nothing) | drawn strip | runs/signoff/gr_column.table.md |
 | LCG gain of the strip beside the left end cap against the tile's middle strip (edge_left) | at least -0.2, at most 0.2 | -0.06319 | -0.06926 | % | ff_cold | met (stretch, gates nothing) | drawn strip | runs/signoff/gr_column.table.md |

@@ -7,6 +7,7 @@ A few records are taken from real runs, as noted below.
 | record | source |
 |---|---|
 | array/standby.txt | the tt line is the output of `signoff sim signoff/column.toml standby --corner tt --samples 0 -j 1` on the extracted strip and bias block. The ss_hot, ss_cold and ff_cold lines are stand-ins, made up from the tt line with plausible leakage and wake figures, and their row lines are made up to match |
+| corners/settle_iref.txt | a copy of the recorded `make corners` run in runs/corners/ |
 | layout/gr_array_pins.txt | written by `python3 doc/datasheet.py --pins build/layout/gr_array.lef` after `make layout` |
 | layout/gr_array.txt | a copy of the recorded `make array-layout` run in runs/layout/ |
 
