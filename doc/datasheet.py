@@ -821,7 +821,16 @@ FULL_SUPPLY = {
          "gate at vdd through ph_ls_b in the HCG read while the plate reset holds its channel at vss"),
         ("MPL", "gate to the cser_b side",
          "off in the HCG read with its gate at vdd while the plate reset holds cser_b at vss"),
-        ("MNR", "gate to drain", "in an HCG overload, when the OTA's output sits at vdd while ph_rst is low"),
+        ("MNR", "gate to drain, gate to channel",
+         "gate to drain in an HCG overload, when the OTA's output sits at vdd while ph_rst is low; gate to channel "
+         "in standby, closed by ph_rst at vdd while the OTA's output sits near vss"),
+        ("MNO", "gate to channel", "in standby, closed by ph_out at vdd while the OTA's output sits near vss"),
+        ("MPO", "gate to channel",
+         "in an HCG overload, closed with ph_out_b at vss while the OTA's output sits at vdd"),
+    ),
+    "ota": (
+        ("M6", "gate to drain, drain to source",
+         "in standby, with vcp at vdd while the OTA's output leaks down to near vss"),
     ),
     "bias": (
         ("MIN1, MIP1, MIN2, MIP2", "gate to source, drain to source",
@@ -830,6 +839,13 @@ FULL_SUPPLY = {
          "in standby, while they hold their lines at a rail"),
         ("MHOLD1", "drain to source, gate to drain",
          "in standby, with mid pulled to vdd by MGUARD and vbd to vss by MBDOFF"),
+        ("MHOLD2", "gate to drain, drain to source", "in standby, with mid pulled to vdd by MGUARD"),
+        ("MNM", "drain to source, gate to drain",
+         "in standby, with vpm pulled to vdd by MPMOFF and ref to vss by MREFOFF"),
+        ("MNP", "drain to source, gate to drain", "in standby, with vcp at vdd and vbt at vss"),
+        ("MCNF", "gate to drain", "in standby, with vcn at vss and the drain on vdd"),
+        ("MCUT", "gate to drain, drain to source",
+         "in standby, with its gate at vss while the reference source pushes ibias up to vdd and ref sits at vss"),
     ),
 }
 RATING_V = 3.3

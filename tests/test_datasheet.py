@@ -357,21 +357,39 @@ def test_a_pin_inside_the_array_fails():
 
 
 def test_reliability_names_only_instances_of_the_schematics():
-    assert set(datasheet.FULL_SUPPLY) == {"sc_net", "bias"}
+    assert set(datasheet.FULL_SUPPLY) == {"sc_net", "ota", "bias"}
     for cell, devices in datasheet.FULL_SUPPLY.items():
         names = datasheet.instances(os.path.join(ROOT, "xschem", f"{cell}.sch"))
         assert names
-        for instances, _, _ in devices:
-            assert set(instances.split(", ")) <= names
+        listed = [name for instances, _, _ in devices for name in instances.split(", ")]
+        assert set(listed) <= names
+        assert len(listed) == len(set(listed)), f"{cell}: an instance in two rows"
 
 
 def test_reliability_table_holds_the_standby_switches_and_the_reset_gate():
     rows = [line.strip("| ").split(" | ") for line in datasheet.reliability(ROOT).splitlines()[2:]]
     by_devices = {cells[1]: cells for cells in rows}
     assert by_devices["MHOLD1"][0] == "bias" and by_devices["MHOLD1"][2] == "drain to source, gate to drain"
-    assert by_devices["MNR"][0] == "sc_net" and by_devices["MNR"][2] == "gate to drain"
+    assert by_devices["MNR"][0] == "sc_net" and by_devices["MNR"][2] == "gate to drain, gate to channel"
+    assert "in an HCG overload" in by_devices["MNR"][3] and "in standby" in by_devices["MNR"][3]
     assert by_devices["MIN1, MIP1, MIN2, MIP2"][0] == "bias"
     assert "MGUARD" in by_devices["MREFOFF, MBTOFF, MCNOFF, MCSOFF, MBDOFF, MPMOFF, MCPOFF, MGUARD"][1]
+
+
+def test_reliability_table_holds_the_standby_tree_the_output_cascode_and_the_output_switches():
+    rows = [line.strip("| ").split(" | ") for line in datasheet.reliability(ROOT).splitlines()[2:]]
+    by_devices = {cells[1]: cells[::2] for cells in rows}
+    assert by_devices["MNM"] == ["bias", "drain to source, gate to drain"]
+    assert by_devices["MNP"] == ["bias", "drain to source, gate to drain"]
+    assert by_devices["MCNF"] == ["bias", "gate to drain"]
+    assert by_devices["MCUT"] == ["bias", "gate to drain, drain to source"]
+    assert by_devices["MHOLD2"] == ["bias", "gate to drain, drain to source"]
+    assert by_devices["M6"] == ["ota", "gate to drain, drain to source"]
+    assert by_devices["MNO"] == ["sc_net", "gate to channel"]
+    assert by_devices["MPO"] == ["sc_net", "gate to channel"]
+    when = {cells[1]: cells[3] for cells in rows}
+    assert all(when[name].startswith("in standby") for name in ("MNM", "MNP", "MCNF", "MCUT", "MHOLD2", "M6", "MNO"))
+    assert when["MPO"].startswith("in an HCG overload")
 
 
 def test_reliability_fails_on_a_device_not_in_its_schematic(tmp_path, monkeypatch):

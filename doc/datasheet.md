@@ -84,10 +84,18 @@ The thick-oxide devices are rated for 3.3 V between any two terminals, and the t
 | sc_net | MNP2 | gate to source | plate reset, gate at vdd with ph_rst and source on vss |
 | sc_net | MNP1 | gate to source, gate to drain | gate at vdd through ph_ls_b in the HCG read while the plate reset holds its channel at vss |
 | sc_net | MPL | gate to the cser_b side | off in the HCG read with its gate at vdd while the plate reset holds cser_b at vss |
-| sc_net | MNR | gate to drain | in an HCG overload, when the OTA's output sits at vdd while ph_rst is low |
+| sc_net | MNR | gate to drain, gate to channel | gate to drain in an HCG overload, when the OTA's output sits at vdd while ph_rst is low; gate to channel in standby, closed by ph_rst at vdd while the OTA's output sits near vss |
+| sc_net | MNO | gate to channel | in standby, closed by ph_out at vdd while the OTA's output sits near vss |
+| sc_net | MPO | gate to channel | in an HCG overload, closed with ph_out_b at vss while the OTA's output sits at vdd |
+| ota | M6 | gate to drain, drain to source | in standby, with vcp at vdd while the OTA's output leaks down to near vss |
 | bias | MIN1, MIP1, MIN2, MIP2 | gate to source, drain to source | the inverters of en swing rail to rail, active and in standby |
 | bias | MREFOFF, MBTOFF, MCNOFF, MCSOFF, MBDOFF, MPMOFF, MCPOFF, MGUARD | gate to source | in standby, while they hold their lines at a rail |
 | bias | MHOLD1 | drain to source, gate to drain | in standby, with mid pulled to vdd by MGUARD and vbd to vss by MBDOFF |
+| bias | MHOLD2 | gate to drain, drain to source | in standby, with mid pulled to vdd by MGUARD |
+| bias | MNM | drain to source, gate to drain | in standby, with vpm pulled to vdd by MPMOFF and ref to vss by MREFOFF |
+| bias | MNP | drain to source, gate to drain | in standby, with vcp at vdd and vbt at vss |
+| bias | MCNF | gate to drain | in standby, with vcn at vss and the drain on vdd |
+| bias | MCUT | gate to drain, drain to source | in standby, with its gate at vss while the reference source pushes ibias up to vdd and ref sits at vss |
 
 A switch with its gate at vdd and its body at vss also has the full supply from gate to body, but while its channel is on, its oxide carries the gate-to-channel voltage. MNL closes with its gate at vdd while col can be as low as 0.35 V, which is 3.25 V at 3.6 V and just within the rating.
 
