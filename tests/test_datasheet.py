@@ -366,9 +366,14 @@ def test_reliability_names_only_instances_of_the_schematics():
         assert len(listed) == len(set(listed)), f"{cell}: an instance in two rows"
 
 
-def test_reliability_table_holds_the_standby_switches_and_the_reset_gate():
+def _full_supply_rows():
+    """{instances: [cell, instances, terminals, when]} of the table of the devices at the full supply."""
     rows = [line.strip("| ").split(" | ") for line in datasheet.reliability(ROOT).splitlines()[2:]]
-    by_devices = {cells[1]: cells for cells in rows}
+    return {cells[1]: cells for cells in rows}
+
+
+def test_reliability_table_holds_the_standby_switches_and_the_reset_gate():
+    by_devices = _full_supply_rows()
     assert by_devices["MHOLD1"][0] == "bias" and by_devices["MHOLD1"][2] == "drain to source, gate to drain"
     assert by_devices["MNR"][0] == "sc_net" and by_devices["MNR"][2] == "gate to drain, gate to channel"
     assert "in an HCG overload" in by_devices["MNR"][3] and "in standby" in by_devices["MNR"][3]
@@ -377,8 +382,8 @@ def test_reliability_table_holds_the_standby_switches_and_the_reset_gate():
 
 
 def test_reliability_table_holds_the_standby_tree_the_output_cascode_and_the_output_switches():
-    rows = [line.strip("| ").split(" | ") for line in datasheet.reliability(ROOT).splitlines()[2:]]
-    by_devices = {cells[1]: cells[::2] for cells in rows}
+    rows = _full_supply_rows()
+    by_devices = {name: cells[::2] for name, cells in rows.items()}
     assert by_devices["MNM"] == ["bias", "drain to source, gate to drain"]
     assert by_devices["MNP"] == ["bias", "drain to source, gate to drain"]
     assert by_devices["MCNF"] == ["bias", "gate to drain"]
@@ -387,7 +392,7 @@ def test_reliability_table_holds_the_standby_tree_the_output_cascode_and_the_out
     assert by_devices["M6"] == ["ota", "gate to drain, drain to source"]
     assert by_devices["MNO"] == ["sc_net", "gate to channel"]
     assert by_devices["MPO"] == ["sc_net", "gate to channel"]
-    when = {cells[1]: cells[3] for cells in rows}
+    when = {name: cells[3] for name, cells in rows.items()}
     assert all(when[name].startswith("in standby") for name in ("MNM", "MNP", "MCNF", "MCUT", "MHOLD2", "M6", "MNO"))
     assert when["MPO"].startswith("in an HCG overload")
 
