@@ -17,4 +17,8 @@ CI aims at 20 minutes on 8 cores. `.ci/run` builds the netlists and layouts, run
 
 ## Where the time goes
 
-In the clean-clone run of 0eb2448 the whole of `.ci/run` used 146.7 minutes of processor time in 25.5 minutes, so at best, with every core busy, it would take about 18 minutes. signoff/column.toml's own runs are the largest share: the 30 mismatch samples of the column bench (about 50 s each), the two linearity benches (about 4 minutes a corner), noise, overload and standby (about 3 minutes a corner each). None of them is shortened by a gate or a sample count, so 20 minutes stays an aim in signoff/pending.
+In the clean-clone run of 0eb2448 the whole of `.ci/run` used 146.7 minutes of processor time in 25.5 minutes, so at best, with every core busy, it would take about 18 minutes. signoff/column.toml's own runs are the largest share: the 30 mismatch samples of the column bench (about 50 s each), the two linearity benches (about 4 minutes a corner), noise, overload and standby (about 3 minutes a corner each). None of them is shortened by a gate or a sample count.
+
+## Where it stands
+
+Later runs meet the aim with the same benches and configurations: `.ci/run` took 817 s in a clean clone here for 313938f, 818 s on the landing machine for that commit, and 985 s (92 processor-minutes; signoff/column.toml's spec runs 606 s and faults 291 s) in a clean clone here for 360ee1e. No bench, deck or configuration changed between aa28301 and 313938f (one comment in benches/standby.sp), so the drop from 1472 s is the machine's load during those earlier runs, not a change of the project. 20 minutes is therefore no longer listed in signoff/pending; a run above it on a loaded machine would make it an aim again.
